@@ -1,0 +1,50 @@
+# umami-gm build
+
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+KIT := $(PDK_ROOT)/$(PDK)/libs.tech
+
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
+TCLSH := tclsh
+PYTHON := python3
+
+BENCHES := tune_tb op_tb
+NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
+
+.PHONY: all netlists layout signoff margins test clean
+
+all: netlists layout signoff
+
+netlists: $(NETLISTS)
+
+# cell as a subcircuit, benches as top-level decks
+build/netlist/transconductor.spice: xschem/transconductor.sch xschem/transconductor.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
+	@grep -q '^\.subckt transconductor ' $@
+
+build/netlist/%.spice: xschem/%.sch xschem/transconductor.sym xschem/xschemrc
+	@mkdir -p $(@D) $(HOME)/.xschem
+	$(XSCHEM) -o $(@D) -N $(@F) $<
+	@test -s $@
+
+layout: build/layout/transconductor.gds
+
+build/layout/transconductor.gds: layout/transconductor.tcl layout/thick_oxide.py build/netlist/transconductor.spice
+	@mkdir -p $(@D)
+	cd $(@D) && $(MAGIC) $(CURDIR)/layout/transconductor.tcl > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
+	$(PYTHON) layout/thick_oxide.py $@
+
+signoff: netlists layout
+	signoff run signoff/transconductor.toml
+
+# operating-point margins at every corner, for doc/transconductor.md
+margins: netlists
+	$(TCLSH) benches/margins.tcl
+
+test: netlists
+	$(TCLSH) tests/run.tcl
+
+clean:
+	rm -rf build

@@ -1,0 +1,1 @@
+package ifneeded umami::bench 0.1 [list source [file join $dir bench.tcl]]
