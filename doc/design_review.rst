@@ -82,7 +82,7 @@ Cases from the second review
 Review of the interpolator rules
 --------------------------------
 
-The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so they were reviewed before they landed by a review that had no part in writing them. The figures below come from the ideal-element ngspice decks of two cells (R = 1.8, 0.32 ns load, 25 MHz) that the review ran; V4 names a gap in the rules' wording rather than a simulated failure. Those decks were not kept in the repository, so their figures cannot be rerun from it; the interpolator bench is to carry each case when it is built.
+The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so before they landed a search for cases that they fail was run on them, apart from their writing, and its cases are below. The figures below come from the ideal-element ngspice decks of two cells (R = 1.8, 0.32 ns load, 25 MHz) that the review ran; V4 names a gap in the rules' wording rather than a simulated failure. Those decks were not kept in the repository, so their figures cannot be rerun from it; the interpolator bench is to carry each case when it is built.
 
 .. list-table::
    :header-rows: 1

@@ -21,9 +21,9 @@ These figures come from `tests/cases/interp_clocks.spice`, two ideal cells with 
 
 The bench prints `step_ratio`, the largest phase step over the mean step of the 15 steps, and a binding `[[goal]]` holds it at 2 or less. The monotonic row alone passes the square-clock case above, and the DNL row, which would show it, is a stretch row that gates nothing.
 
-## Rules from the review of these rules
+## Rules from the search for failing cases
 
-The rules above were given to a review that had no part in writing them. It ran ideal-element ngspice decks of two cells (not kept in the repository, so their figures cannot be rerun from it; the interpolator bench is to carry each as a case when it is built), and its findings are in `doc/design_review.rst`. They add these rules:
+Before these rules landed, a search for cases that they fail was run on them, apart from their writing. It ran ideal-element ngspice decks of two cells (not kept in the repository, so their figures cannot be rerun from it; the interpolator bench is to carry each as a case when it is built), and its findings are in `doc/design_review.rst`. They add these rules:
 
 1. **Edges.** Interpolation needs input edges of about a quarter period or slower: trapezoid clocks with 10 ns edges gave a largest-over-mean step of 1.22 and with 1 ns edges 13.1. The datasheet states that the inputs must be sines, and the bench drives the waveform that the system delivers; a system with square clocks needs an edge-shaping stage ahead of the cells, which is then part of the block.
 2. **Amplitude.** The input pair switches fully near 0.2 V peak, so 0.4 V peak-to-peak sits near the compression edge: 0.2 V peak gave a ratio of 1.13, 0.3 V peak gave 4.96. The bench also runs at 0.5 and 1.5 times the nominal amplitude, and the datasheet states the range in which the step rows hold.

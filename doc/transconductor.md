@@ -94,7 +94,7 @@ Substrate ties (p+ bars with contacts) run below, between and above the NMOS row
 
 Matched placement (common centroid, dummies), the closed guard ring and the shielded VC line come later (pending `umami:common_centroid`).
 
-The `signoff run signoff/transconductor.toml` of 24 December 2026 found no violation in the kit's DRC deck, matched 13 devices and 8 ports in LVS, and extracted 80.7 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row.
+The `signoff run signoff/transconductor.toml` of 24 December 2026, on the sources of commit ceb8365, found no violation in the kit's DRC deck, matched 13 devices and 8 ports in LVS, and extracted 80.7 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row.
 
 ## Tuning after extraction
 
@@ -110,6 +110,6 @@ The same run extracted wiring capacitance and resistance (`parasitics = "rc"`: 8
 | ff_m40 | 1.793 | 1.46 | 373.6 | 1.60 | 1 |
 | ff_125 | 1.607 | 1.32 | 290.3 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 26 to 29 %: the wiring adds about 11 fF to each of nodes X and Y (summed from the extracted netlist of the same run), where the pole of the cell lies. This is the effect of finding R1 and is what the bandwidth prediction must include (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin: the least ratio is 1.607 against 1.4, the least bandwidth 277 MHz against 50 MHz, the largest spread 1.46 % against 10 %. The wire resistance changes these figures by under 1 % against a capacitance-only extraction.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 26 to 29 %: the wiring adds about 11 fF to each of nodes X and Y (summed from the extracted netlist of the same run), where the pole of the cell lies. This is the effect of finding R1 and is what the bandwidth prediction must include (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin: the least ratio is 1.607 against 1.4, the least bandwidth 277 MHz against 50 MHz, the largest spread 1.46 % against 10 %. The wire resistance changes these figures by under 1 % against the capacitance-only extraction of the clean-clone CI run of commit 27e20dd (bandwidth 334.9 MHz at tt_27 there, 333.1 MHz here).
 
-With the link open (the fault `link_ratio`, `signoff sim signoff/transconductor.toml tune --corner C` on a patched copy, 24 December 2026) the input pair has no tail: Gm is 0.30 to 0.40 nS at every VC point and corner, under the bench's floor, so gm_ratio reads 0, bw_min_mhz 1 and gm_linearity_pct 100 at all seven corners, and gm_tuning_ratio fails.
+With the link open (the fault `link_ratio`, `signoff sim signoff/transconductor.toml tune --corner C` on a patched copy of the sources of commit ceb8365, 24 December 2026) the input pair has no tail: Gm is 0.30 to 0.40 nS at every VC point and corner, under the bench's floor, so gm_ratio reads 0, bw_min_mhz 1 and gm_linearity_pct 100 at all seven corners, and gm_tuning_ratio fails.
