@@ -1,0 +1,52 @@
+# Layout script tests
+
+puts "layout script inputs"
+
+# Run the layout script on a netlist of the tests, into a GDS of its own
+proc layout_run {name netlist} {
+  global root work
+  set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
+  set rc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+  check {[file exists $rc]} "the kit's magicrc is missing: $rc"
+  set dir [file join $work layout_$name]
+  file mkdir $dir
+  set gds [file join $dir $name.gds]
+  set ::env(LAYOUT_NETLIST) $netlist
+  set ::env(LAYOUT_GDS) $gds
+  set status [catch {
+    exec -ignorestderr sh -c "cd '$dir' && magic -dnull -noconsole -rcfile '$rc' '[file join $root layout transconductor.tcl]' > magic.log 2>&1"
+  }]
+  unset ::env(LAYOUT_NETLIST) ::env(LAYOUT_GDS)
+  set log [slurp [file join $dir magic.log]]
+  return [list $status $gds $log]
+}
+
+# A refused netlist must stop the script with its reason and write no GDS
+proc layout_refused {case reason} {
+  global cases
+  lassign [layout_run $case [file join $cases $case.spice]] status gds log
+  check {$status != 0} "$case: the layout script did not fail"
+  check {![file exists $gds]} "$case: a GDS was written"
+  check {[string match "*$reason*" $log]} "$case: the log does not say '$reason'"
+  puts "  refused: [lindex [regexp -inline -line "transconductor: .*$reason.*" $log] 0]"
+}
+
+test layout_missing_netlist {
+  global work
+  lassign [layout_run missing [file join $work no_such.spice]] status gds log
+  check {$status != 0} "the layout script did not fail on a missing netlist"
+  check {![file exists $gds]} "a GDS was written"
+  check {[string match "*is missing*" $log]} "the log does not say the netlist is missing"
+}
+
+test layout_garbled_width {
+  layout_refused layout_garbled_width "cannot read length '14q'"
+}
+
+test layout_multiplier_refused {
+  layout_refused layout_multiplier "M0 has m=2"
+}
+
+test layout_missing_device {
+  layout_refused layout_missing_device "M7 is not in the netlist"
+}

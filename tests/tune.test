@@ -1,0 +1,49 @@
+# Tune bench tests
+
+puts "tune bench on stand-in cells"
+
+test tune_bandwidth_hand {
+  set figures [tune standin_pole]
+  set expected [expr {[two_pole_hz 500e6 $load_pole_hz] / 1e6}]
+  near [dict get $figures bw_min_mhz] $expected [expr {0.02 * $expected}] bw_min_mhz
+  near [dict get $figures gm_ratio] [expr {1.4 / 0.8}] 0.01 gm_ratio
+  near [dict get $figures bw_change_pct] 0 0.2 bw_change_pct
+  near [dict get $figures gm_linearity_pct] 0 0.05 gm_linearity_pct
+  check {[dict get $figures gm_sign] == 1} "gm_sign is [dict get $figures gm_sign]"
+}
+
+test tune_no_fall {
+  set figures [tune standin_rising]
+  near [dict get $figures bw_min_mhz] 1 1e-6 bw_min_mhz
+  near [dict get $figures bw_change_pct] 100 1e-6 bw_change_pct
+  near [dict get $figures gm_ratio] 1 0.01 gm_ratio
+}
+
+test tune_under_floor {
+  set figures [tune standin_dead]
+  near [dict get $figures bw_min_mhz] 1 1e-6 bw_min_mhz
+  near [dict get $figures bw_change_pct] 100 1e-6 bw_change_pct
+  near [dict get $figures gm_ratio] 0 1e-9 gm_ratio
+  near [dict get $figures gm_linearity_pct] 100 1e-6 gm_linearity_pct
+}
+
+test tune_swapped_inputs {
+  set figures [tune standin_swapped]
+  check {[dict get $figures gm_sign] == -1} "gm_sign is [dict get $figures gm_sign]"
+}
+
+test tune_linearity_hand {
+  # points 1.1, 1.025, 1, 1.025, 1.1 about a flat line at 1.05
+  set figures [tune standin_bowed]
+  near [dict get $figures gm_linearity_pct] [expr {100 * 0.05 / 1.05}] 0.05 gm_linearity_pct
+}
+
+foreach order {rising falling} {
+  test tune_bw_change_$order {
+    set figures [tune standin_pole_$order]
+    set low [two_pole_hz 500e6 $load_pole_hz]
+    set high [two_pole_hz 1e9 $load_pole_hz]
+    near [dict get $figures bw_change_pct] [expr {100 * ($high - $low) / $low}] 0.5 bw_change_pct
+    near [dict get $figures bw_min_mhz] [expr {$low / 1e6}] [expr {0.02 * $low / 1e6}] bw_min_mhz
+  }
+}
