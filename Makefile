@@ -31,7 +31,8 @@ build/netlist/%.spice: xschem/%.sch xschem/transconductor.sym xschem/xschemrc
 
 layout: build/layout/transconductor.gds
 
-build/layout/transconductor.gds: layout/transconductor.tcl layout/thick_oxide.py build/netlist/transconductor.spice
+build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layout/route.tcl layout/thick_oxide.py \
+  lib/umami/netlist.tcl lib/umami/pkgIndex.tcl build/netlist/transconductor.spice
 	@mkdir -p $(@D)
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/transconductor.tcl > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
 	$(PYTHON) layout/thick_oxide.py $@

@@ -3,8 +3,11 @@
 puts "layout script inputs"
 
 # Run the layout script on a netlist of the tests, into a GDS of its own
-proc layout_run {name netlist} {
+proc layout_run {name netlist {script ""}} {
   global root work
+  if {$script eq ""} {
+    set script [file join $root layout transconductor.tcl]
+  }
   set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
   set rc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
   check {[file exists $rc]} "the kit's magicrc is missing: $rc"
@@ -14,7 +17,7 @@ proc layout_run {name netlist} {
   set ::env(LAYOUT_NETLIST) $netlist
   set ::env(LAYOUT_GDS) $gds
   set status [catch {
-    exec -ignorestderr sh -c "cd '$dir' && magic -dnull -noconsole -rcfile '$rc' '[file join $root layout transconductor.tcl]' > magic.log 2>&1"
+    exec -ignorestderr sh -c "cd '$dir' && magic -dnull -noconsole -rcfile '$rc' '$script' > magic.log 2>&1"
   }]
   unset ::env(LAYOUT_NETLIST) ::env(LAYOUT_GDS)
   set log [slurp [file join $dir magic.log]]
@@ -49,4 +52,23 @@ test layout_multiplier_refused {
 
 test layout_missing_device {
   layout_refused layout_missing_device "M7 is not in the netlist"
+}
+
+test layout_unmatched_refused {
+  layout_refused layout_unmatched "M2 differs from M1 in w"
+}
+
+# A helper that fails to load must stop Magic with an error status
+test layout_helper_missing {
+  global root work
+  set tree [file join $work layout_tree]
+  file mkdir [file join $tree layout] [file join $tree lib]
+  file copy -force [file join $root layout transconductor.tcl] [file join $root layout route.tcl] \
+    [file join $tree layout]
+  file copy -force [file join $root lib umami] [file join $tree lib]
+  lassign [layout_run helper [file join $root build netlist transconductor.spice] \
+    [file join $tree layout transconductor.tcl]] status gds log
+  check {$status != 0} "the layout script did not fail without draw.tcl"
+  check {![file exists $gds]} "a GDS was written"
+  check {[string match "*draw.tcl*no such file*" $log]} "the log does not name the missing draw.tcl"
 }

@@ -31,7 +31,7 @@ On a fresh machine, run these two commands from the project's root:
 | Folder | Contents |
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
-| `layout/` | Magic layout script, and the KLayout script that draws the one thick-oxide marker |
+| `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl, tested without Magic), and the KLayout script that draws the one thick-oxide marker |
 | `benches/` | scripts that run benches outside `signoff` |
 | `lib/umami/` | Tcl packages of the tool |
 | `signoff/` | sign-off configuration, locked limits, pending list |

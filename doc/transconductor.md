@@ -82,7 +82,7 @@ The bench's bandwidth search was compared with a hand calculation of two real po
 
 ## Layout
 
-`layout/transconductor.tcl` is a batch Magic script. It reads the sizes from `build/netlist/transconductor.spice`, draws every device with the kit's generator (`magic::gencell sg13g2::sg13_hv_nmos` and `sg13_hv_pmos`, one instance per device, the fingers of the schematic as `nf`), and places them in three rows:
+`layout/transconductor.tcl` is a batch Magic script. It reads the sizes from `build/netlist/transconductor.spice` with the package `umami::netlist`, draws every device with the kit's generator (`magic::gencell sg13g2::sg13_hv_nmos` and `sg13_hv_pmos`, one instance per device, the fingers of the schematic as `nf`), and places them in three rows:
 
 | Row | Devices, left to right |
 |---|---|
@@ -90,7 +90,9 @@ The bench's bandwidth search was compared with a hand calculation of two real po
 | middle, NMOS | M5 M6 M7 M8 |
 | top, PMOS in one n-well | M3 M12 M11 M4 |
 
-Substrate ties (p+ bars with contacts) run below, between and above the NMOS rows and down both sides; an n+ tie ring in the n-well surrounds the PMOS row. Columns on a supply go straight down to their row's tie bar on Metal1. Every other drain, source and gate is strapped on Metal3 and taken on Metal4 to a Metal5 trunk of its net; trunks of pins run to the cell edge, where the pin is labelled on Metal5 (VDD and VSS on the Metal1 tie bars). Net D is drawn as two trunks, one for M6 and M7 and one for M11 and M12, joined by a single Metal4 link wire, so that the fault `link_ratio` can open it. After Magic writes the GDS, `layout/thick_oxide.py` (KLayout Python) adds one ThickGateOx rectangle in the top cell over the per-device markers, so one marker covers every device, and fails unless the merged marker is one polygon.
+Substrate ties (p+ bars with contacts) run below, between and above the NMOS rows and down both sides; an n+ tie ring in the n-well surrounds the PMOS row. Columns on a supply go straight down to their row's tie bar on Metal1. Every other drain, source and gate is strapped on Metal3 and taken on Metal4 to a Metal5 trunk of its net; trunks of pins run to the cell edge, where the pin is labelled on Metal5 (VDD and VSS on the Metal1 tie bars). Net D is drawn as two trunks, one for M6 and M7 and one for M11 and M12, joined by a single Metal4 link wire. The link is drawn by its own step of the script (`link_net_d`), so that the fault `link_ratio` opens it by leaving out one call. The trunk heights and column positions are chosen by `layout/route.tcl`, which makes no Magic call and is tested in plain `tclsh` (`tests/route.test`), and the Magic drawing helpers are in `layout/draw.tcl`. After Magic writes the GDS, `layout/thick_oxide.py` (KLayout Python) adds one ThickGateOx rectangle in the top cell over the per-device markers, so one marker covers every device, and fails unless the merged marker is one polygon.
+
+The script refuses a netlist that it cannot draw as planned, and stops with the reason before any GDS is written. It refuses a device with `m` other than 1 (fingers are drawn as `nf`), a planned device that the netlist lacks, a device that has no place in the floorplan, and a matched group whose members differ in model, `w`, `l`, `ng` or `m`. The matched groups are M1/M2, M3/M4, M5/M6/M7/M8, M9/M10 and M11/M12.
 
 Matched placement (common centroid, dummies), the closed guard ring and the shielded VC line come later (pending `umami:common_centroid`).
 
