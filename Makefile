@@ -1,5 +1,8 @@
 # umami-gm build
 
+# Delete a target whose recipe fails, because Magic writes the GDS before the marker step runs
+.DELETE_ON_ERROR:
+
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 KIT := $(PDK_ROOT)/$(PDK)/libs.tech

@@ -6,66 +6,144 @@ package require umami::bench
 
 set ::env(PDK) ihp-sg13g2
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-set work [file join $root build margins]
-set names {m12_margin_v m9_margin_v m3_margin_v m1_margin_v m1_vgt_v steering_margin idd_ua}
+set names {m12_margin_v m9_margin_v m3_margin_v m1_margin_v m1_vgt_v steering_margin idd_ua
+  imbalance_pct k35_root_min k35_root_max}
+set usage "usage: tclsh benches/margins.tcl ?-out FOLDER? ?CORNER ...?"
+
+proc refuse {message} {
+  puts stderr "margins: $message"
+  exit 1
+}
 
 proc slurp {path} {
+  if {![file isfile $path]} {
+    refuse "$path is missing"
+  }
   set handle [open $path]
   set text [read $handle]
   close $handle
   return $text
 }
 
-# read the corners of the specification
-set corners {}
+# Read the command line
+set work [file join $root build margins]
+set wanted {}
+while {[llength $argv]} {
+  set argv [lassign $argv word]
+  switch -glob -- $word {
+    -out {
+      if {![llength $argv]} {
+        refuse "-out needs a folder\n$usage"
+      }
+      set argv [lassign $argv work]
+      set work [file normalize $work]
+    }
+    -* {
+      refuse "unknown option $word\n$usage"
+    }
+    default {
+      lappend wanted $word
+    }
+  }
+}
+
+# Read the corners of the specification
+set corners [dict create]
 set limits [slurp [file join $root signoff transconductor.limits.toml]]
 foreach block [lrange [split [regsub -all {\[\[corner\]\]} $limits "\x01"] "\x01"] 1 end] {
   set block [lindex [split [regsub -all {\n\[} $block "\x02\["] "\x02"] 0]
   foreach key {name process vdd temp} {
-    if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?" $block -> value]} {
-      error "corner block without $key: $block"
+    if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value]} {
+      refuse "corner block without a readable $key: [string trim $block]"
     }
     set corner($key) $value
   }
-  lappend corners [list $corner(name) $corner(process) $corner(vdd) $corner(temp)]
+  foreach key {vdd temp} {
+    if {![string is double -strict $corner($key)]} {
+      refuse "corner $corner(name): $key is '$corner($key)', not a number"
+    }
+  }
+  if {![regexp {^[a-z]+$} $corner(process)]} {
+    refuse "corner $corner(name): process is '$corner(process)'"
+  }
+  dict set corners $corner(name) [list $corner(process) $corner(vdd) $corner(temp)]
 }
-if {[llength $corners] != 7} {
-  error "expected seven corners in the limits, found [llength $corners]"
+if {[dict size $corners] != 7} {
+  refuse "expected seven corners in the limits, found [dict size $corners]"
 }
 
-# run the operating-point bench at each corner
+# Keep the corners asked for, in the order of the limits
+if {![llength $wanted]} {
+  set wanted [dict keys $corners]
+}
+foreach name $wanted {
+  if {![dict exists $corners $name]} {
+    refuse "unknown corner $name; the limits name [join [dict keys $corners] {, }]"
+  }
+}
+set chosen {}
+foreach name [dict keys $corners] {
+  if {$name in $wanted} {
+    lappend chosen $name
+  }
+}
+
+# Run the operating-point bench at each corner
 set bench [slurp [file join $root build netlist op_tb.spice]]
 set rows {}
-foreach entry $corners {
-  lassign $entry name process vdd temp
-  puts "corner $name"
+foreach name $chosen {
+  lassign [dict get $corners $name] process vdd temp
+  puts "corner $name: mos_$process, vdd $vdd V, $temp C"
   set deck $bench
   if {![regsub -line {^\.lib cornerMOShv\.lib mos_tt$} $deck ".lib cornerMOShv.lib mos_$process" deck]} {
-    error "op_tb.spice has no corner section to set"
+    refuse "op_tb.spice has no corner section to set"
   }
-  regsub {\n\.end\s*$} $deck "\n.param vdd=$vdd\n.temp $temp\n.end\n" deck
+  if {![regsub {\n\.end\s*$} $deck "\n.param vdd=$vdd\n.temp $temp\n.end\n" deck]} {
+    refuse "op_tb.spice has no .end line"
+  }
   set folder [file join $work $name]
   file mkdir $folder
   set path [file join $folder op_tb.spice]
   set handle [open $path w]
   puts -nonewline $handle $deck
   close $handle
-  set figures [umami::bench::run $path [file join $folder run] $names [file join $kit .spiceinit]]
+  if {[catch {umami::bench::run $path [file join $folder run] $names [file join $kit .spiceinit]} figures]} {
+    refuse $figures
+  }
   lappend rows [list $name $figures]
 }
 
-# write the table
-set table "| Corner | M12 Vsd - Vdsat (V) | M9, M10 Vds - Vdsat (V) | Steering margin | M3, M4 Vsd - Vdsat at full input (V) | M1, M2 Vgs - Vth at full input (V) | M1, M2 Vds - Vdsat (V) | Supply (uA) |\n"
-append table "|---|---|---|---|---|---|---|---|\n"
+# Write the table
+set columns {
+  m12_margin_v {M12 Vsd - Vdsat (V)} %.3f
+  m9_margin_v {M9, M10 Vds - Vdsat (V)} %.3f
+  steering_margin {Steering margin} %.3f
+  m3_margin_v {M3, M4 Vsd - Vdsat at full input (V)} %.3f
+  m1_vgt_v {M1, M2 Vgs - Vth at full input (V)} %.3f
+  m1_margin_v {M1, M2 Vds - Vdsat (V)} %.3f
+  idd_ua {Supply (uA)} %.0f
+  imbalance_pct {Output imbalance at rest (%)} %.2f
+  k35_root_min {sqrt(k3/k5) least} %.3f
+  k35_root_max {sqrt(k3/k5) greatest} %.3f
+}
+set header "| Corner"
+set rule "|---"
+foreach {key title format} $columns {
+  append header " | $title"
+  append rule "|---"
+}
+set table "$header |\n$rule|\n"
 foreach row $rows {
   lassign $row name figures
   append table "| $name"
-  foreach key {m12_margin_v m9_margin_v steering_margin m3_margin_v m1_vgt_v m1_margin_v} {
-    append table [format " | %.3f" [dict get $figures $key]]
+  foreach {key title format} $columns {
+    append table [format " | $format" [dict get $figures $key]]
   }
-  append table [format " | %.0f |\n" [dict get $figures idd_ua]]
+  append table " |\n"
 }
+file mkdir $work
 set handle [open [file join $work margins.md] w]
 puts -nonewline $handle $table
 close $handle
 puts -nonewline $table
+puts "wrote [file join $work margins.md]"

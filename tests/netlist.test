@@ -21,3 +21,84 @@ test netlist_benches_top_level {
     check {$header eq {} || $header eq ".subckt transconductor"} "$bench defines $header"
   }
 }
+
+package require umami::netlist
+
+proc matched_faults {path} {
+  return [umami::netlist::check_matched [umami::netlist::read_cell $path]]
+}
+
+# A case must give a fault with this reason, and no fault that blames another device
+proc matched_refused {case reason {innocent {}}} {
+  global cases
+  set faults [matched_faults [file join $cases $case.spice]]
+  check {[llength $faults] > 0} "$case: no fault found"
+  check {[lsearch -glob $faults $reason] >= 0} "$case: no fault says '$reason': $faults"
+  foreach name $innocent {
+    check {[lsearch -glob $faults "$name differs*"] < 0} "$case: $name is blamed: $faults"
+  }
+  puts "  $case: [join $faults {; }]"
+}
+
+test netlist_matched_cell {
+  set path [file join $root build netlist transconductor.spice]
+  set devices [umami::netlist::read_cell $path]
+  check {[dict size $devices] == 13} "the cell has [dict size $devices] devices, not 13"
+  set faults [umami::netlist::check_matched $devices]
+  check {$faults eq {}} "the cell is not matched: $faults"
+}
+
+# One 5 nm grid step apart is a mismatch, the same width in other units is not
+test netlist_matched_tolerance {
+  set devices [umami::netlist::read_cell [file join $root build netlist transconductor.spice]]
+  dict set devices M6 w [umami::netlist::to_microns 8000n]
+  set faults [umami::netlist::check_matched $devices]
+  check {$faults eq {}} "8000n against 8u gave $faults"
+  dict set devices M6 w 8.005
+  set faults [umami::netlist::check_matched $devices]
+  check {$faults eq [list "M6 differs from M5/M7/M8 in w (8.005 against 8)"]} "8.005 um against 8 um gave $faults"
+}
+
+test netlist_matched_model {
+  set devices [umami::netlist::read_cell [file join $root build netlist transconductor.spice]]
+  dict set devices M4 model sg13_hv_nmos
+  set faults [umami::netlist::check_matched $devices]
+  check {$faults eq [list "group M3/M4 differs in model: M3 sg13_hv_pmos, M4 sg13_hv_nmos"]} "gave $faults"
+}
+
+test netlist_matched_width {
+  matched_refused matched_width "M8 differs from M5/M6/M7 in w (10 against 8)" {M5 M6 M7}
+}
+
+test netlist_matched_length {
+  matched_refused matched_length "group M9/M10 differs in l: M9 1, M10 2"
+}
+
+test netlist_matched_fingers {
+  matched_refused matched_fingers "group M11/M12 differs in ng: M11 4, M12 2"
+}
+
+test netlist_matched_halved {
+  matched_refused matched_halved "group M5/M6/M7/M8 differs in w: M5 8, M6 4, M7 4, M8 8"
+}
+
+test netlist_matched_first_odd {
+  matched_refused matched_first_odd "M5 differs from M6/M7/M8 in w (6 against 8)" {M6 M7 M8}
+}
+
+test netlist_matched_missing_device {
+  matched_refused layout_missing_device "M7 of group M5/M6/M7/M8 is not in the netlist"
+}
+
+test netlist_matched_missing_file {
+  set status [catch {matched_faults [file join $work no_such.spice]} message]
+  check {$status == 1} "a missing netlist was read"
+  check {[string match "*is missing*" $message]} "wrong reason: $message"
+}
+
+test netlist_matched_garbled_length {
+  set status [catch {matched_faults [file join $cases matched_garbled_length.spice]} message]
+  check {$status == 1} "a garbled length was read"
+  check {[string match "*matched_garbled_length.spice:*: M9: cannot read length '1q'" $message]} "wrong reason: $message"
+  puts "  refused: $message"
+}

@@ -47,3 +47,12 @@ foreach order {rising falling} {
     near [dict get $figures bw_min_mhz] [expr {$low / 1e6}] [expr {0.02 * $low / 1e6}] bw_min_mhz
   }
 }
+
+# Gm negative at one end of the VC range and positive at the other, in both orders
+foreach {case first last} {standin_sign_change -25 50 standin_sign_change_mirror 50 -25} {
+  test tune_$case {
+    set figures [tune $case]
+    check {[dict get $figures gm_sign] == -1} "gm_sign is [dict get $figures gm_sign]"
+    near [dict get $figures gm_ratio] [expr {abs(double($last) / $first)}] 0.01 gm_ratio
+  }
+}

@@ -87,6 +87,8 @@ let m1 = vector(6)
 let vgt1 = vector(6)
 let steering = vector(2)
 let idd = vector(2)
+let imbalance = vector(2)
+let k35 = vector(2)
 
 let n = 0
 let rest = 0
@@ -123,10 +125,14 @@ foreach vcontrol 1.3 1.9
       let vgt1[n] = vgt2_now
     end
 
-    * steering and supply at rest only
+    * steering, supply, output balance and gm3 / gm5 at rest only
     if $vdiff = 0
       let steering[rest] = sqrt(2) * @n.x1.xm3.nsg13_hv_pmos[vgt] / 0.2
       let idd[rest] = -i(vdd)
+      let iout_p = i(vlp)
+      let iout_n = i(vln)
+      let imbalance[rest] = 200 * abs(iout_p - iout_n) / (iout_p + iout_n)
+      let k35[rest] = @n.x1.xm3.nsg13_hv_pmos[gm] / @n.x1.xm5.nsg13_hv_nmos[gm]
       let rest = rest + 1
     end
     let n = n + 1
@@ -140,6 +146,9 @@ let m1_margin_v = vecmin(m1)
 let m1_vgt_v = vecmin(vgt1)
 let steering_margin = vecmin(steering)
 let idd_ua = vecmax(idd) * 1e6
+let imbalance_pct = vecmax(imbalance)
+let k35_root_min = vecmin(k35)
+let k35_root_max = vecmax(k35)
 echo m12_margin_v = $&m12_margin_v
 echo m9_margin_v = $&m9_margin_v
 echo m3_margin_v = $&m3_margin_v
@@ -147,5 +156,8 @@ echo m1_margin_v = $&m1_margin_v
 echo m1_vgt_v = $&m1_vgt_v
 echo steering_margin = $&steering_margin
 echo idd_ua = $&idd_ua
+echo imbalance_pct = $&imbalance_pct
+echo k35_root_min = $&k35_root_min
+echo k35_root_max = $&k35_root_max
 .endc
 "}

@@ -111,7 +111,23 @@ proc umami::netlist::read_cell {path {cell transconductor}} {
   return $devices
 }
 
-# List every device of a matched group that differs from the group's first
+# Show a value as written, numbers without rounding noise
+proc umami::netlist::shown {value} {
+  if {[string is double -strict $value]} {
+    return [format %g $value]
+  }
+  return $value
+}
+
+proc umami::netlist::same {first second} {
+  if {$first eq $second} {
+    return 1
+  }
+  return [expr {[string is double -strict $first] && [string is double -strict $second]
+    && abs($first - $second) < 1e-6}]
+}
+
+# List every device of a matched group that differs from the rest of its group
 proc umami::netlist::check_matched {devices {groups {}}} {
   variable matched_groups
   if {$groups eq {}} {
@@ -119,24 +135,52 @@ proc umami::netlist::check_matched {devices {groups {}}} {
   }
   set faults {}
   foreach group $groups {
-    set reference [lindex $group 0]
+    set present {}
     foreach name $group {
-      if {![dict exists $devices $name]} {
+      if {[dict exists $devices $name]} {
+        lappend present $name
+      } else {
         lappend faults "$name of group [join $group /] is not in the netlist"
       }
     }
-    if {![dict exists $devices $reference]} {
-      continue
-    }
-    foreach name [lrange $group 1 end] {
-      if {![dict exists $devices $name]} {
+
+    foreach key {model w l ng m} {
+      # sort the devices by value
+      set holders [dict create]
+      foreach name $present {
+        set value [dict get $devices $name $key]
+        foreach seen [dict keys $holders] {
+          if {[same $seen $value]} {
+            set value $seen
+            break
+          }
+        }
+        dict lappend holders $value $name
+      }
+      if {[dict size $holders] < 2} {
         continue
       }
-      foreach key {model w l ng m} {
-        set want [dict get $devices $reference $key]
-        set have [dict get $devices $name $key]
-        if {$have ne $want && !([string is double -strict $have] && abs($have - $want) < 1e-6)} {
-          lappend faults "$name differs from $reference in $key ($have against $want)"
+
+      # A value held by more than half the group is the reference. The first device
+      # is not taken as the reference, so that an odd first device is the one named.
+      set reference {}
+      dict for {value names} $holders {
+        if {2 * [llength $names] > [llength $present]} {
+          set reference [list $value $names]
+        }
+      }
+      if {$reference eq {}} {
+        set listing [lmap name $present {string cat $name " " [shown [dict get $devices $name $key]]}]
+        lappend faults "group [join $group /] differs in $key: [join $listing {, }]"
+        continue
+      }
+      lassign $reference want others
+      dict for {value names} $holders {
+        if {$value eq $want} {
+          continue
+        }
+        foreach name $names {
+          lappend faults "$name differs from [join $others /] in $key ([shown $value] against [shown $want])"
         }
       }
     }

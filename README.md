@@ -49,4 +49,6 @@ On a fresh machine, run these two commands from the project's root:
 | `make test` | runs `tests/run.tcl` |
 | `make clean` | removes `build/` |
 
+The margins script also runs a few corners into a folder of your choice, for example `tclsh benches/margins.tcl -out build/x tt_m40 tt_125`. With no corner named it runs all seven corners of the specification into `build/margins`, and it stops with exit status 1 on a corner name that the specification does not hold.
+
 CI runs `.ci/run`, which installs tcllib, runs `make test`, builds the netlists and the layout, runs `signoff` whole and prints the pending list.
