@@ -82,7 +82,7 @@ Cases from the second review
 Review of the interpolator rules
 --------------------------------
 
-The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so before they landed a search for cases that they fail was run on them, apart from their writing, and its cases are below. The figures below come from the ideal-element ngspice decks of two cells (R = 1.8, 0.32 ns load, 25 MHz) that the review ran; V4 names a gap in the rules' wording rather than a simulated failure. Those decks were not kept in the repository, so their figures cannot be rerun from it; the interpolator bench is to carry each case when it is built.
+The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so before they landed a search for cases that they fail was run on them, apart from their writing, and its cases are below. The review ran ideal-element ngspice decks of two cells (R = 1.8, 0.32 ns load, 25 MHz), which were not kept. V1, V2, V3, V5 and V6 are now cases of ``tests/cases/interp_clocks.spice``, and their figures below are those that the named tests print. The figures of V7 and V8 are still those of the review's decks and cannot be rerun from the repository. V4 names a gap in the rules' wording rather than a simulated failure. Where a test reads other than the review did, ``doc/interpolator.md`` gives both. The interpolator bench is to carry each case when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -94,35 +94,35 @@ The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so be
      - Fix
      - Covered by
    * - V1
-     - A sine bench passes a system whose clocks are square: trapezoid clocks gave a largest-over-mean step of 1.22 with 10 ns edges and 13.1 with 1 ns edges.
+     - A sine bench passes a system whose clocks are square. Trapezoid clocks give a largest-over-mean step of 1.22 with 10 ns edges and 13.15 with 1 ns edges.
      - high
      - The datasheet states that the inputs must be sines, and the bench drives the waveform the system delivers; square clocks need an edge-shaping stage in the block.
-     - rule 1 of ``doc/interpolator.md``; pending ``umami:interp_step_ratio``
+     - test ``interp_trapezoid_edges``; rule 1 of ``doc/interpolator.md``; pending ``umami:interp_step_ratio``
    * - V2
-     - 0.4 V peak-to-peak lies near the pair's full-switching edge: 0.2 V peak gave a step ratio of 1.13, 0.3 V peak gave 4.96.
+     - 0.4 V peak-to-peak lies near the full-switching edge of a pair that steers fully at 0.2 V. With square-law cells of that kind, 0.2 V peak gives a step ratio of 1.13 and 0.3 V peak gives 4.99.
      - high
      - Run the bench also at 0.5 and 1.5 times the amplitude, and state the range in the datasheet.
-     - rule 2; pending ``umami:interp_step_ratio``
+     - test ``interp_amplitude_near_full_switching``; rule 2; pending ``umami:interp_step_ratio``
    * - V3
-     - In a plain ngspice code sweep, ``alterparam`` and ``reset`` draw new agauss values at each reset (a resistor read 1156.6, 906.8, 905.7 and 999.4 ohm), so a 2 % Gm mismatch gave a -0.46 degree step and pi_monotonic read 0 on a good design.
+     - In a plain ngspice code sweep, ``alterparam`` and ``reset`` draw new agauss values at each reset (the Gm factor of cell A spreads over 0.063 across the codes), so a 2 % Gm mismatch with seed 3 gives a -0.45 degree step and monotonic reads 0 on a good design. With ``setseed`` before each reset the draw holds and every step is positive.
      - high
      - signoff keeps a run's mismatch across ``alterparam`` and ``reset``, so the bench sweeps the codes in one run; any own run calls ``setseed`` before each reset and prints one mismatch parameter per code.
-     - rule 3; pending ``umami:interp_step_ratio``
+     - tests ``interp_mismatch_redrawn_at_reset`` and ``interp_mismatch_held_by_setseed``; rule 3; pending ``umami:interp_step_ratio``
    * - V4
      - The sign of the phase and which cell code 0 favours were undefined, so two correct benches could disagree in sign.
      - medium
      - VQ = sin(wt - 90 degrees), code 0 makes cell A strongest, phase = (t_out - t_in) f 360 modulo 360.
      - rule 4
    * - V5
-     - A ratio has no scale: R = 1.01 spans 0.58 degrees with a step ratio of 1 and passes.
+     - A ratio has no scale. R = 1.01 spans 0.570 degrees with a step ratio of 1.02 and passes.
      - medium
      - A goal holds the span at 18.9 degrees or more, the span of the least ratio that the specification allows.
-     - rule 5; pending ``umami:interp_step_ratio``
+     - test ``interp_span_gives_scale``; rule 5; pending ``umami:interp_step_ratio``
    * - V6
-     - With no bound on the transient step, a 10 ns step moved the DNL by 0.51.
+     - With no bound on the transient step, the DNL moves. The review read 0.51 for a 10 ns step. With a maximum step of 10 ns the test reads a largest DNL of 75.7 against 0.0003 at 40 ps, because several crossings are read a period away.
      - medium
      - Maximum step T/1000, 40 ps at 25 MHz.
-     - rule 7
+     - test ``interp_time_step_moves_dnl``; rule 7
    * - V7
      - A zero or negative mean step makes the ratio NaN or negative (-30 read as a pass), and a near-duplicate code passes at a ratio of 1.998.
      - low
