@@ -37,7 +37,10 @@ layout: build/layout/transconductor.gds
 build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layout/route.tcl layout/thick_oxide.py \
   lib/umami/netlist.tcl lib/umami/pkgIndex.tcl build/netlist/transconductor.spice
 	@mkdir -p $(@D)
+	@# Remove the old GDS first, because Magic exits with status 0 after an error outside a catch
+	rm -f $@
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/transconductor.tcl > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
+	@test -s $@ || { tail -40 $(@D)/magic.log; echo "$@ was not written"; exit 1; }
 	$(PYTHON) layout/thick_oxide.py $@
 
 signoff: netlists layout

@@ -1,10 +1,10 @@
 Design review
 =============
 
-Each finding below is a case in which the plan, as first written, would have built a cell or a check that fails or passes wrongly. The table gives the failing case, its severity, the fix, and the test, run or pending row that covers it. A pending row is in ``signoff/pending``.
+Each row is a case in which the design or its checks, as first written, would have built a cell or a check that fails or passes wrongly. The table gives the failing case, its severity, the fix, and the test, run or pending row that covers it. A pending row is in ``signoff/pending``. A figure in the table comes from a test of ``make test`` or a run named in the row. A case whose bench is not built yet is stated without figures, and its bench must carry it.
 
-Findings on the plan
---------------------
+Findings on the design
+----------------------
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ Findings on the plan
      - Fix
      - Covered by
    * - R1
-     - The bare pole of eq. 5 read 24 to 28 % above the simulated bandwidth of a 6/1 um cell, and 47 % with 3 fF of wiring, against the 20 % prediction row.
+     - The bare pole at X and Y ("CMOS variable transconductance circuit with constant bandwidth", section "Operation of linear transconductor") leaves out the output pole and the wiring at X and Y, so a prediction from it reads high. The wiring alone lowers the bandwidth of the extracted cell by 26 to 29 % against the schematic at every corner (``signoff run`` in ``doc/transconductor.md``), more than the 20 % of the prediction row.
      - high
      - Predict the -3 dB point of two poles, X with its wiring and the output node, and keep the bare pole as its own column.
      - pending ``transconductor:spec:bw_prediction`` and ``umami:predict``
@@ -26,20 +26,20 @@ Findings on the plan
      - Netlist the cell alone with ``top_is_subckt`` set and the benches without it.
      - tests ``netlist_cell_subckt`` and ``netlist_benches_top_level``, and the lvs check of ``signoff run``
    * - R3
-     - Widening the input pair four times raised THD at mid VC to at most 0.98 %, under the 1 % row, while it raised Gm about twice.
+     - Widening the input pair four times doubles the gain from the input to X and Y, and Gm with it, while THD at mid VC can stay under the 1 % row, so a fault meant for the thd row may pass it. The THD figures wait for the thd bench.
      - high
      - Two fault entries, one caught by the thd row and one by gm_prediction, each run on a patched copy at every corner before it lands.
      - pending ``umami:fault_k3k5_thd`` and ``umami:fault_k3k5_gm``
    * - R4
-     - The first sketch's 1.5/1 um input pair left M12 about 10 mV of Vsd at tt and 27 C, so its figures came from a cell outside its headroom.
+     - An input pair of 1.5/1 um, as first sketched, leaves M12 out of saturation. In the present cell with M3 and M4 at 1.5/1 um, M12 reads -0.173 V of Vsd over Vdsat at tt and 27 C (test ``op_first_sketch_pair``), so any figure of such a cell comes from outside its headroom.
      - medium
      - Hand sizes that meet every line of the headroom budget at every corner and both ends of VC.
-     - ``make margins``, table in ``doc/transconductor.md``, tests ``op_m12_hand`` and ``op_tail_both_orders``
+     - ``make margins``, table in ``doc/transconductor.md``, tests ``op_m12_hand``, ``op_tail_both_orders`` and ``op_first_sketch_pair``
    * - R5
-     - M1 and M2 at 1.4/1 um drew 530 uA with a ratio of 1.48 at ff and -40 C, and narrowing VC met the current only at a ratio of 1.40.
+     - M1 and M2 at 1.4/1 um draw 533 uA at ff and -40 C (test ``op_first_sketch_output_pair``), above the 500 uA supply row, and a narrower VC range that meets the current leaves the tuning ratio at its limit.
      - medium
      - Keep the VC range, choose L1 for the ratio at the cold corners and k1 for the supply, and check both at every corner.
-     - gm_tuning_ratio row of ``signoff run`` at every corner; pending ``transconductor:spec:supply_current`` for the supply bench
+     - gm_tuning_ratio row of ``signoff run`` at every corner; test ``op_first_sketch_output_pair``; pending ``transconductor:spec:supply_current`` for the supply bench
    * - R6
      - With the M6/M7-to-M11 link open, the response never falls by 3 dB, so a search that prints the top of the sweep passes the dead cell, and a sign check that stops the bench voids the fault.
      - medium
@@ -82,7 +82,7 @@ Cases from the second review
 Review of the interpolator rules
 --------------------------------
 
-The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so before they landed a search for cases that they fail was run on them, apart from their writing, and its cases are below. The review ran ideal-element ngspice decks of two cells (R = 1.8, 0.32 ns load, 25 MHz), which were not kept. V1, V2, V3, V5 and V6 are now cases of ``tests/cases/interp_clocks.spice``, and their figures below are those that the named tests print. The figures of V7 and V8 are still those of the review's decks and cannot be rerun from the repository. V4 names a gap in the rules' wording rather than a simulated failure. Where a test reads other than the review did, ``doc/interpolator.md`` gives both. The interpolator bench is to carry each case when it is built.
+The clock and step-ratio rules of ``doc/interpolator.md`` add to the design, so before they landed a search for cases that they fail was run on them, apart from their writing. Its cases are below. The figures are those that the named tests of ``make test`` print on ``tests/cases/interp_clocks.spice``, two ideal cells with R = 1.8 into a 0.32 ns load at 25 MHz. V4, V7 and V8 are gaps in the wording of the rules and carry no figure. The interpolator bench must carry each case when it is built.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so be
      - Run the bench also at 0.5 and 1.5 times the amplitude, and state the range in the datasheet.
      - test ``interp_amplitude_near_full_switching``; rule 2; pending ``umami:interp_step_ratio``
    * - V3
-     - In a plain ngspice code sweep, ``alterparam`` and ``reset`` draw new agauss values at each reset (the Gm factor of cell A spreads over 0.063 across the codes), so a 2 % Gm mismatch with seed 3 gives a -0.45 degree step and monotonic reads 0 on a good design. With ``setseed`` before each reset the draw holds and every step is positive.
+     - In a plain ngspice code sweep, ``alterparam`` and ``reset`` draw new agauss values at each reset, and the Gm factor of cell A spreads over 0.063 across the codes. A 2 % Gm mismatch with seed 3 then gives a step of -0.45 degrees, and monotonic reads 0 on a good design. With ``setseed`` before each reset the draw holds and every step is positive.
      - high
      - signoff keeps a run's mismatch across ``alterparam`` and ``reset``, so the bench sweeps the codes in one run; any own run calls ``setseed`` before each reset and prints one mismatch parameter per code.
      - tests ``interp_mismatch_redrawn_at_reset`` and ``interp_mismatch_held_by_setseed``; rule 3; pending ``umami:interp_step_ratio``
@@ -119,12 +119,12 @@ The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so be
      - A goal holds the span at 18.9 degrees or more, the span of the least ratio that the specification allows.
      - test ``interp_span_gives_scale``; rule 5; pending ``umami:interp_step_ratio``
    * - V6
-     - With no bound on the transient step, the DNL moves. The review read 0.51 for a 10 ns step. With a maximum step of 10 ns the test reads a largest DNL of 75.7 against 0.0003 at 40 ps, because several crossings are read a period away.
+     - With no bound on the transient step, the measured phase depends on the step. A maximum step of 10 ns reads several crossings a period away, and the largest DNL is 75.7 against 0.0003 at 40 ps.
      - medium
      - Maximum step T/1000, 40 ps at 25 MHz.
      - test ``interp_time_step_moves_dnl``; rule 7
    * - V7
-     - A zero or negative mean step makes the ratio NaN or negative (-30 read as a pass), and a near-duplicate code passes at a ratio of 1.998.
+     - A zero or negative mean step makes the ratio undefined or negative, and a negative ratio passes a bound of 2 or less. A code that nearly repeats its neighbour also passes the bound.
      - low
      - step_ratio fails unless every step and the mean are above zero; the least step over the mean is held at 0.5 or more.
      - rule 6; pending ``umami:interp_step_ratio``
@@ -134,12 +134,52 @@ The clock and step-ratio rules of ``doc/interpolator.md`` change the plan, so be
      - Take t_out - t_in inside ngspice.
      - rule 4
    * - V9
-     - The plan gives a span of 29 degrees at R = 1.8; atan(1.8) - atan(1/1.8) is 31.9 degrees, and the sine case reads 31.89.
+     - A span of 29 degrees at R = 1.8, as first written, is a slip. atan(1.8) - atan(1/1.8) is 31.9 degrees, and the sine case reads 31.89.
      - low
-     - ``doc/interpolator.md`` uses 31.9 degrees; the plan's 21 degrees at R = 1.45 holds (20.8).
+     - ``doc/interpolator.md`` uses 31.9 degrees.
      - test ``interp_sine_even_steps``
 
-The review also tried cases that held up and are not listed: wrap-around of the phase past 360 degrees, counting of rising crossings, a pole common to both cells, an input offset, and compression at the nominal amplitude, none of which moved a gated figure; and the step-ratio goal does catch the square case (13.6).
+The search also tried cases that held up and are not listed (wrap-around of the phase past 360 degrees, counting of rising crossings, a pole common to both cells, an input offset). The step-ratio goal catches the square case with a ratio of 13.6 (test ``interp_square_caught_by_step_ratio``).
+
+Slips that passed the first checks
+----------------------------------
+
+Each case below is a single slip planted in a copy of the sources that passed ``make test``, ``make netlists layout`` and ``signoff run`` as they stood at the time. Each is now caught by ``make test`` on a copy with that slip. Row S4 keeps the number that the same case has among the findings on the architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - M2 widened alone from 2 um to 4 um passes LVS, because schematic and layout agree, and every tune row. Gm reads high and the output currents differ by 66 % at zero input.
+     - high
+     - Check that each matched group of the cell netlist has equal model, w, l, ng and m. Print the output imbalance at zero input from the operating-point bench. The layout script refuses an unmatched netlist.
+     - tests ``netlist_matched_cell``, ``netlist_matched_width``, ``netlist_matched_length``, ``netlist_matched_fingers``, ``op_imbalance_clean``, ``op_imbalance_m2_wide``, ``op_imbalance_m1_wide`` and ``layout_unmatched_refused``
+   * - S4
+     - M6 and M7 at 4 um against 8 um for M5 and M8 keep each pair equal inside and pass LVS and every tune row, while X no longer sits at VC. At ss and 125 C the M9 and M10 margin falls from 0.063 V to -0.033 V.
+     - high
+     - M5 to M8 form one matched group, and a case with M6 and M7 halved must fail.
+     - tests ``netlist_matched_halved``, ``netlist_matched_first_odd`` and ``op_m6m7_halved_ss_125``
+   * - D2
+     - With ``.temp`` dropped from the margins script, every corner runs at 27 C and the margins table is wrong, while every test passes.
+     - medium
+     - Run the margins script at two corners of different temperature in a test, and check that the supply current falls and the M1 overdrive rises with temperature.
+     - test ``margins_temperature_sense``
+   * - D3
+     - ``vecmax`` in place of ``vecmin`` in the sign figure of the tune bench passes every test, because no stand-in cell changes sign inside the VC range.
+     - medium
+     - Two stand-in cells whose Gm changes sign inside the range, one in each direction, must read ``gm_sign = -1``.
+     - tests ``tune_standin_sign_change`` and ``tune_standin_sign_change_mirror``
+   * - D4
+     - A failed ``make layout`` left the GDS of the failed run in place, and a later ``signoff run`` judged that stale file. Magic also exits with status 0 after an error outside a ``catch``.
+     - medium
+     - The Makefile deletes a target whose recipe fails (``.DELETE_ON_ERROR``), removes the GDS before Magic runs and fails unless Magic writes a new one.
+     - tests ``make_failed_marker_leaves_no_gds`` and ``make_failed_layout_leaves_no_gds``
 
 Other findings
 --------------
@@ -154,9 +194,9 @@ Other findings
      - Fix
      - Covered by
    * - P1
-     - The plan's text says fourteen transistors, but its table names thirteen, M0 to M12; a check for fourteen would fail a correct cell.
+     - A first description of the cell counted fourteen transistors, while its device table names thirteen (M0 to M12). A check for fourteen would fail a correct cell.
      - low
-     - The cell has the thirteen of the table.
+     - The cell has the thirteen devices of the table.
      - lvs check of ``signoff run`` (13 devices and 8 ports match)
    * - P2
      - Magic writes a ThickGateOx shape for each device, and the rows lie too far apart for them to merge, so the cell had two thick-oxide markers.

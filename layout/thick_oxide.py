@@ -1,12 +1,4 @@
-"""Draw one thick-oxide marker over every device of a Magic-written cell.
-
-Magic's GDS output gives each device its own ThickGateOx shape, so a cell
-of several rows ends with several.  This adds one rectangle in the top cell
-over the bounding box of those shapes, so that the merged marker is one
-polygon, and fails where the file holds no ThickGateOx at all.
-
-Usage: python3 layout/thick_oxide.py CELL.gds
-"""
+# Thick-oxide marker
 
 import sys
 
@@ -16,6 +8,8 @@ THICK_OXIDE = (44, 0)
 
 
 def main(path):
+    # Cover every device with one rectangle, because Magic writes one
+    # ThickGateOx shape per device and the rows lie too far apart to merge.
     layout = db.Layout()
     layout.read(path)
     tops = layout.top_cells()

@@ -55,7 +55,7 @@ test layout_missing_device {
 }
 
 test layout_unmatched_refused {
-  layout_refused layout_unmatched "M2 differs from M1 in w"
+  layout_refused layout_unmatched "group M1/M2 differs in w"
 }
 
 # A helper that fails to load must stop Magic with an error status

@@ -25,7 +25,7 @@ proc make_copy {name} {
   set dir [file join $work $name]
   file delete -force $dir
   file mkdir $dir
-  foreach path {Makefile xschem layout} {
+  foreach path {Makefile xschem layout lib} {
     file copy [file join $root $path] [file join $dir $path]
   }
   lassign [make_run $dir build/netlist/transconductor.spice] status output
@@ -48,4 +48,19 @@ test make_marker_control {
   lassign [make_run $dir build/layout/transconductor.gds PYTHON=python3] status output
   check {$status == 0} "make failed: $output"
   check {[file size [file join $dir build layout transconductor.gds]] > 0} "no GDS was written"
+}
+
+# Break the layout script outside its catch, which Magic survives with status 0
+test make_failed_layout_leaves_no_gds {
+  set dir [make_copy make_stale]
+  lassign [make_run $dir build/layout/transconductor.gds] status output
+  check {$status == 0} "make failed on the clean copy: $output"
+  set script [file join $dir layout transconductor.tcl]
+  set text [slurp $script]
+  check {[regsub -line {^# Floorplan rows} $text "no_such_command\n&" text]} "the layout script has no floorplan block"
+  spit $script $text
+  lassign [make_run $dir build/layout/transconductor.gds] status output
+  check {$status != 0} "make passed with a broken layout script"
+  check {![file exists [file join $dir build layout transconductor.gds]]} "the old GDS was left in place"
+  puts "  refused: [lindex [regexp -all -inline -line {^.*was not written.*$} $output] end]"
 }

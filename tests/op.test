@@ -73,7 +73,7 @@ proc output_widened {device} {
 }
 
 test op_m12_hand {
-  # the last point is VC = 1.9 V and 0.2 V differential to INN
+  # Read the last point, VC = 1.9 V with 0.2 V differential to INN
   set figures [op_run op_hand -extra [join {
     {let vsd12_nodes = 3.3 - v(x1.t)}
     {let vsd12_model = @n.x1.xm12.nsg13_hv_pmos[vds]}
@@ -151,7 +151,7 @@ set replica_readings {
   gm5 {abs(i(vr5iu) - i(vr5il)) / 2e-3}
 }
 
-# gm3 / gm5 from the replicas at each point, least and greatest
+# Read gm3 / gm5 from the replicas, least and greatest
 proc replica_ratios {figures} {
   set ratios {}
   foreach point {1 2} {
@@ -203,4 +203,16 @@ test op_first_sketch_output_pair {
   set idd [dict get $figures idd_ua]
   near $idd $summed [expr {0.01 * $summed}] "supply against the summed branches"
   near $idd 530 25 "supply with the 1.4/1 um output pair"
+}
+
+# M6 and M7 at half the width of M5 and M8 keep each pair equal, yet starve the tails at ss and 125 C
+test op_m6m7_halved_ss_125 {
+  set edit {}
+  foreach device {M6 M7} {
+    lappend edit "^(X${device}( \\S+){5}) w=8u l=1u ng=2" {\1 w=4u l=1u ng=2}
+  }
+  set clean [op_run op_ss_125_clean -process ss -temp 125]
+  set halved [op_run op_m6m7_halved -edit $edit -process ss -temp 125]
+  check {[dict get $clean m9_margin_v] > 0.05} "the clean cell keeps [dict get $clean m9_margin_v] V on M9 and M10"
+  check {[dict get $halved m9_margin_v] < 0} "M9 and M10 keep [dict get $halved m9_margin_v] V with M6 and M7 halved"
 }

@@ -12,7 +12,7 @@ file mkdir $work
 set tune_figures {gm_ratio bw_change_pct bw_min_mhz gm_linearity_pct gm_sign}
 set load_pole_hz [expr {1.0 / (2 * acos(-1) * 2e3 * 50e-15)}]
 
-# read the list of known misses
+# Read the known misses
 set misses [dict create]
 set misses_file [file join $root tests misses]
 if {[file exists $misses_file]} {
@@ -78,7 +78,7 @@ proc spit {path text} {
   close $handle
 }
 
-# -3 dB point of two real poles
+# Find the -3 dB point of two real poles
 proc two_pole_hz {first second} {
   set a [expr {$first ** 2}]
   set b [expr {$second ** 2}]
@@ -99,7 +99,8 @@ proc standin_deck {name} {
   }
   set deck [string replace $deck $start [expr {$stop + 5}] "\n$cell"]
 
-  # the stand-ins need no models, and signoff sets vdd in its own runs
+  # Drop the models, which the stand-ins do not use, and set vdd,
+  # which signoff sets in its own runs
   regsub -all -line {^\.lib .*$} $deck {} deck
   regsub {\n\.end\s*$} $deck "\n.param vdd=3.3\n.end\n" deck
   set path [file join $work $name tune_tb.spice]
@@ -139,7 +140,7 @@ if {![llength $argv]} {
   }
 }
 
-# report
+# Print the summary
 if {[dict size $misses]} {
   puts "known misses (tests/misses):"
   dict for {name reason} $misses {

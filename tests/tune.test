@@ -33,7 +33,7 @@ test tune_swapped_inputs {
 }
 
 test tune_linearity_hand {
-  # points 1.1, 1.025, 1, 1.025, 1.1 about a flat line at 1.05
+  # Fit points 1.1, 1.025, 1, 1.025, 1.1 to a flat line at 1.05
   set figures [tune standin_bowed]
   near [dict get $figures gm_linearity_pct] [expr {100 * 0.05 / 1.05}] 0.05 gm_linearity_pct
 }

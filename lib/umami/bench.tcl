@@ -15,7 +15,7 @@ proc umami::bench::run {deck folder names {spiceinit {}}} {
   set copy [file join $folder [file tail $deck]]
   file copy -force $deck $copy
 
-  # start from the kit's spiceinit and keep one thread per run
+  # Start from the PDK spiceinit, one thread per run
   set text {}
   if {$spiceinit ne {}} {
     set handle [open $spiceinit]
@@ -61,7 +61,7 @@ proc umami::bench::figures {text names source} {
     dict set found $name $value
   }
 
-  # every figure must be there
+  # Require every figure
   foreach name $names {
     if {![dict exists $found $name]} {
       error "$source: figure $name missing"

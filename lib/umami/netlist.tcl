@@ -32,7 +32,7 @@ proc umami::netlist::read_cell {path {cell transconductor}} {
   set text [read $handle]
   close $handle
 
-  # join continuation lines, keeping the number of the first
+  # Join continuation lines
   set lines {}
   set number 0
   foreach line [split $text \n] {
@@ -64,7 +64,7 @@ proc umami::netlist::read_cell {path {cell transconductor}} {
       continue
     }
 
-    # instance line: name, four terminals, model, parameters
+    # Split an instance line
     set where "$path:$number"
     set name [string range [lindex $words 0] 1 end]
     if {[llength $words] < 6} {
@@ -145,7 +145,7 @@ proc umami::netlist::check_matched {devices {groups {}}} {
     }
 
     foreach key {model w l ng m} {
-      # sort the devices by value
+      # Sort the devices by value
       set holders [dict create]
       foreach name $present {
         set value [dict get $devices $name $key]

@@ -1,54 +1,65 @@
 # umami-gm
 
-umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are hand sizes for now, and the sizing tool will rewrite them.
+umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The schematic holds hand sizes until the sizing tool rewrites them. `doc/transconductor.md` describes the cell and how to run its benches.
 
 ## Set-up
 
-On a fresh machine, run these two commands from the project's root:
+On a fresh machine, run these two commands from the root of the project:
 
     make
     make test
 
-`make` writes every netlist and the layout from source and runs `signoff run signoff/transconductor.toml`. `make test` runs the tests of the project's own benches and scripts and ends with a line `N passed, N failed`.
+`make` writes every netlist and the layout from source and runs `signoff run signoff/transconductor.toml`. `make test` runs the tests of the benches and scripts of the project and ends with a line `N passed, N failed`.
 
-## What you need
+## Tools
 
-| Tool | Used for |
-|---|---|
-| `signoff` | the project's sign-off: DRC, LVS, extraction and the specification's benches at every corner |
-| xschem | schematic, symbol and bench netlists |
-| Magic | layout, with the kit's device generators |
-| ngspice | benches and tests |
-| KLayout (Python module) | the thick-oxide marker; DRC, called by `signoff` |
-| Netgen | LVS, called by `signoff` |
-| tclsh with tcllib | tests and scripts (Debian's `tcllib` package) |
-| IHP SG13G2 kit | under `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) |
+| Tool | Used for | Where to get it |
+|---|---|---|
+| `signoff` | sign-off of the project: DRC, LVS, extraction and the benches of the specification at every corner | installed on the project machines as `/opt/signoff/bin/signoff`; it is not part of this repository and is not distributed with it |
+| xschem | schematic, symbol and bench netlists | https://xschem.sourceforge.io |
+| Magic 8.3 | layout, with the device generators of the PDK | http://opencircuitdesign.com/magic (Debian package `magic`) |
+| Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
+| ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
+| KLayout with its Python module | the thick-oxide marker, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI) |
+| tclsh with tcllib | tests and scripts | Debian packages `tcl` and `tcllib` |
+| IHP SG13G2 PDK | devices, models, DRC and LVS decks | https://github.com/IHP-GmbH/IHP-Open-PDK, installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) with its ngspice models compiled to OSDI |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which holds every row, bench, fault and view that is not built or not met yet, each with its reason.
 
-## Layout of the repository
+## Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
-| `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl, tested without Magic), and the KLayout script that draws the one thick-oxide marker |
+| `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl), and the KLayout script that draws the one thick-oxide marker |
 | `benches/` | scripts that run benches outside `signoff` |
 | `lib/umami/` | Tcl packages of the tool |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | test driver, `cases/` written for the tests, `faults/` planted faults |
-| `doc/` | design notes, design review, CI times |
+| `tests/` | test driver and one `.test` file per topic, `cases/` written for the tests, `faults/` planted faults |
+| `doc/` | user guides, design review, CI times |
+
+Later steps add these folders:
+
+| Folder | Contents |
+|---|---|
+| `bin/` | the `umami-gm` command |
+| `design/` | sizing inputs, the sized cell (`design/transconductor.tcl`) and the interpolator codes |
+| `model/` | the behavioural model of the cell |
+| `views/` | views for other tools, such as the LEF of the cell |
+| `rules/` | layout checks of the project (guard ring, shield, latch-up spacing, wide metal) |
+| `tests/fixtures/` | test inputs that come from elsewhere |
 
 ## Targets
 
 | Target | Does |
 |---|---|
-| `make netlists` | writes `build/netlist/`: the cell as a subcircuit, the benches as top-level decks |
+| `make netlists` | writes `build/netlist/` (the cell as a subcircuit, the benches as top-level decks) |
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
 | `make signoff` | runs `signoff run signoff/transconductor.toml` |
-| `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` |
-| `make test` | runs `tests/run.tcl` |
+| `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |
+| `make test` | runs `tests/run.tcl` (`tclsh tests/run.tcl op tune` runs the topics `tests/op.test` and `tests/tune.test` alone) |
 | `make clean` | removes `build/` |
 
-The margins script also runs a few corners into a folder of your choice, for example `tclsh benches/margins.tcl -out build/x tt_m40 tt_125`. With no corner named it runs all seven corners of the specification into `build/margins`, and it stops with exit status 1 on a corner name that the specification does not hold.
+A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so that a later step never reads a stale file.
 
 CI runs `.ci/run`, which installs tcllib, runs `make test`, builds the netlists and the layout, runs `signoff` whole and prints the pending list.
