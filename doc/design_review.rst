@@ -16,7 +16,7 @@ Findings on the design
      - Fix
      - Covered by
    * - R1
-     - The bare pole at X and Y ("CMOS variable transconductance circuit with constant bandwidth", section "Operation of linear transconductor") leaves out the output pole and the wiring at X and Y, so a prediction from it reads high. The wiring alone lowers the bandwidth of the extracted cell by 26 to 29 % against the schematic at every corner (``signoff run`` in ``doc/transconductor.md``), more than the 20 % of the prediction row.
+     - The bare pole at X and Y ("CMOS variable transconductance circuit with constant bandwidth", section "Operation of linear transconductor") leaves out the output pole and the wiring at X and Y, so a prediction from it reads high. The wiring alone lowers the bandwidth of the extracted cell by 27 to 29 % against the schematic at every corner (``signoff run`` in ``doc/transconductor.md``), more than the 20 % of the prediction row.
      - high
      - Predict the -3 dB point of two poles, X with its wiring and the output node, and keep the bare pole as its own column.
      - pending ``transconductor:spec:bw_prediction`` and ``umami:predict``
@@ -203,3 +203,8 @@ Other findings
      - low
      - ``layout/thick_oxide.py`` adds one marker over them all and fails unless the merged marker is one polygon.
      - tests ``marker_two_become_one``, ``marker_none_fails``, ``marker_missing_file_fails``, ``marker_garbled_file_fails``
+   * - P3
+     - The router counted a trunk height exactly one pitch from a placed trunk as a clash, because k times the pitch falls just under it in floating point. A trunk then took a height farther from its terminals than needed.
+     - low
+     - Compare trunk heights by track number. The trunks of the cell moved, and the ``signoff run`` of the CI run in ``doc/ci_time.md`` is clean in DRC and LVS on the new layout.
+     - test ``route_trunk_nearest_free``

@@ -129,33 +129,35 @@ proc route::assign_trunks {groups y_low y_high} {
     expr {[dict get $b span] - [dict get $a span] > 0 ? 1 : -1}
   }}} [dict values $groups]]
 
-  # Take the free height nearest the wanted one, the lower on a tie. Note that
-  # a height one pitch from a placed trunk can count as a clash, because
-  # k * pitch falls short of it in floating point.
+  # Take the free height nearest the wanted one, the lower on a tie. Heights
+  # are compared by track number, because k * pitch in floating point can
+  # put a neighbour one track away just under one pitch.
   set result [dict create]
   foreach group $order {
     set want [dict get $group want]
     lassign [dict get $group hull] x1 x2
     set best ""
-    set steps [expr {int(($y_high - $y_low) / $pitch)}]
+    set best_track ""
+    set steps [expr {int(($y_high - $y_low) / $pitch + 1e-9)}]
     for {set k 0} {$k <= $steps} {incr k} {
       set y [expr {$y_low + $k * $pitch}]
       set clash 0
       foreach other $placed {
-        lassign $other oy ox1 ox2
-        if {abs($y - $oy) < $pitch && [ranges_meet $x1 $x2 $ox1 $ox2 $pitch]} {
+        lassign $other track ox1 ox2
+        if {$k == $track && [ranges_meet $x1 $x2 $ox1 $ox2 $pitch]} {
           set clash 1
           break
         }
       }
       if {!$clash && ($best eq "" || abs($y - $want) < abs($best - $want))} {
         set best $y
+        set best_track $k
       }
     }
     if {$best eq ""} {
       error "route: no room for the trunk of [dict get $group name]"
     }
-    lappend placed [list $best $x1 $x2]
+    lappend placed [list $best_track $x1 $x2]
     dict set result [dict get $group name] [on_grid $best]
   }
   return $result

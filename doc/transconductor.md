@@ -135,7 +135,7 @@ Matched placement (common centroid, dummies), the closed guard ring and the shie
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout and runs the tune bench at every corner on the extracted netlist. The run of the CI run recorded in `doc/ci_time.md` found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 80.7 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+`make signoff` runs `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout and runs the tune bench at every corner on the extracted netlist. The run of the CI run recorded in `doc/ci_time.md` found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 81.4 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
 ## Tuning after extraction
 
@@ -143,14 +143,14 @@ The same run gave these tune figures on the extracted netlist (`build/signoff/tr
 
 | Corner | gm_ratio | bw_change_pct | bw_min_mhz | gm_linearity_pct | gm_sign |
 |---|---|---|---|---|---|
-| tt_27 | 1.744 | 1.07 | 333.1 | 1.59 | 1 |
-| tt_m40 | 1.853 | 1.26 | 365.2 | 1.81 | 1 |
-| tt_125 | 1.641 | 0.96 | 283.7 | 1.33 | 1 |
-| ss_m40 | 1.925 | 0.95 | 357.5 | 2.04 | 1 |
-| ss_125 | 1.684 | 0.72 | 277.0 | 1.57 | 1 |
-| ff_m40 | 1.793 | 1.46 | 373.6 | 1.60 | 1 |
-| ff_125 | 1.607 | 1.32 | 290.3 | 1.16 | 1 |
+| tt_27 | 1.744 | 1.12 | 330.7 | 1.59 | 1 |
+| tt_m40 | 1.853 | 1.28 | 362.7 | 1.81 | 1 |
+| tt_125 | 1.641 | 0.98 | 281.6 | 1.33 | 1 |
+| ss_m40 | 1.925 | 0.96 | 355.1 | 2.04 | 1 |
+| ss_125 | 1.684 | 0.73 | 275.0 | 1.56 | 1 |
+| ff_m40 | 1.793 | 1.51 | 371.0 | 1.60 | 1 |
+| ff_125 | 1.607 | 1.34 | 288.2 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 26 to 29 %. The wiring adds about 11 fF to each of nodes X and Y, where the pole of the cell lies (summed from the extracted netlist of the same run). The bandwidth prediction must include this wiring (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.607 against 1.4, the least bandwidth 277 MHz against 50 MHz, and the largest spread 1.46 % against 10 %.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 27 to 29 %. The wiring adds 11 to 12 fF to each of nodes X and Y, where the pole of the cell lies (summed from the extracted netlist of the same run). The bandwidth prediction must include this wiring (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.607 against 1.4, the least bandwidth 275 MHz against 50 MHz, and the largest spread 1.51 % against 10 %.
 
 With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects.
