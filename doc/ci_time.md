@@ -1,15 +1,15 @@
 # CI time
 
-Times of each part of `.ci/run`, as the script writes them to `build/ci_times.md`. They come from a run on 24 December 2026 of a clean clone of commit ceb8365, with an empty HOME and pinned to two cores (`taskset -c 0,1`). The run ended green with `SIGNOFF OPEN transconductor (not signed off): 6 passed; open: spec; not applicable: lef, rebuilt`.
+`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 24 December 2026 of a clean clone of commit 879816b, with an empty HOME and pinned to two cores (`taskset -c 0,1`). The run ended green with 78 tests passed and `SIGNOFF OPEN transconductor (not signed off): 6 passed; open: spec; not applicable: lef, rebuilt`. Its `signoff run` is the one that `doc/transconductor.md` quotes.
 
 | Part | Seconds |
 |---|---|
-| packages (apt tcllib, already installed) | 1 |
+| packages (apt tcllib, already installed) | 4 |
 | tools | 0 |
-| test (`make test`, 26 tests) | 5 |
+| test (`make test`, 78 tests) | 59 |
 | netlists | 0 |
-| layout | 1 |
-| signoff (`signoff run` whole, with the fault on a patched copy) | 15 |
-| whole run | 22 |
+| layout | 2 |
+| signoff (`signoff run` whole, with the fault on a patched copy) | 54 |
+| whole run | 119 |
 
-The limit is 60 minutes. A machine without tcllib adds the time of `apt-get install` (and of `apt-get update` where the first try fails), which this run did not measure.
+The limit is 60 minutes. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.

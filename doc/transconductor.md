@@ -135,7 +135,7 @@ Matched placement (common centroid, dummies), the closed guard ring and the shie
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout and runs the tune bench at every corner on the extracted netlist. The run of the CI run recorded in `doc/ci_time.md` found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 81.4 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+`make signoff` runs `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout and runs the tune bench at every corner on the extracted netlist. The `signoff run` of the CI run in `doc/ci_time.md` found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 81.4 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
 ## Tuning after extraction
 
