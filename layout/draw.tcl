@@ -5,10 +5,8 @@ proc report {message} {
   flush stdout
 }
 
-proc on_grid {value} {
-  global grid
-  return [format %.3f [expr {round($value / $grid) * $grid}]]
-}
+# Snap to the layout grid that route::setup was given
+interp alias {} on_grid {} route::on_grid
 
 proc paint_rect {layer x1 y1 x2 y2} {
   box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um

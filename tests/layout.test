@@ -8,8 +8,8 @@ proc layout_run {name netlist {script ""}} {
   if {$script eq ""} {
     set script [file join $root layout transconductor.tcl]
   }
-  set pdk_root [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
-  set rc [file join $pdk_root ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+  check {[info exists ::env(PDK_ROOT)]} "PDK_ROOT is not set; run the tests through make"
+  set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
   check {[file exists $rc]} "the kit's magicrc is missing: $rc"
   set dir [file join $work layout_$name]
   file mkdir $dir

@@ -15,7 +15,7 @@ On a fresh machine, run these two commands from the root of the project:
 
 | Tool | Used for | Where to get it |
 |---|---|---|
-| `signoff` | sign-off of the project: DRC, LVS, extraction and the benches of the specification at every corner | installed on the project machines as `/opt/signoff/bin/signoff`; it is not part of this repository and is not distributed with it |
+| `signoff` | sign-off of the project: DRC, LVS, extraction and the benches of the specification at every corner | comes installed on the project machines, on the PATH as `signoff`. It is not part of this repository and is not distributed with it |
 | xschem | schematic, symbol and bench netlists | https://xschem.sourceforge.io |
 | Magic 8.3 | layout, with the device generators of the PDK | http://opencircuitdesign.com/magic (Debian package `magic`) |
 | Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
