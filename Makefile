@@ -11,11 +11,12 @@ XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memor
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 TCLSH := tclsh
 PYTHON := python3
+UMAMI := $(TCLSH) bin/umami-gm
 
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout signoff margins test clean
+.PHONY: all netlists layout signoff margins tables fit compare-tables store-tables test clean
 
 all: netlists layout signoff
 
@@ -49,6 +50,25 @@ signoff: netlists layout
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists
 	$(TCLSH) benches/margins.tcl
+
+# device tables and the square-law fit, always rebuilt
+tables:
+	$(UMAMI) tables
+
+fit: tables
+	$(UMAMI) fit
+
+# stored tables against rebuilt ones, within the tolerances of doc/tables.md
+compare-tables: tables fit
+	$(UMAMI) compare tests/cases/tables build/tables
+	$(UMAMI) compare tests/cases/squarelaw.csv build/tables/squarelaw.csv
+
+# copy rebuilt tables over the stored ones; never run in CI
+store-tables: tables fit
+	@mkdir -p tests/cases/tables
+	rm -f tests/cases/tables/*.csv
+	cp build/tables/sg13_hv_*.csv tests/cases/tables/
+	cp build/tables/squarelaw.csv tests/cases/squarelaw.csv
 
 test: netlists
 	$(TCLSH) tests/run.tcl

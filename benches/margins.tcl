@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib umami]
 package require umami::bench
+package require umami::limits
 
 set ::env(PDK) ihp-sg13g2
 set kit [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
@@ -48,25 +49,12 @@ while {[llength $argv]} {
 }
 
 # Read the corners of the specification
+if {[catch {umami::limits::corners [file join $root signoff transconductor.limits.toml]} found]} {
+  refuse $found
+}
 set corners [dict create]
-set limits [slurp [file join $root signoff transconductor.limits.toml]]
-foreach block [lrange [split [regsub -all {\[\[corner\]\]} $limits "\x01"] "\x01"] 1 end] {
-  set block [lindex [split [regsub -all {\n\[} $block "\x02\["] "\x02"] 0]
-  foreach key {name process vdd temp} {
-    if {![regexp -line "^$key\\s*=\\s*\"?(\[^\"\\s\]+)\"?\\s*$" $block -> value]} {
-      refuse "corner block without a readable $key: [string trim $block]"
-    }
-    set corner($key) $value
-  }
-  foreach key {vdd temp} {
-    if {![string is double -strict $corner($key)]} {
-      refuse "corner $corner(name): $key is '$corner($key)', not a number"
-    }
-  }
-  if {![regexp {^[a-z]+$} $corner(process)]} {
-    refuse "corner $corner(name): process is '$corner(process)'"
-  }
-  dict set corners $corner(name) [list $corner(process) $corner(vdd) $corner(temp)]
+dict for {name corner} $found {
+  dict set corners $name [list [dict get $corner process] [dict get $corner vdd] [dict get $corner temp]]
 }
 if {[dict size $corners] != 7} {
   refuse "expected seven corners in the limits, found [dict size $corners]"

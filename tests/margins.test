@@ -39,7 +39,7 @@ proc margins_table {path} {
 proc margins_root {name} {
   global root work
   set copy [file join $work $name]
-  foreach path {benches/margins.tcl lib/umami/bench.tcl lib/umami/pkgIndex.tcl signoff/transconductor.limits.toml} {
+  foreach path {benches/margins.tcl lib/umami/bench.tcl lib/umami/limits.tcl lib/umami/pkgIndex.tcl signoff/transconductor.limits.toml} {
     file mkdir [file join $copy [file dirname $path]]
     file copy -force [file join $root $path] [file join $copy $path]
   }

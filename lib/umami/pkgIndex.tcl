@@ -1,2 +1,7 @@
 package ifneeded umami::bench 0.1 [list source [file join $dir bench.tcl]]
+package ifneeded umami::compare 0.1 [list source [file join $dir compare.tcl]]
+package ifneeded umami::fit 0.1 [list source [file join $dir fit.tcl]]
+package ifneeded umami::limits 0.1 [list source [file join $dir limits.tcl]]
 package ifneeded umami::netlist 0.1 [list source [file join $dir netlist.tcl]]
+package ifneeded umami::table 0.1 [list source [file join $dir table.tcl]]
+package ifneeded umami::tables 0.1 [list source [file join $dir tables.tcl]]

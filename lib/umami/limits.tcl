@@ -1,0 +1,95 @@
+# Corners of the specification
+
+package provide umami::limits 0.1
+
+namespace eval umami::limits {
+  namespace export corners kit
+}
+
+proc umami::limits::refuse {path line reason} {
+  if {$line == 0} {
+    return -code error -errorcode {UMAMI INPUT} "$path: $reason"
+  }
+  return -code error -errorcode {UMAMI INPUT} "$path:$line: $reason"
+}
+
+proc umami::limits::lines {path} {
+  if {![file isfile $path]} {
+    refuse $path 0 "no such file"
+  }
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  return [split $text \n]
+}
+
+# Read the kit that the specification names
+proc umami::limits::kit {path} {
+  set number 0
+  foreach line [lines $path] {
+    incr number
+    if {[regexp {^kit\s*=\s*"([^"]+)"\s*$} $line -> kit]} {
+      return $kit
+    }
+  }
+  refuse $path $number "no kit line"
+}
+
+# Read the corners as a dict of name to process, vdd, temp and line
+proc umami::limits::corners {path} {
+  set corners [dict create]
+  set corner {}
+  set number 0
+  foreach line [concat [lines $path] {{[end]}}] {
+    incr number
+
+    # Close the corner block at the next table
+    if {[string match {\[*} $line] && $corner ne {}} {
+      foreach key {name process vdd temp} {
+        if {![dict exists $corner $key]} {
+          refuse $path [dict get $corner line] "corner block without a readable $key"
+        }
+      }
+      set name [dict get $corner name]
+      if {[dict exists $corners $name]} {
+        refuse $path [dict get $corner line] "corner $name named twice"
+      }
+      dict set corners $name $corner
+      set corner {}
+    }
+    if {[string trim $line] eq {[[corner]]}} {
+      set corner [dict create line $number]
+      continue
+    }
+    if {$corner eq {} || ![regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+      continue
+    }
+
+    # Check each value as it is read
+    switch -- $key {
+      name {
+        if {![regexp {^[a-z0-9_]+$} $value]} {
+          refuse $path $number "corner name '$value' is not a plain name"
+        }
+      }
+      process {
+        if {![regexp {^[a-z]+$} $value]} {
+          refuse $path $number "process is '$value'"
+        }
+      }
+      vdd - temp {
+        if {![string is double -strict $value]} {
+          refuse $path $number "$key is '$value', not a number"
+        }
+      }
+      default {
+        continue
+      }
+    }
+    dict set corner $key $value
+  }
+  if {[dict size $corners] == 0} {
+    refuse $path $number "no corners"
+  }
+  return $corners
+}

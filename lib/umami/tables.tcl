@@ -1,0 +1,376 @@
+# Device tables from ngspice
+
+package require sha256
+package require umami::limits
+package require umami::table
+package provide umami::tables 0.1
+
+namespace eval umami::tables {
+  namespace export run
+
+  variable root [file normalize [file join [file dirname [info script]] .. ..]]
+  variable devices {sg13_hv_nmos sg13_hv_pmos}
+  variable lengths {0.6 1 2 4}
+  variable vsb_values {0 0.4 0.8 1.2}
+  variable vgs_step 0.05
+  variable vgs_stop 3.3
+
+  # Characterise at the finger of M5 to M8 (two 4 um fingers)
+  variable finger_width 4
+  variable fingers 2
+
+  # PSP outputs behind each column
+  variable outputs {ids gm gds vth cgs cgsol cgd cgdol cjs cbs cjd cbd}
+}
+
+proc umami::tables::refuse {where reason} {
+  return -code error -errorcode {UMAMI INPUT} "$where: $reason"
+}
+
+proc umami::tables::slurp {path} {
+  set handle [open $path]
+  set text [read $handle]
+  close $handle
+  return $text
+}
+
+# Find the least drawn length of a device in the kit's Magic generator
+proc umami::tables::least_length {fet_script device} {
+  if {![file isfile $fet_script]} {
+    refuse $fet_script "no such file"
+  }
+  set number 0
+  set inside 0
+  foreach line [split [slurp $fet_script] \n] {
+    incr number
+    if {[string match "proc sg13g2::${device}_defaults *" $line]} {
+      set inside 1
+    } elseif {$inside && [regexp {\mlmin ([0-9.]+)} $line -> least]} {
+      return $least
+    } elseif {$inside && [string match "proc *" $line]} {
+      break
+    }
+  }
+  refuse "$fet_script:$number" "no lmin for $device"
+}
+
+# Check everything the runs need before anything is written
+proc umami::tables::check_inputs {options} {
+  variable root
+  variable devices
+  set limits [file join $root signoff transconductor.limits.toml]
+  set corners [umami::limits::corners $limits]
+  set kit [umami::limits::kit $limits]
+
+  # Kit
+  foreach name {PDK_ROOT PDK} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+      refuse "environment" "$name is not set"
+    }
+  }
+  if {$::env(PDK) ne $kit} {
+    refuse "environment" "PDK is $::env(PDK), but $limits names the kit $kit"
+  }
+  set tech [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
+  set models [file join $tech ngspice models]
+  set files [dict create \
+    spiceinit [file join $tech ngspice .spiceinit] \
+    corner_lib [file join $models cornerMOShv.lib] \
+    model [file join $models sg13g2_moshv_mod.lib] \
+    parameters [file join $models sg13g2_moshv_parm.lib]]
+  dict for {role path} $files {
+    if {![file isfile $path]} {
+      refuse $path "no such file in the kit"
+    }
+  }
+  set fet_script [file join $tech magic ihp-sg13g2-fet.tcl]
+  set least [dict create]
+  foreach device $devices {
+    dict set least $device [least_length $fet_script $device]
+  }
+
+  # Corners asked for, in the order of the limits
+  set wanted [dict get $options corners]
+  foreach name $wanted {
+    if {![dict exists $corners $name]} {
+      refuse "command line" "unknown corner $name; $limits names [join [dict keys $corners] {, }]"
+    }
+  }
+  if {![llength $wanted]} {
+    set wanted [dict keys $corners]
+  }
+  set chosen [dict filter $corners script {name corner} {expr {$name in $wanted}}]
+
+  # Simulator
+  if {[auto_execok ngspice] eq {}} {
+    refuse "environment" "ngspice is not on the PATH"
+  }
+  if {[catch {exec ngspice -v} banner] || ![regexp {ngspice-(\S+)} $banner -> version]} {
+    refuse "ngspice -v" "no version in '[string range $banner 0 80]'"
+  }
+  set jobs [dict get $options jobs]
+  if {![string is integer -strict $jobs] || $jobs < 1} {
+    refuse "command line" "--jobs is '$jobs', not a positive count"
+  }
+
+  return [dict create corners $chosen files $files least $least version "ngspice-$version" \
+    kit $kit limits $limits]
+}
+
+# Write the deck that sweeps one device at one corner
+proc umami::tables::deck {device corner lengths} {
+  variable finger_width
+  variable fingers
+  variable outputs
+  variable vgs_step
+  variable vgs_stop
+  variable vsb_values
+  set sign [expr {$device eq "sg13_hv_nmos" ? 1 : -1}]
+  set vds [expr {[dict get $corner vdd] / 2.0}]
+  set width [expr {$finger_width * $fingers}]
+
+  set text "* $device at [dict get $corner name]\n"
+  append text ".lib cornerMOShv.lib mos_[dict get $corner process]\n"
+  append text ".temp [dict get $corner temp]\n\n"
+  set index 0
+  set vectors {v(g) v(b)}
+  foreach length $lengths {
+    append text "XL$index d g 0 b $device w=${width}u l=${length}u ng=$fingers\n"
+    foreach output $outputs {
+      lappend vectors "@n.xl$index.n$device\[$output\]"
+    }
+    incr index
+  }
+  append text "vd d 0 [expr {$sign * $vds}]\n"
+  append text "vg g 0 0\n"
+  append text "vb b 0 0\n\n"
+  append text ".control\n"
+  append text "set wr_singlescale\n"
+  append text "set wr_vecnames\n"
+  append text "option numdgt=7\n"
+  append text "save g b [lrange $vectors 2 end]\n"
+  set vsb_last [lindex $vsb_values end]
+  set vsb_step [expr {[lindex $vsb_values 1] - [lindex $vsb_values 0]}]
+  append text "dc vg 0 [expr {$sign * $vgs_stop}] [expr {$sign * $vgs_step}]\
+    vb 0 [expr {-$sign * $vsb_last}] [expr {-$sign * $vsb_step}]\n"
+  append text "wrdata sweep.txt $vectors\n"
+  append text ".endc\n"
+  append text ".end\n"
+  return [list $text $vectors]
+}
+
+# Turn the sweep of one run into table rows
+proc umami::tables::rows {path device lengths vectors} {
+  variable finger_width
+  variable fingers
+  variable outputs
+  variable vgs_step
+  variable vgs_stop
+  variable vsb_values
+  set sign [expr {$device eq "sg13_hv_nmos" ? 1 : -1}]
+  set width [expr {double($finger_width * $fingers)}]
+  if {![file isfile $path]} {
+    refuse $path "ngspice wrote no sweep"
+  }
+  set lines [split [string trim [slurp $path]] \n]
+  set names [regexp -all -inline {\S+} [lindex $lines 0]]
+  if {$names ne [concat v-sweep $vectors]} {
+    refuse "$path:1" "vectors are not the ones asked for"
+  }
+
+  # Read the sweep, Vsb outer and Vgs inner
+  set steps [expr {round($vgs_stop / $vgs_step) + 1}]
+  set expected [expr {$steps * [llength $vsb_values]}]
+  if {[llength $lines] - 1 != $expected} {
+    refuse $path "[expr {[llength $lines] - 1}] points, expected $expected"
+  }
+  set points {}
+  set number 1
+  foreach line [lrange $lines 1 end] {
+    incr number
+    set values [regexp -all -inline {\S+} $line]
+    if {[llength $values] != [llength $names]} {
+      refuse "$path:$number" "[llength $values] values, expected [llength $names]"
+    }
+    foreach value $values {
+      if {![umami::table::number $value]} {
+        refuse "$path:$number" "'$value' is not a finite number"
+      }
+    }
+    set point [expr {$number - 2}]
+    set vgs [expr {($point % $steps) * $vgs_step}]
+    set vsb [lindex $vsb_values [expr {$point / $steps}]]
+    lassign $values scale gate bulk
+    if {abs($sign * $gate - $vgs) > 1e-6 || abs(-$sign * $bulk - $vsb) > 1e-6} {
+      refuse "$path:$number" "bias $gate V, $bulk V is off the grid"
+    }
+    lappend points [list $vsb $vgs [lrange $values 3 end]]
+  }
+
+  # One row per length and point
+  set rows {}
+  set count [llength $outputs]
+  foreach length $lengths {
+    set offset [expr {[lsearch -exact $lengths $length] * $count}]
+    foreach point $points {
+      lassign $point vsb vgs values
+      lassign [lrange $values $offset [expr {$offset + $count - 1}]] \
+        ids gm gds vth cgs cgsol cgd cgdol cjs cbs cjd cbd
+      if {$ids <= 0} {
+        refuse $path "ids is $ids at L = $length um, Vsb = $vsb V, Vgs = $vgs V"
+      }
+      set row [list $length $vsb $vgs]
+      foreach value [list [expr {$ids / $width}] [expr {$gm / $ids}] [expr {$gds / $ids}] $vth \
+          [expr {($cgs + $cgsol) / $width}] [expr {($cgd + $cgdol) / $width}] \
+          [expr {($cjs + $cbs) / $width}] [expr {($cjd + $cbd) / $width}]] {
+        lappend row $value
+      }
+      lappend rows [lmap value $row {format %.5g $value}]
+    }
+  }
+  return $rows
+}
+
+# Start one ngspice process in its own folder
+proc umami::tables::start {job} {
+  variable state
+  set folder [dict get $job folder]
+  set here [pwd]
+  cd $folder
+  set status [catch {open |[list ngspice -b deck.spice 2>@1] r} channel]
+  cd $here
+  if {$status} {
+    set state([dict get $job name]) [list failed "cannot start ngspice: $channel"]
+    incr state(done)
+    return
+  }
+  fconfigure $channel -blocking 0
+  set state([dict get $job name]) running
+  set state(log,[dict get $job name]) {}
+  fileevent $channel readable [list umami::tables::collect $channel [dict get $job name] [clock milliseconds]]
+}
+
+proc umami::tables::collect {channel name started} {
+  variable state
+  append state(log,$name) [read $channel]
+  if {![eof $channel]} {
+    return
+  }
+  fconfigure $channel -blocking 1
+  if {[catch {close $channel} message]} {
+    set state($name) [list failed [lindex [split $message \n] 0]]
+  } else {
+    set state($name) [list finished [expr {([clock milliseconds] - $started) / 1000.0}]]
+  }
+  incr state(done)
+}
+
+# Characterise every device at every corner asked for
+proc umami::tables::run {options} {
+  variable root
+  variable devices
+  variable lengths
+  variable state
+  set options [dict merge [dict create jobs 1 corners {} out [file join $root build tables] command {umami-gm tables}] $options]
+  set inputs [check_inputs $options]
+  set out [file normalize [dict get $options out]]
+  set files [dict get $inputs files]
+  set init [slurp [dict get $files spiceinit]]
+  set corner_sum [sha2::sha256 -hex -filename [dict get $files corner_lib]]
+  set model_sum [sha2::sha256 -hex -filename [dict get $files model]]
+  set parameter_sum [sha2::sha256 -hex -filename [dict get $files parameters]]
+
+  # One folder, deck and spiceinit per run
+  set jobs {}
+  dict for {name corner} [dict get $inputs corners] {
+    dict set corner name $name
+    foreach device $devices {
+      set folder [file join $out run ${device}_$name]
+      file delete -force $folder
+      file mkdir $folder
+      set sweep_lengths [concat [dict get $inputs least $device] $lengths]
+      lassign [deck $device $corner $sweep_lengths] text vectors
+      set handle [open [file join $folder deck.spice] w]
+      puts -nonewline $handle $text
+      close $handle
+      set handle [open [file join $folder .spiceinit] w]
+      puts $handle $init
+      puts $handle "set num_threads=1"
+      close $handle
+      lappend jobs [dict create name ${device}_$name device $device corner $corner folder $folder \
+        lengths $sweep_lengths vectors $vectors]
+    }
+  }
+
+  # Run them, a few at a time
+  array unset state
+  set state(done) 0
+  set total [llength $jobs]
+  set waiting $jobs
+  set running 0
+  set reported 0
+  set limit [dict get $options jobs]
+  while {$reported < $total} {
+    while {[llength $waiting] && $running < $limit} {
+      set waiting [lassign $waiting job]
+      start $job
+      incr running
+    }
+    vwait umami::tables::state(done)
+    foreach job $jobs {
+      set name [dict get $job name]
+      if {[info exists state($name)] && [lindex $state($name) 0] in {finished failed}
+          && ![info exists state(reported,$name)]} {
+        set state(reported,$name) 1
+        incr reported
+        incr running -1
+        puts "tables: $reported/$total $name [lindex $state($name) 0] ([lindex $state($name) 1] s)"
+        flush stdout
+      }
+    }
+  }
+
+  # Build every table before any is written
+  set failures {}
+  set texts {}
+  foreach job $jobs {
+    set name [dict get $job name]
+    set folder [dict get $job folder]
+    set handle [open [file join $folder ngspice.out] w]
+    puts -nonewline $handle $state(log,$name)
+    close $handle
+    if {[lindex $state($name) 0] ne "finished"} {
+      lappend failures "$name: ngspice failed ([lindex $state($name) 1]), see [file join $folder ngspice.out]"
+      continue
+    }
+    if {[catch {rows [file join $folder sweep.txt] [dict get $job device] [dict get $job lengths] \
+        [dict get $job vectors]} rows]} {
+      lappend failures "$name: $rows"
+      continue
+    }
+    set corner [dict get $job corner]
+    set header [dict create \
+      device [dict get $job device] \
+      corner [dict get $corner name] \
+      process [dict get $corner process] \
+      temperature_c [dict get $corner temp] \
+      vds_v [expr {[dict get $corner vdd] / 2.0}] \
+      finger_width_um $umami::tables::finger_width \
+      fingers $umami::tables::fingers \
+      kit [dict get $inputs kit] \
+      kit_corner_lib_sha256 $corner_sum \
+      kit_model_sha256 $model_sum \
+      kit_parameters_sha256 $parameter_sum \
+      ngspice [dict get $inputs version] \
+      command [dict get $options command]]
+    lappend texts [file join $out $name.csv] [umami::table::format device $header $rows]
+  }
+  if {[llength $failures]} {
+    return -code error -errorcode {UMAMI RUN} "tables: [llength $failures] of $total runs failed, no table written\n[join $failures \n]"
+  }
+  foreach {path text} $texts {
+    umami::table::write $path $text
+  }
+  puts "tables: wrote $total tables to $out"
+  return [dict keys $texts]
+}
