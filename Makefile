@@ -16,7 +16,7 @@ UMAMI := $(TCLSH) bin/umami-gm
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout signoff margins tables fit compare-tables store-tables test clean
+.PHONY: all netlists layout signoff margins tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
 
@@ -62,6 +62,10 @@ fit: tables
 compare-tables: tables fit
 	$(UMAMI) compare tests/cases/tables build/tables
 	$(UMAMI) compare tests/cases/squarelaw.csv build/tables/squarelaw.csv
+
+# fits of M1 and the input pair and the ratio of M1, for doc/tables.md
+tables-study:
+	$(TCLSH) benches/tables_study.tcl
 
 # copy rebuilt tables over the stored ones; never run in CI
 store-tables: tables fit

@@ -1,6 +1,6 @@
 # umami-gm
 
-umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The schematic holds hand sizes until the sizing tool rewrites them. `doc/transconductor.md` describes the cell and how to run its benches.
+umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The schematic holds hand sizes until the sizing tool rewrites them. `doc/transconductor.md` describes the cell and how to run its benches, and `doc/tables.md` describes the device tables and the square-law fit that the tool sizes from.
 
 ## Set-up
 
@@ -21,7 +21,7 @@ On a fresh machine, run these two commands from the root of the project:
 | Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
 | ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
 | KLayout with its Python module | the thick-oxide marker, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI) |
-| tclsh with tcllib | tests and scripts | Debian packages `tcl` and `tcllib` |
+| tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl` and `tcllib` |
 | IHP SG13G2 PDK | devices, models, DRC and LVS decks | https://github.com/IHP-GmbH/IHP-Open-PDK, installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) with its ngspice models compiled to OSDI |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which holds every row, bench, fault and view that is not built or not met yet, each with its reason.
@@ -33,16 +33,16 @@ On a fresh machine, run these two commands from the root of the project:
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
 | `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl), and the KLayout script that draws the one thick-oxide marker |
 | `benches/` | scripts that run benches outside `signoff` |
-| `lib/umami/` | Tcl packages of the tool |
+| `bin/` | the `umami-gm` command |
+| `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
-| `tests/` | test driver and one `.test` file per topic, `cases/` written for the tests, `faults/` planted faults |
+| `tests/` | test driver and one `.test` file per topic, `cases/` written for the tests (with the stored device tables and fit), `faults/` planted faults |
 | `doc/` | user guides, design review, CI times |
 
 Later steps add these folders:
 
 | Folder | Contents |
 |---|---|
-| `bin/` | the `umami-gm` command |
 | `design/` | sizing inputs, the sized cell (`design/transconductor.tcl`) and the interpolator codes |
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
@@ -57,9 +57,20 @@ Later steps add these folders:
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
 | `make signoff` | runs `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |
+| `make tables` | runs `umami-gm tables`, which writes a table of each device at each corner to `build/tables/` |
+| `make fit` | runs `umami-gm fit`, which writes the square-law fit of every table to `build/tables/squarelaw.csv` |
+| `make compare-tables` | rebuilds the tables and the fit and compares them with the stored copies in `tests/cases/` |
+| `make tables-study` | prints the fits of M1 and of the input pair and the tuning ratio of M1 at each corner, as in `doc/tables.md` |
+| `make store-tables` | copies the rebuilt tables and fit over the stored copies (never run in CI) |
 | `make test` | runs `tests/run.tcl` (`tclsh tests/run.tcl op tune` runs the topics `tests/op.test` and `tests/tune.test` alone) |
 | `make clean` | removes `build/` |
 
 A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so that a later step never reads a stale file.
 
-CI runs `.ci/run`, which installs tcllib, runs `make test`, builds the netlists and the layout, runs `signoff` whole and prints the pending list.
+## The umami-gm command
+
+`bin/umami-gm help` lists the commands. The present ones are `tables`, `fit`, `ratio`, `check` and `compare`, described in `doc/tables.md`. Each checks its inputs first and, on a bad input, prints the file, line and reason and exits with status 1 without writing anything. Outputs are written to a temporary file and renamed into place.
+
+The stored tables in `tests/cases/` are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
+
+CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs `signoff` whole and prints the pending list.
