@@ -78,6 +78,47 @@ proc spit {path text} {
   close $handle
 }
 
+# Run umami-gm and return its exit status and output
+proc umami_gm {args} {
+  global root
+  set status [catch {exec [info nameofexecutable] [file join $root bin umami-gm] {*}$args 2>@1} output options]
+  if {!$status} {
+    return [list 0 $output]
+  }
+  set code [dict get $options -errorcode]
+  if {[lindex $code 0] ne "CHILDSTATUS"} {
+    error "umami-gm $args did not run: $output"
+  }
+  regsub {\nchild process exited abnormally$} $output {} output
+  return [list [lindex $code 2] $output]
+}
+
+# Read one row of a stored device table as a dict of column to value
+proc stored_row {device corner l_um vsb_v vgs_v} {
+  global cases
+  set path [file join $cases tables ${device}_$corner.csv]
+  set columns {}
+  foreach line [split [slurp $path] \n] {
+    if {$line eq {} || [string match "#*" $line]} {
+      continue
+    }
+    set values [split $line ,]
+    if {$columns eq {}} {
+      set columns $values
+      continue
+    }
+    lassign $values length vsb vgs
+    if {abs($length - $l_um) < 1e-9 && abs($vsb - $vsb_v) < 1e-9 && abs($vgs - $vgs_v) < 1e-9} {
+      set row [dict create]
+      foreach column $columns value $values {
+        dict set row $column $value
+      }
+      return $row
+    }
+  }
+  error "$path: no row at L = $l_um um, Vsb = $vsb_v V, Vgs = $vgs_v V"
+}
+
 # Find the -3 dB point of two real poles
 proc two_pole_hz {first second} {
   set a [expr {$first ** 2}]

@@ -1,0 +1,142 @@
+# Device table tests
+
+puts "device tables"
+
+package require umami::table
+
+set ::env(PDK) ihp-sg13g2
+set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+set tables_devices {sg13_hv_nmos sg13_hv_pmos}
+
+# Tolerances of the second simulation, as fractions
+set op_tolerances {id_per_um 0.01 gm_id 0.01 cgs_per_um 0.02}
+
+# Read L = 1 um, Vsb = 0.4 V, Vgs = 1 V from a deck of its own
+test tables_second_simulation {
+  global cases work kit_init tables_devices op_tolerances
+  set figures [dict create]
+  foreach device $tables_devices {
+    set deck [file join $cases op_$device.spice]
+    dict set figures $device [umami::bench::run $deck [file join $work op_$device] \
+      [dict keys $op_tolerances] $kit_init]
+  }
+
+  # Compare each deck with its own row, then with the other device's row
+  foreach device $tables_devices other [lreverse $tables_devices] {
+    set own [stored_row $device tt_27 1 0.4 1]
+    set swapped [stored_row $other tt_27 1 0.4 1]
+    dict for {name tolerance} $op_tolerances {
+      set simulated [dict get $figures $device $name]
+      set stored [dict get $own $name]
+      set difference [expr {($simulated - $stored) / $stored}]
+      puts [format "  %s %s: deck %.5g, table %.5g, difference %+.3f %% (tolerance %g %%)" \
+        $device $name $simulated $stored [expr {100 * $difference}] [expr {100 * $tolerance}]]
+      check {abs($difference) <= $tolerance} "$device $name differs from the table by [expr {100 * $difference}] %"
+      check {abs($simulated / 2 - $stored) > $tolerance * $stored} "$device $name: half the value would pass"
+      check {abs(2 * $simulated - $stored) > $tolerance * $stored} "$device $name: twice the value would pass"
+      check {abs($simulated - [dict get $swapped $name]) > $tolerance * [dict get $swapped $name]} \
+        "$device $name: the $other row would pass"
+    }
+  }
+}
+
+# Refuse a kit that the specification does not name
+test tables_refuses_kit {
+  global work
+  set out [file join $work tables_nokit]
+  set saved $::env(PDK)
+  set ::env(PDK) nokit
+  try {
+    lassign [umami_gm tables --out $out tt_27] status output
+  } finally {
+    set ::env(PDK) $saved
+  }
+  puts "  status $status: $output"
+  check {$status == 1} "status $status"
+  check {[string match "*environment: PDK is nokit*ihp-sg13g2*" $output]} "reason is '$output'"
+  check {![file exists $out]} "$out was written"
+}
+
+test tables_refuses_corner {
+  global work
+  set out [file join $work tables_corner]
+  lassign [umami_gm tables --out $out tt_27 xx_27] status output
+  puts "  status $status: $output"
+  check {$status == 1} "status $status"
+  check {[string match "*unknown corner xx_27*" $output]} "reason is '$output'"
+  check {![file exists $out]} "$out was written"
+}
+
+test tables_refuses_jobs {
+  global work
+  set out [file join $work tables_jobs]
+  foreach jobs {0 two} {
+    lassign [umami_gm tables --jobs $jobs --out $out tt_27] status output
+    puts "  --jobs $jobs, status $status: $output"
+    check {$status == 1} "--jobs $jobs: status $status"
+    check {[string match "*--jobs is '$jobs'*" $output]} "--jobs $jobs: reason is '$output'"
+    check {![file exists $out]} "--jobs $jobs: $out was written"
+  }
+}
+
+# Keep the old table when every ngspice run fails
+test tables_keeps_old_on_failure {
+  global work
+  set bin [file join $work fake_ngspice]
+  spit [file join $bin ngspice] "#!/bin/sh\nif \[ \"\$1\" = -v \]; then\n  echo ngspice-45\n  exit 0\nfi\nexit 1\n"
+  file attributes [file join $bin ngspice] -permissions 0755
+  set out [file join $work tables_failed]
+  set old [file join $out sg13_hv_nmos_tt_27.csv]
+  spit $old "old table\n"
+  set saved $::env(PATH)
+  set ::env(PATH) "$bin:$saved"
+  try {
+    lassign [umami_gm tables --out $out tt_27] status output
+  } finally {
+    set ::env(PATH) $saved
+  }
+  puts "  status $status: [lindex [split $output \n] end-2]"
+  check {$status == 1} "status $status: $output"
+  check {[string match "*2 of 2 runs failed*" $output]} "reason is '$output'"
+  check {[slurp $old] eq "old table\n"} "the old table changed"
+  check {![file exists [file join $out sg13_hv_pmos_tt_27.csv]]} "a pmos table was written"
+  set left [glob -nocomplain -directory $out .*.tmp *.tmp]
+  check {![llength $left]} "temporary files left: $left"
+}
+
+# Rebuild tt_27 and compare it with the stored tables
+test tables_rebuild_tt_27 {
+  global root work cases tables_devices
+  set out [file join $work tables_tt]
+  set stored [file join $work tables_tt_stored]
+  file mkdir $stored
+  foreach device $tables_devices {
+    file copy -force [file join $cases tables ${device}_tt_27.csv] $stored
+  }
+  lassign [umami_gm tables --jobs 2 --out $out tt_27] status output
+  puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
+  check {$status == 0} "tables failed with status $status"
+  lassign [umami_gm compare $stored $out] status output
+  puts "  $output"
+  check {$status == 0} "compare failed with status $status"
+
+  # Report the largest difference of each column
+  foreach device $tables_devices {
+    set old [umami::table::read [file join $stored ${device}_tt_27.csv]]
+    set new [umami::table::read [file join $out ${device}_tt_27.csv]]
+    set worst {}
+    foreach column {id_per_um gm_id cgs_per_um} {
+      set index [lsearch -exact [dict get $old columns] $column]
+      set largest 0.0
+      foreach a [dict get $old rows] b [dict get $new rows] {
+        set x [lindex $a $index]
+        set y [lindex $b $index]
+        if {$x != 0} {
+          set largest [expr {max($largest, abs($y - $x) / abs($x))}]
+        }
+      }
+      lappend worst "$column [format %.2g $largest]"
+    }
+    puts "  $device largest relative difference: [join $worst {, }]"
+  }
+}
