@@ -157,10 +157,10 @@ test ratio_interpolation {
 
 test ratio_refuses_outside {
   global cases
-  foreach {from to} {1.3 3.35 -0.05 1.3 1.3 1.3V} {
+  foreach {from to reason} {1.3 3.35 "is outside 0 to 3.3 V" -0.05 1.3 "is outside 0 to 3.3 V" 1.3 1.3V "is not a number"} {
     lassign [umami_gm ratio --tables [file join $cases tables] sg13_hv_nmos tt_27 2 0 $from $to] status output
     puts "  $from to $to, status $status: $output"
     check {$status == 1} "$from to $to: status $status"
-    check {[string match "*Vgs '*' is outside 0 to 3.3 V*" $output]} "$from to $to: reason is '$output'"
+    check {[string match "*Vgs '*' $reason*" $output]} "$from to $to: reason is '$output'"
   }
 }

@@ -100,7 +100,10 @@ proc umami::fit::gm_ratio {table l_um vsb_v vgs_from vgs_to} {
   set gm [lmap current $currents ratio $ratios {expr {$current * $ratio}}]
   set values {}
   foreach gate [list $vgs_from $vgs_to] {
-    if {![string is double -strict $gate] || $gate < [lindex $vgs 0] || $gate > [lindex $vgs end]} {
+    if {![umami::table::number $gate]} {
+      refuse [dict get $table path] "Vgs '$gate' is not a number"
+    }
+    if {$gate < [lindex $vgs 0] || $gate > [lindex $vgs end]} {
       refuse [dict get $table path] "Vgs '$gate' is outside [lindex $vgs 0] to [lindex $vgs end] V"
     }
 

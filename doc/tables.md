@@ -19,7 +19,7 @@ From the root of the project:
 | `umami-gm compare STORED NEW` | compares two tables, or the device tables of two folders, within the tolerances below |
 | `umami-gm help` | prints the commands |
 
-Every command checks its inputs before it writes anything. A refused input prints `umami-gm: FILE:LINE: REASON` (or the environment variable or command-line word at fault) and exits with status 1. An error inside the tool itself prints `umami-gm: internal error` with its trace and exits with status 2. An output is written to a temporary file in its own folder and renamed over the old one at the end, so a failed or interrupted run leaves the old file in place. `umami-gm tables` builds every table in memory first and writes none when any run fails.
+Every command checks its inputs before it writes anything. A refused input prints `umami-gm: FILE:LINE: REASON` (or the environment variable or command-line word at fault) and exits with status 1. An error inside the tool itself prints `umami-gm: internal error` with its trace and exits with status 2. An output is written to a temporary file in its own folder and renamed over the old one at the end, so a failed or interrupted run leaves the old file in place. `umami-gm tables` builds every table in memory first and writes none when any run fails. Its run folders keep each deck and its ngspice log for you to read.
 
 ## How the tables are made
 
