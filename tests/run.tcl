@@ -3,6 +3,7 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib umami]
 package require umami::bench
+package require sha256
 
 set cases [file join $root tests cases]
 set work [file join $root build test]
@@ -117,6 +118,20 @@ proc stored_row {device corner l_um vsb_v vgs_v} {
     }
   }
   error "$path: no row at L = $l_um um, Vsb = $vsb_v V, Vgs = $vgs_v V"
+}
+
+# Take the checksum of the column line and rows of a table text
+proc data_sum {text} {
+  set lines [split [string trimright $text \n] \n]
+  set first [lsearch -not -glob $lines "#*"]
+  return [sha2::sha256 -hex "[join [lrange $lines $first end] \n]\n"]
+}
+
+# Write a fresh checksum into a table text
+proc restamp {text} {
+  set count [regsub -line {^# data_sha256: .*$} $text "# data_sha256: [data_sum $text]" text]
+  check {$count == 1} "the table text has $count checksum lines"
+  return $text
 }
 
 # Find the -3 dB point of two real poles
