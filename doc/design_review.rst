@@ -49,7 +49,7 @@ Findings on the design
      - A corrupted-table test that edits one value is always stopped by the checksum, so removing any other refusal leaves it passing.
      - medium
      - One case for each refusal with a fresh checksum, asserting the file, line and reason.
-     - pending ``umami:tables``
+     - the nineteen ``reader_*`` tests of ``tests/reader.test``, each of which failed when its own refusal was taken out of a copy of the reader
    * - R8
      - The model's pole(V0) has one point per corner, a V0 pin that draws no current leaves the bias source alone on its node, and an inverted output passes a magnitude test.
      - medium
@@ -78,6 +78,11 @@ Cases from the second review
      - high
      - Drive the bench with quadrature sines of 0.4 V peak-to-peak differential at 25 MHz, and hold the largest step over the mean step at 2 or less with a binding goal.
      - tests ``interp_sine_even_steps`` and ``interp_square_caught_by_step_ratio``; rule in ``doc/interpolator.md``; pending ``umami:interp_step_ratio``
+   * - S5
+     - A rebuilt value of 1.2346e-05 against a stored 1.2345e-05 is 8e-5 relative, inside the 1e-3 of the comparison, but the data checksum of the two files differs, so a comparison that holds the checksum fails on every machine whose last digits differ. A fit error moves by nearly 1 % relative for one flipped digit.
+     - medium
+     - ``umami-gm compare`` leaves the data checksum out (the reader checks each file against its own rows) and holds the fit error to 1e-3 absolute.
+     - tests ``compare_fifth_digit``, ``compare_checksum_differs``, ``compare_relative_fails``, ``compare_fit_error_fails`` and ``compare_fit_error_passes``; ``make compare-tables`` in CI
 
 Review of the interpolator rules
 --------------------------------

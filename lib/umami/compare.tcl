@@ -123,7 +123,9 @@ proc umami::compare::run {stored new} {
     puts "... and [expr {[llength $differences] - 20}] more"
   }
   if {[llength $differences]} {
-    return -code error -errorcode {UMAMI COMPARE} "compare: [llength $differences] differences between $stored and $new"
+    set count [llength $differences]
+    set noun [expr {$count == 1 ? "difference" : "differences"}]
+    return -code error -errorcode {UMAMI COMPARE} "compare: $count $noun between $stored and $new"
   }
   puts "compare: $new matches $stored ($count [expr {$count == 1 ? {table} : {tables}}])"
 }
