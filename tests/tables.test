@@ -140,3 +140,39 @@ test tables_rebuild_tt_27 {
     puts "  $device largest relative difference: [join $worst {, }]"
   }
 }
+
+# Check that the stored tables follow temperature and process
+test tables_corner_sense {
+  global cases
+  set fit [umami::table::read [file join $cases squarelaw.csv]]
+  set vth [dict create]
+  set kprime [dict create]
+  foreach row [dict get $fit rows] {
+    lassign $row device corner l_um vsb_v vov_min vov_max k threshold
+    if {$l_um == 2 && $vsb_v == 0 && $vov_min == 0.5} {
+      dict set vth $device $corner $threshold
+      dict set kprime $device $corner $k
+    }
+  }
+  foreach device {sg13_hv_nmos sg13_hv_pmos} {
+    set threshold [dict get $vth $device]
+    set k [dict get $kprime $device]
+    puts "  $device L = 2 um: Vth $threshold"
+
+    # Vth and k' fall with temperature
+    foreach {cold hot} {tt_m40 tt_27 tt_27 tt_125 ss_m40 ss_125 ff_m40 ff_125} {
+      check {[dict get $threshold $cold] - [dict get $threshold $hot] > 0.05} \
+        "$device: Vth [dict get $threshold $cold] V at $cold against [dict get $threshold $hot] V at $hot"
+      check {[dict get $k $cold] > 1.2 * [dict get $k $hot]} \
+        "$device: k' [dict get $k $cold] at $cold against [dict get $k $hot] at $hot"
+    }
+
+    # Vth rises from fast to slow at each temperature
+    foreach temperature {m40 125} {
+      set fast [dict get $threshold ff_$temperature]
+      set typical [dict get $threshold tt_$temperature]
+      set slow [dict get $threshold ss_$temperature]
+      check {$fast < $typical && $typical < $slow} "$device at $temperature: Vth ff $fast, tt $typical, ss $slow"
+    }
+  }
+}

@@ -11,13 +11,9 @@ namespace eval umami::tables {
   variable root [file normalize [file join [file dirname [info script]] .. ..]]
   variable devices {sg13_hv_nmos sg13_hv_pmos}
   variable lengths {0.6 1 2 4}
-  variable vsb_values {0 0.4 0.8 1.2}
-  variable vgs_step 0.05
-  variable vgs_stop 3.3
 
-  # Characterise at the finger of M5 to M8 (two 4 um fingers)
-  variable finger_width 4
-  variable fingers 2
+  # Sweep at the finger of M5 to M8 (two 4 um fingers)
+  variable sweep {vsb_values {0 0.4 0.8 1.2} vgs_step 0.05 vgs_stop 3.3 finger_width 4 fingers 2}
 
   # PSP outputs behind each column
   variable outputs {ids gm gds vth cgs cgsol cgd cgdol cjs cbs cjd cbd}
@@ -119,12 +115,9 @@ proc umami::tables::check_inputs {options} {
 
 # Write the deck that sweeps one device at one corner
 proc umami::tables::deck {device corner lengths} {
-  variable finger_width
-  variable fingers
+  variable sweep
   variable outputs
-  variable vgs_step
-  variable vgs_stop
-  variable vsb_values
+  dict with sweep {}
   set sign [expr {$device eq "sg13_hv_nmos" ? 1 : -1}]
   set vds [expr {[dict get $corner vdd] / 2.0}]
   set width [expr {$finger_width * $fingers}]
@@ -161,12 +154,9 @@ proc umami::tables::deck {device corner lengths} {
 
 # Turn the sweep of one run into table rows
 proc umami::tables::rows {path device lengths vectors} {
-  variable finger_width
-  variable fingers
+  variable sweep
   variable outputs
-  variable vgs_step
-  variable vgs_stop
-  variable vsb_values
+  dict with sweep {}
   set sign [expr {$device eq "sg13_hv_nmos" ? 1 : -1}]
   set width [expr {double($finger_width * $fingers)}]
   if {![file isfile $path]} {
@@ -271,6 +261,7 @@ proc umami::tables::run {options} {
   variable devices
   variable lengths
   variable state
+  variable sweep
   set options [dict merge [dict create jobs 1 corners {} out [file join $root build tables] command {umami-gm tables}] $options]
   set inputs [check_inputs $options]
   set out [file normalize [dict get $options out]]
@@ -355,8 +346,8 @@ proc umami::tables::run {options} {
       process [dict get $corner process] \
       temperature_c [dict get $corner temp] \
       vds_v [expr {[dict get $corner vdd] / 2.0}] \
-      finger_width_um $umami::tables::finger_width \
-      fingers $umami::tables::fingers \
+      finger_width_um [dict get $sweep finger_width] \
+      fingers [dict get $sweep fingers] \
       kit [dict get $inputs kit] \
       kit_corner_lib_sha256 $corner_sum \
       kit_model_sha256 $model_sum \
