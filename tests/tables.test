@@ -104,16 +104,19 @@ test tables_keeps_old_on_failure {
   check {![llength $left]} "temporary files left: $left"
 }
 
-# Rebuild tt_27 and compare it with the stored tables
-test tables_rebuild_tt_27 {
+# Rebuild tt_27 and ff_m40 and compare them with the stored tables
+test tables_rebuild_two_corners {
   global root work cases tables_devices
-  set out [file join $work tables_tt]
-  set stored [file join $work tables_tt_stored]
+  set corners {tt_27 ff_m40}
+  set out [file join $work tables_rebuilt]
+  set stored [file join $work tables_rebuilt_stored]
   file mkdir $stored
   foreach device $tables_devices {
-    file copy -force [file join $cases tables ${device}_tt_27.csv] $stored
+    foreach corner $corners {
+      file copy -force [file join $cases tables ${device}_$corner.csv] $stored
+    }
   }
-  lassign [umami_gm tables --jobs 2 --out $out tt_27] status output
+  lassign [umami_gm tables --jobs 2 --out $out {*}$corners] status output
   puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
   check {$status == 0} "tables failed with status $status"
   lassign [umami_gm compare $stored $out] status output
@@ -122,22 +125,24 @@ test tables_rebuild_tt_27 {
 
   # Report the largest difference of each column
   foreach device $tables_devices {
-    set old [umami::table::read [file join $stored ${device}_tt_27.csv]]
-    set new [umami::table::read [file join $out ${device}_tt_27.csv]]
-    set worst {}
-    foreach column {id_per_um gm_id cgs_per_um} {
-      set index [lsearch -exact [dict get $old columns] $column]
-      set largest 0.0
-      foreach a [dict get $old rows] b [dict get $new rows] {
-        set x [lindex $a $index]
-        set y [lindex $b $index]
-        if {$x != 0} {
-          set largest [expr {max($largest, abs($y - $x) / abs($x))}]
+    foreach corner $corners {
+      set old [umami::table::read [file join $stored ${device}_$corner.csv]]
+      set new [umami::table::read [file join $out ${device}_$corner.csv]]
+      set worst {}
+      foreach column {id_per_um gm_id cgs_per_um} {
+        set index [lsearch -exact [dict get $old columns] $column]
+        set largest 0.0
+        foreach a [dict get $old rows] b [dict get $new rows] {
+          set x [lindex $a $index]
+          set y [lindex $b $index]
+          if {$x != 0} {
+            set largest [expr {max($largest, abs($y - $x) / abs($x))}]
+          }
         }
+        lappend worst "$column [format %.2g $largest]"
       }
-      lappend worst "$column [format %.2g $largest]"
+      puts "  $device $corner largest relative difference: [join $worst {, }]"
     }
-    puts "  $device largest relative difference: [join $worst {, }]"
   }
 }
 
