@@ -92,6 +92,10 @@ test reader_vgs_falls {
   reader_refused vgs_falls $reader_device {lines {reader_set $lines 20 2 0.04}} 20 "vgs_v 0.04 does not rise (previous row 0.05)"
 }
 
+test reader_vgs_repeats {
+  reader_refused vgs_repeats $reader_device {lines {reader_set $lines 20 2 0.05}} 20 "vgs_v 0.05 does not rise (previous row 0.05)"
+}
+
 test reader_negative_current {
   reader_refused negative_current $reader_device {lines {reader_set $lines 18 3 -4.521e-14}} 18 "negative current id_per_um -4.521e-14"
 }
