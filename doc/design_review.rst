@@ -49,7 +49,7 @@ Findings on the design
      - A corrupted-table test that edits one value is always stopped by the checksum, so removing any other refusal leaves it passing.
      - medium
      - One case for each refusal with a fresh checksum, asserting the file, line and reason.
-     - the nineteen ``reader_*`` tests of ``tests/reader.test``, each of which failed when its own refusal was taken out of a copy of the reader
+     - one ``reader_*`` test of ``tests/reader.test`` for each refusal. Each of the first nineteen failed when its own refusal was taken out of a copy of the reader, and ``reader_vgs_repeats`` is row D5
    * - R8
      - The model's pole(V0) has one point per corner, a V0 pin that draws no current leaves the bias source alone on its node, and an inverted output passes a magnitude test.
      - medium
@@ -185,6 +185,16 @@ Each case below is a single slip planted in a copy of the sources that passed ``
      - medium
      - The Makefile deletes a target whose recipe fails (``.DELETE_ON_ERROR``), removes the GDS before Magic runs and fails unless Magic writes a new one.
      - tests ``make_failed_marker_leaves_no_gds`` and ``make_failed_layout_leaves_no_gds``
+   * - D5
+     - ``<`` in place of ``<=`` in the rising-Vgs check of the table reader lets a table with a repeated Vgs through, and every test passed, because the only case of a Vgs that does not rise had it fall.
+     - low
+     - A second case repeats a Vgs.
+     - test ``reader_vgs_repeats``
+   * - D6
+     - A table deck that loses its ``.temp`` line, or loads ``mos_tt`` at every corner, passes ``make test``, because the rebuild test ran tt_27 alone. Only the comparison of ``make compare-tables`` in CI caught it, and a table stored from such a run would pass every test.
+     - medium
+     - The rebuild test runs ff_m40 beside tt_27, and a test holds the stored fit to the sense of temperature and process (Vth and k' fall with temperature, Vth rises from ff to ss).
+     - tests ``tables_rebuild_two_corners`` and ``tables_corner_sense``
 
 Other findings
 --------------
