@@ -181,3 +181,27 @@ test tables_corner_sense {
     }
   }
 }
+
+# Hold the study's ratios at ff_m40 to the ratio command and to the fitted Vth
+test tables_study_ff_m40 {
+  global root cases work
+  set script [file join $root benches tables_study.tcl]
+  set output [exec [info nameofexecutable] $script]
+  set rows [regexp -all -inline -line {^\| ff_m40 \| ([0-9.]+) \| ([0-9.]+) \|$} $output]
+  check {[llength $rows] == 3} "no single ff_m40 ratio row in:\n$output"
+  lassign $rows line from_columns from_fit
+  lassign [umami_gm ratio --tables [file join $cases tables] sg13_hv_nmos ff_m40 2 0 1.3 1.9] status ratio
+  check {$status == 0} "ratio gave status $status: $ratio"
+  regexp {gm_ratio = (\S+)} $ratio -> ratio
+  set row [lsearch -inline -glob [split [slurp [file join $cases squarelaw.csv]] \n] "sg13_hv_nmos,ff_m40,2,0,0.5,1.4,*"]
+  set vth [lindex [split $row ,] 7]
+  set hand [expr {(1.9 - $vth) / (1.3 - $vth)}]
+  puts "  ff_m40: columns $from_columns (ratio command $ratio), fit $from_fit (hand $hand from Vth $vth)"
+  near $from_columns $ratio 0.0006 "ratio from the gm columns"
+  near $from_fit $hand 0.0006 "ratio from the fit"
+
+  # Refuse a folder without tables
+  set status [catch {exec [info nameofexecutable] $script [file join $work no_tables] [file join $cases squarelaw.csv] 2>@1} message]
+  puts "  refused: [lindex [split $message \n] 0]"
+  check {$status == 1 && [string match "*no such file*" $message]} "a missing folder gave status $status: $message"
+}

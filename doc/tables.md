@@ -110,7 +110,7 @@ Any other difference fails: a missing or extra table, row or column, or a header
 
 ## Fits of M1 and of the input pair
 
-The table below gives the fit of M1's geometry (sg13_hv_nmos, L = 2 um, Vsb = 0, window 0.5 to 1.4 V) and of the input pair's (sg13_hv_pmos, L = 1 um, window 0.1 to 0.5 V) at each corner. The pair's rows are taken at Vsb = 0.4 V, the table point nearest to its own, because its source sits a few tenths of a volt under VDD. The figures come from `make tables-study` on the stored tables of this commit.
+The table below gives the fit of M1's geometry (sg13_hv_nmos, L = 2 um, Vsb = 0, window 0.5 to 1.4 V) and of the input pair's (sg13_hv_pmos, L = 1 um, window 0.1 to 0.5 V) at each corner. The pair's rows are taken at Vsb = 0.4 V, the table point nearest to its own, because its source sits a few tenths of a volt under VDD. The figures come from `make tables-study` on the stored tables, which `make store-tables` wrote at commit f3f1289 and which the comparison in CI holds.
 
 | Corner | M1 k' (uA/V2) | M1 Vth (V) | M1 fit error (%) | M3 k' (uA/V2) | M3 Vth (V) | M3 fit error (%) |
 |---|---|---|---|---|---|---|
@@ -126,7 +126,7 @@ The square law holds M1 within 0.8 % over its window at every corner. The pair's
 
 ## Tuning ratio of M1
 
-The next table gives gm of M1 at VC = 1.9 V over gm at 1.3 V in three ways: from the gm columns (`umami-gm ratio ... sg13_hv_nmos CORNER 2 0 1.3 1.9`), from the fit as (1.9 - Vth) / (1.3 - Vth), and the tune bench's gm_ratio of the whole cell on the schematic (`signoff sim signoff/transconductor.toml tune --schematic --corner C` of 24 December 2026, quoted in `doc/transconductor.md`). The first two columns come from `make tables-study` on the stored tables.
+The next table gives gm of M1 at VC = 1.9 V over gm at 1.3 V in three ways: from the gm columns (`umami-gm ratio ... sg13_hv_nmos CORNER 2 0 1.3 1.9`), from the fit as (1.9 - Vth) / (1.3 - Vth), and the tune bench's gm_ratio of the whole cell on the schematic (`signoff sim signoff/transconductor.toml tune --schematic --corner C` of 24 December 2026, quoted in `doc/transconductor.md`). The first two columns come from the same run of `make tables-study`.
 
 | Corner | From the gm columns | From the fit | Tune bench, cell |
 |---|---|---|---|
