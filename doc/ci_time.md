@@ -1,19 +1,19 @@
 # CI time
 
-`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 9dbe2cc, with an empty HOME, on all eight cores of the machine. The run ended green with 130 tests passed, both table comparisons passed, and `SIGNOFF OPEN transconductor (not signed off): 6 passed; open: spec; not applicable: lef, rebuilt`.
+`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 633b209, with an empty HOME, on all eight cores of the machine. The run ended green with 131 tests passed, both table comparisons passed, and `SIGNOFF OPEN transconductor (not signed off): 6 passed; open: spec; not applicable: lef, rebuilt`.
 
 | Part | Seconds |
 |---|---|
 | packages (apt tcllib, already installed) | 3 |
 | tools | 0 |
-| test (`make test`, 130 tests) | 176 |
+| test (`make test`, 131 tests) | 249 |
 | tables (`make compare-tables`: tables, fit and both comparisons) | 46 |
 | netlists | 0 |
 | layout | 1 |
 | signoff (`signoff run` whole, with the fault on a patched copy) | 23 |
-| whole run | 249 |
+| whole run | 322 |
 
-The limit is 60 minutes. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
+The limit is 60 minutes. The same run of commit 9dbe2cc, one test fewer, took 176 s for `make test` and 249 s in all. Most of the time of `make test` goes to reading stored tables, whose checksum the reader takes with the sha256 of tcllib. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
 
 ## Tables and fit
 
