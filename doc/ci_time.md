@@ -13,7 +13,7 @@
 | signoff (`signoff run` whole, with the fault on a patched copy) | 23 |
 | whole run | 322 |
 
-The limit is 60 minutes. The same run of commit 9dbe2cc, one test fewer, took 176 s for `make test` and 249 s in all. Most of the time of `make test` goes to reading stored tables, whose checksum the reader takes with the sha256 of tcllib. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
+The limit is 60 minutes. The same run of commit 9dbe2cc, one test fewer, took 176 s for `make test` and 249 s in all. Run one topic at a time on the same commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
 
 ## Tables and fit
 
