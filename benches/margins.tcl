@@ -61,19 +61,8 @@ if {[dict size $corners] != 7} {
 }
 
 # Keep the corners asked for, in the order of the limits
-if {![llength $wanted]} {
-  set wanted [dict keys $corners]
-}
-foreach name $wanted {
-  if {![dict exists $corners $name]} {
-    refuse "unknown corner $name; the limits name [join [dict keys $corners] {, }]"
-  }
-}
-set chosen {}
-foreach name [dict keys $corners] {
-  if {$name in $wanted} {
-    lappend chosen $name
-  }
+if {[catch {dict keys [umami::limits::select $found $wanted]} chosen]} {
+  refuse $chosen
 }
 
 # Run the operating-point bench at each corner

@@ -13,9 +13,7 @@ namespace eval umami::fit {
   variable windows {{0.1 0.5} {0.5 1.4}}
 }
 
-proc umami::fit::refuse {where reason} {
-  return -code error -errorcode {UMAMI INPUT} "$where: $reason"
-}
+interp alias {} umami::fit::refuse {} umami::refuse
 
 # Least-squares line through the points
 proc umami::fit::line {xs ys} {

@@ -3,14 +3,20 @@
 package provide umami::limits 0.1
 
 namespace eval umami::limits {
-  namespace export corners kit
+  namespace export corners kit select
 }
 
+# Stop on a refused input, naming where it is
+proc umami::refuse {where reason} {
+  return -code error -errorcode {UMAMI INPUT} "$where: $reason"
+}
+
+# Refuse at a line of a file, or at the file alone for line 0
 proc umami::limits::refuse {path line reason} {
   if {$line == 0} {
-    return -code error -errorcode {UMAMI INPUT} "$path: $reason"
+    umami::refuse $path $reason
   }
-  return -code error -errorcode {UMAMI INPUT} "$path:$line: $reason"
+  umami::refuse $path:$line $reason
 }
 
 proc umami::limits::lines {path} {
@@ -92,4 +98,17 @@ proc umami::limits::corners {path} {
     refuse $path $number "no corners"
   }
   return $corners
+}
+
+# Keep the corners named, all of them when none is, in the order of the limits
+proc umami::limits::select {corners wanted} {
+  foreach name $wanted {
+    if {![dict exists $corners $name]} {
+      umami::refuse "command line" "unknown corner $name; the limits name [join [dict keys $corners] {, }]"
+    }
+  }
+  if {![llength $wanted]} {
+    return $corners
+  }
+  return [dict filter $corners script {name corner} {expr {$name in $wanted}}]
 }

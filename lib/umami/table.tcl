@@ -25,12 +25,7 @@ namespace eval umami::table {
   variable generators {device {umami-gm tables} squarelaw {umami-gm fit}}
 }
 
-proc umami::table::refuse {path line reason} {
-  if {$line == 0} {
-    return -code error -errorcode {UMAMI INPUT} "$path: $reason"
-  }
-  return -code error -errorcode {UMAMI INPUT} "$path:$line: $reason"
-}
+interp alias {} umami::table::refuse {} umami::limits::refuse
 
 # Test a value for a plain finite decimal number
 proc umami::table::number {text} {

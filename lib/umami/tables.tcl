@@ -19,9 +19,7 @@ namespace eval umami::tables {
   variable outputs {ids gm gds vth cgs cgsol cgd cgdol cjs cbs cjd cbd}
 }
 
-proc umami::tables::refuse {where reason} {
-  return -code error -errorcode {UMAMI INPUT} "$where: $reason"
-}
+interp alias {} umami::tables::refuse {} umami::refuse
 
 proc umami::tables::slurp {path} {
   set handle [open $path]
@@ -85,17 +83,7 @@ proc umami::tables::check_inputs {options} {
     dict set least $device [least_length $fet_script $device]
   }
 
-  # Corners asked for, in the order of the limits
-  set wanted [dict get $options corners]
-  foreach name $wanted {
-    if {![dict exists $corners $name]} {
-      refuse "command line" "unknown corner $name; $limits names [join [dict keys $corners] {, }]"
-    }
-  }
-  if {![llength $wanted]} {
-    set wanted [dict keys $corners]
-  }
-  set chosen [dict filter $corners script {name corner} {expr {$name in $wanted}}]
+  set chosen [umami::limits::select $corners [dict get $options corners]]
 
   # Simulator
   if {[auto_execok ngspice] eq {}} {
