@@ -223,3 +223,8 @@ Other findings
      - low
      - Compare trunk heights by track number. The trunks of the cell moved, and the ``signoff run`` of the CI run in ``doc/ci_time.md`` is clean in DRC and LVS on the new layout.
      - test ``route_trunk_nearest_free``
+   * - P4
+     - When no ngspice process of ``umami-gm tables`` could be started, the runner marked every run failed before it waited for the next finished run, which never came, so the command waited for ever instead of stopping.
+     - medium
+     - Wait only while no finished run is left to report, and keep the reason of a failed start as the run's log.
+     - test ``tables_start_failure`` (it fails on the earlier runner)

@@ -205,3 +205,30 @@ test tables_study_ff_m40 {
   puts "  refused: [lindex [split $message \n] 0]"
   check {$status == 1 && [string match "*no such file*" $message]} "a missing folder gave status $status: $message"
 }
+
+# Refuse, without waiting for ever, when no ngspice process can be started
+test tables_start_failure {
+  global root work
+  set out [file join $work tables_no_start]
+  set script [file join $work tables_no_start.tcl]
+  spit $script [string map [list @ROOT@ $root @OUT@ $out] {
+    lappend auto_path [file join @ROOT@ lib umami]
+    package require umami::tables
+    rename open real_open
+    proc open {name args} {
+      if {[string index $name 0] eq "|"} {
+        error "couldn't execute \"ngspice\": no such file or directory"
+      }
+      real_open $name {*}$args
+    }
+    set status [catch {umami::tables::run {jobs 2 corners tt_27 out @OUT@ command test}} message options]
+    puts "status $status [lrange [dict get $options -errorcode] 0 1]: [lindex [split $message \n] 0]"
+  }]
+
+  # A hang here is a failure, so the child gets a guard time
+  set status [catch {exec timeout 120 [info nameofexecutable] $script 2>@1} output]
+  puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
+  check {$status == 0} "the child did not end cleanly: $output"
+  check {[string match "*status 1 UMAMI RUN: tables: 2 of 2 runs failed, no table written*" $output]} "wrong reason: $output"
+  check {![llength [glob -nocomplain -directory $out *.csv]]} "a table was written"
+}

@@ -219,6 +219,7 @@ proc umami::tables::start {job} {
   cd $here
   if {$status} {
     set state([dict get $job name]) [list failed "cannot start ngspice: $channel"]
+    set state(log,[dict get $job name]) $channel
     incr state(done)
     return
   }
@@ -295,7 +296,9 @@ proc umami::tables::run {options} {
       start $job
       incr running
     }
-    vwait umami::tables::state(done)
+    while {$state(done) <= $reported} {
+      vwait umami::tables::state(done)
+    }
     foreach job $jobs {
       set name [dict get $job name]
       if {[info exists state($name)] && [lindex $state($name) 0] in {finished failed}
@@ -303,7 +306,11 @@ proc umami::tables::run {options} {
         set state(reported,$name) 1
         incr reported
         incr running -1
-        puts "tables: $reported/$total $name [lindex $state($name) 0] ([lindex $state($name) 1] s)"
+        lassign $state($name) outcome detail
+        if {$outcome eq "finished"} {
+          set detail "$detail s"
+        }
+        puts "tables: $reported/$total $name $outcome ($detail)"
         flush stdout
       }
     }
