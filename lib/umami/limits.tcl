@@ -3,7 +3,7 @@
 package provide umami::limits 0.1
 
 namespace eval umami::limits {
-  namespace export corners kit select
+  namespace export corners kit select rows bound
 }
 
 # Stop on a refused input, naming where it is
@@ -111,4 +111,41 @@ proc umami::limits::select {corners wanted} {
     return $corners
   }
   return [dict filter $corners script {name corner} {expr {$name in $wanted}}]
+}
+
+# Read the bounds of the spec rows as a dict of name to figure, min, max and line
+proc umami::limits::rows {path} {
+  set rows [dict create]
+  set row {}
+  set number 0
+  foreach line [concat [lines $path] {{[end]}}] {
+    incr number
+    if {[string match {\[*} $line] && $row ne {}} {
+      if {![dict exists $row name]} {
+        refuse $path [dict get $row line] "spec block without a name"
+      }
+      dict set rows [dict get $row name] $row
+      set row {}
+    }
+    if {[string trim $line] eq {[[spec]]}} {
+      set row [dict create line $number]
+      continue
+    }
+    if {$row eq {} || ![regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+      continue
+    }
+    if {$key in {min max} && ![string is double -strict $value]} {
+      refuse $path $number "$key is '$value', not a number"
+    }
+    dict set row $key $value
+  }
+  return $rows
+}
+
+# Read one bound of a spec row
+proc umami::limits::bound {rows name side path} {
+  if {![dict exists $rows $name $side]} {
+    refuse $path 0 "no $side of spec row $name"
+  }
+  return [dict get $rows $name $side]
 }
