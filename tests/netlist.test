@@ -102,3 +102,35 @@ test netlist_matched_garbled_length {
   check {[string match "*matched_garbled_length.spice:*: M9: cannot read length '1q'" $message]} "wrong reason: $message"
   puts "  refused: $message"
 }
+
+# Each bench types its operating conditions only in CONDITIONS, and the rest reads them by name
+test netlist_conditions_once {
+  set names {vcm ibias vc_bottom vc_top vin_peak rload cload}
+  foreach bench {tune_tb op_tb} {
+    set lines [split [slurp [file join $root build netlist $bench.spice]] \n]
+    set first [lsearch -glob $lines {\* Operating conditions, written by umami-gm size from *}]
+    check {$first >= 0} "$bench has no CONDITIONS block"
+    set block [lrange $lines $first [expr {$first + 4}]]
+    set expected [list {.csparam vc_bottom={vc_bottom}} {.csparam vc_top={vc_top}} {.csparam vin_peak={vin_peak}}]
+    check {[lrange $block 2 4] eq $expected} "$bench: CONDITIONS ends in [lrange $block 2 4]"
+    set values [dict create]
+    foreach word [lrange [lindex $block 1] 1 end] {
+      lassign [split $word =] name value
+      dict set values $name $value
+    }
+    check {[lindex $block 1 0] eq ".param" && [lsort [dict keys $values]] eq [lsort $names]} \
+      "$bench: CONDITIONS sets '[lindex $block 1]'"
+
+    # Look for each value as a number of its own elsewhere in the deck
+    set rest [concat [lrange $lines 0 [expr {$first - 1}]] [lrange $lines [expr {$first + 5}] end]]
+    dict for {name value} $values {
+      set pattern "(^|\[^\\w.\])[string map {. \\.} $value](\$|\[^\\w.\])"
+      set stray [lsearch -regexp -inline $rest $pattern]
+      check {$stray eq {}} "$bench types $name = $value outside CONDITIONS: '$stray'"
+    }
+    foreach name {rload cload} {
+      check {[llength [lsearch -all -regexp $rest "\\{$name\\}"]] == 2} "$bench has not two loads of {$name}"
+    }
+    puts "  $bench: [lindex $block 1]"
+  }
+}

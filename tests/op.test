@@ -12,8 +12,9 @@ set margin_figures {m12_margin_v m9_margin_v m3_margin_v m1_margin_v m1_vgt_v st
 # Run the op bench with its cell, corner and control lines edited
 proc op_run {name args} {
   global root work kit_init margin_figures
-  set options [dict merge {-edit {} -extra {} -top {} -process tt -vdd 3.3 -temp 27} $args]
-  set deck [slurp [file join $root build netlist op_tb.spice]]
+  set options [dict merge [list -deck [file join $root build netlist op_tb.spice] -edit {} -extra {} -top {} \
+    -process tt -vdd 3.3 -temp 27] $args]
+  set deck [slurp [dict get $options -deck]]
   foreach {pattern replacement} [dict get $options -edit] {
     check {[regsub -line $pattern $deck $replacement deck]} "no line matches $pattern"
   }
@@ -37,11 +38,11 @@ proc op_run {name args} {
   return $figures
 }
 
-# Control lines that print readings at rest at each VC point, numbered 1 and 2
+# Control lines that print readings at rest at each VC point of the bench, numbered 1 and 2
 proc at_rest {readings} {
   set lines {}
   set point 0
-  foreach vc {1.3 1.9} {
+  foreach vc [list [condition op_tb vc_bottom] [condition op_tb vc_top]] {
     incr point
     lappend lines "alterparam vcontrol = $vc" "alterparam vdiff = 0" reset op
     foreach {name expression} $readings {
@@ -119,7 +120,7 @@ foreach device {M2 M1} {
 }
 
 # Run the VC points in the opposite order
-set vc_reversed {{^foreach vcontrol 1\.3 1\.9$} {foreach vcontrol 1.9 1.3}}
+set vc_reversed {{^foreach vcontrol \$&vc_bottom \$&vc_top$} {foreach vcontrol $\&vc_top $\&vc_bottom}}
 
 test op_imbalance_reversed {
   set figures [op_run op_wide_M2_reversed -edit [concat [output_widened M2] $vc_reversed] -extra [at_rest $load_readings]]
@@ -215,4 +216,22 @@ test op_m6m7_halved_ss_125 {
   set halved [op_run op_m6m7_halved -edit $edit -process ss -temp 125]
   check {[dict get $clean m9_margin_v] > 0.05} "the clean cell keeps [dict get $clean m9_margin_v] V on M9 and M10"
   check {[dict get $halved m9_margin_v] < 0} "M9 and M10 keep [dict get $halved m9_margin_v] V with M6 and M7 halved"
+}
+
+# The VC ends and the peak input come from CONDITIONS alone.  The steering margin is read at rest,
+# so halving the peak input doubles it exactly; with both VC ends at 1.6 V the least and greatest
+# gm3 / gm5 come from the same point.
+test op_conditions_block {
+  set clean [op_run op_conditions_clean]
+  set deck [bench_variant op_conditions_peak op_tb [list [list CONDITIONS value [conditions_with op_tb {vin_peak 0.1}]]]]
+  set peak [op_run op_conditions_peak -deck $deck]
+  near [dict get $peak steering_margin] [expr {2 * [dict get $clean steering_margin]}] 1e-4 "steering margin at 0.1 V peak"
+  check {abs([dict get $peak m1_vgt_v] - [dict get $clean m1_vgt_v]) > 0.01} \
+    "M1 overdrive at full input did not move with the peak input"
+  set edits [list [list CONDITIONS value [conditions_with op_tb {vc_bottom 1.6 vc_top 1.6}]]]
+  set middle [op_run op_conditions_middle -deck [bench_variant op_conditions_middle op_tb $edits]]
+  check {[dict get $clean k35_root_max] - [dict get $clean k35_root_min] > 0.003} "the committed VC ends give one gm3 / gm5"
+  near [dict get $middle k35_root_max] [dict get $middle k35_root_min] 1e-6 "gm3 / gm5 with both VC ends at 1.6 V"
+  check {[dict get $middle k35_root_min] > [dict get $clean k35_root_min] && [dict get $middle k35_root_max] < [dict get $clean k35_root_max]} \
+    "gm3 / gm5 at 1.6 V lies outside the committed span"
 }

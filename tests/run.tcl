@@ -143,10 +143,13 @@ proc two_pole_hz {first second} {
   return [expr {sqrt($x)}]
 }
 
-# Put a stand-in cell into the tune deck in place of the transistor cell
-proc standin_deck {name} {
+# Put a stand-in cell into a tune deck in place of the transistor cell
+proc standin_deck {name {source {}}} {
   global root cases work
-  set deck [slurp [file join $root build netlist tune_tb.spice]]
+  if {$source eq {}} {
+    set source [file join $root build netlist tune_tb.spice]
+  }
+  set deck [slurp $source]
   set cell [slurp [file join $cases $name.spice]]
   set start [string first "\n.subckt transconductor " $deck]
   set stop [string first "\n.ends" $deck $start]
@@ -162,6 +165,43 @@ proc standin_deck {name} {
   set path [file join $work $name tune_tb.spice]
   spit $path $deck
   return $path
+}
+
+# Write a copy of a bench with edited properties and netlist it as make does
+proc bench_variant {name bench edits} {
+  global root work
+  package require umami::schematic
+  set folder [file join $work $name]
+  set copy [umami::schematic::write [file join $root xschem $bench.sch] [file join $folder $bench.sch] $edits]
+  set deck [file join $folder $bench.spice]
+  file delete $deck
+  exec xschem -n -s -q -x -r --rcfile [file join $root xschem xschemrc] --tcl {set undo_type memory} \
+    -o $folder -N [file tail $deck] $copy < /dev/null 2>@1
+  check {[file isfile $deck] && [regexp -line {^\.end\s*$} [slurp $deck]]} "xschem wrote no netlist of $copy"
+  return $deck
+}
+
+# Read one parameter of the CONDITIONS block of a committed bench
+proc condition {bench name} {
+  global root
+  package require umami::schematic
+  set instances [umami::schematic::instances [file join $root xschem $bench.sch]]
+  set value [dict get $instances CONDITIONS properties value]
+  check {[regexp -line "^\\.param .*\\m$name=(\\S+)" $value -> number]} "CONDITIONS of $bench sets no $name"
+  return $number
+}
+
+# Return the CONDITIONS block of a bench with some parameters set anew
+proc conditions_with {bench changes} {
+  global root
+  package require umami::schematic
+  set instances [umami::schematic::instances [file join $root xschem $bench.sch]]
+  set value [dict get $instances CONDITIONS properties value]
+  foreach {name number} $changes {
+    set count [regsub -line "^(\\.param .*\\m$name=)\\S+" $value "\\1$number" value]
+    check {$count == 1} "CONDITIONS of $bench sets no $name"
+  }
+  return $value
 }
 
 proc tune {name} {

@@ -56,3 +56,25 @@ foreach {case first last} {standin_sign_change -25 50 standin_sign_change_mirror
     near [dict get $figures gm_ratio] [expr {abs(double($last) / $first)}] 0.01 gm_ratio
   }
 }
+
+# The VC range and the loads come from CONDITIONS alone: with VC from 1.0 V to 1.9 V and 100 fF loads
+# the stand-in gives 125 uS/V (1.0 - 0.5) = 62.5 uS at the first point, against 125 uS/V (VC - 0.5)
+# at the first point of the bench as committed
+test tune_conditions_block {
+  set value [conditions_with tune_tb {vc_bottom 1.0 vc_top 1.9 cload 100f}]
+  set variant [bench_variant tune_conditions tune_tb [list [list CONDITIONS value $value]]]
+  set names [concat $tune_figures gm_us_1 gm_us_5]
+  set stock [umami::bench::run [standin_deck standin_pole] [file join $work tune_conditions stock] $names]
+  set moved [umami::bench::run [standin_deck standin_pole $variant] [file join $work tune_conditions run] $names]
+  puts "  committed: $stock"
+  puts "  moved: $moved"
+  set committed [expr {125 * ([condition tune_tb vc_bottom] - 0.5)}]
+  near [dict get $stock gm_us_1] $committed 0.5 "gm at the first point of the committed bench"
+  check {abs($committed - 62.5) > 5} "the committed bench already starts near 1.0 V"
+  near [dict get $moved gm_us_1] 62.5 0.5 "gm at VC = 1.0 V"
+  near [dict get $moved gm_us_5] 175 0.5 "gm at VC = 1.9 V"
+  near [dict get $moved gm_ratio] [expr {1.4 / 0.5}] 0.01 gm_ratio
+  set pole [expr {$load_pole_hz / 2}]
+  set expected [expr {[two_pole_hz 500e6 $pole] / 1e6}]
+  near [dict get $moved bw_min_mhz] $expected [expr {0.02 * $expected}] "bandwidth with 100 fF loads"
+}

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Operating-point testbench} -560 -520 0 0 0.5 0.5 {}
-N -100 -40 -140 -40 {lab=INP}
-N -100 -20 -140 -20 {lab=INN}
-N -100 20 -140 20 {lab=VC}
-N -100 40 -140 40 {lab=V0}
+N -140 -40 -100 -40 {lab=INP}
+N -140 -20 -100 -20 {lab=INN}
+N -140 20 -100 20 {lab=VC}
+N -140 40 -100 40 {lab=V0}
 N 100 -20 140 -20 {lab=OUTP}
 N 100 20 140 20 {lab=OUTN}
-N 0 -100 0 -130 {lab=VDD}
+N 0 -130 0 -100 {lab=VDD}
 N 0 100 0 130 {lab=GND}
 N -480 -100 -480 -80 {lab=VDD}
 N -480 -20 -480 0 {lab=GND}
@@ -59,27 +59,33 @@ C {devices/lab_pin.sym} -400 100 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -400 200 0 0 {name=l18 sig_type=std_logic lab=V0}
 C {devices/vsource.sym} 240 -210 0 0 {name=VLP value=0 savecurrent=false}
 C {devices/lab_pin.sym} 240 -260 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/res.sym} 240 -130 0 0 {name=RLP value=2k m=1}
+C {devices/res.sym} 240 -130 0 0 {name=RLP value=\{rload\} m=1}
 C {devices/lab_pin.sym} 240 -80 0 0 {name=l20 sig_type=std_logic lab=OUTP}
 C {devices/vsource.sym} 380 -210 0 0 {name=VLN value=0 savecurrent=false}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/res.sym} 380 -130 0 0 {name=RLN value=2k m=1}
+C {devices/res.sym} 380 -130 0 0 {name=RLN value=\{rload\} m=1}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l22 sig_type=std_logic lab=OUTN}
-C {devices/capa.sym} 240 90 0 0 {name=CLP value=50f m=1}
+C {devices/capa.sym} 240 90 0 0 {name=CLP value=\{cload\} m=1}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l23 sig_type=std_logic lab=OUTP}
 C {devices/gnd.sym} 240 140 0 0 {name=l24 lab=GND}
-C {devices/capa.sym} 380 90 0 0 {name=CLN value=50f m=1}
+C {devices/capa.sym} 380 90 0 0 {name=CLN value=\{cload\} m=1}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 380 140 0 0 {name=l26 lab=GND}
+C {devices/code_shown.sym} -560 -440 0 0 {name=CONDITIONS only_toplevel=true
+value="* Operating conditions, written by umami-gm size from design/transconductor.tcl
+.param vcm=1.6 ibias=25u vc_bottom=1.3 vc_top=1.9 vin_peak=0.2 rload=2k cload=50f
+.csparam vc_bottom=\{vc_bottom\}
+.csparam vc_top=\{vc_top\}
+.csparam vin_peak=\{vin_peak\}"}
 C {devices/code_shown.sym} -560 260 0 0 {name=SETUP only_toplevel=true
 value="
 .lib cornerMOShv.lib mos_tt
-.param vcm=1.6 ibias=25u vdiff=0 vcontrol=1.3
+.param vdiff=0 vcontrol=\{vc_bottom\}
 "}
 C {devices/code_shown.sym} 0 260 0 0 {name=MARGINS only_toplevel=true
 value="
 .control
-* margins at both ends of VC, at rest and at 0.2 V differential either way
+* margins at both ends of VC, at rest and at the peak differential input either way
 let m12 = vector(6)
 let m9 = vector(6)
 let m3 = vector(6)
@@ -92,8 +98,8 @@ let k35 = vector(2)
 
 let n = 0
 let rest = 0
-foreach vcontrol 1.3 1.9
-  foreach vdiff 0 0.2 -0.2
+foreach vcontrol $&vc_bottom $&vc_top
+  foreach vdiff 0 $&vin_peak -$&vin_peak
     alterparam vcontrol = $vcontrol
     alterparam vdiff = $vdiff
     reset
@@ -127,7 +133,7 @@ foreach vcontrol 1.3 1.9
 
     * steering, supply, output balance and gm3 / gm5 at rest only
     if $vdiff = 0
-      let steering[rest] = sqrt(2) * @n.x1.xm3.nsg13_hv_pmos[vgt] / 0.2
+      let steering[rest] = sqrt(2) * @n.x1.xm3.nsg13_hv_pmos[vgt] / vin_peak
       let idd[rest] = -i(vdd)
       let iout_p = i(vlp)
       let iout_n = i(vln)

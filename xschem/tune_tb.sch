@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {Tune testbench} -560 -520 0 0 0.5 0.5 {}
-N -100 -40 -140 -40 {lab=INP}
-N -100 -20 -140 -20 {lab=INN}
-N -100 20 -140 20 {lab=VC}
-N -100 40 -140 40 {lab=V0}
+N -140 -40 -100 -40 {lab=INP}
+N -140 -20 -100 -20 {lab=INN}
+N -140 20 -100 20 {lab=VC}
+N -140 40 -100 40 {lab=V0}
 N 100 -20 140 -20 {lab=OUTP}
 N 100 20 140 20 {lab=OUTN}
-N 0 -100 0 -130 {lab=VDD}
+N 0 -130 0 -100 {lab=VDD}
 N 0 100 0 130 {lab=GND}
 N -480 -100 -480 -80 {lab=VDD}
 N -480 -20 -480 0 {lab=GND}
@@ -51,7 +51,7 @@ C {devices/gnd.sym} -400 0 0 0 {name=l12 lab=GND}
 C {devices/vsource.sym} -320 -50 0 0 {name=VN value="dc \{vcm\} ac -0.5" savecurrent=false}
 C {devices/lab_pin.sym} -320 -100 0 0 {name=l13 sig_type=std_logic lab=INN}
 C {devices/gnd.sym} -320 0 0 0 {name=l14 lab=GND}
-C {devices/vsource.sym} -240 -50 0 0 {name=VVC value=1.3 savecurrent=false}
+C {devices/vsource.sym} -240 -50 0 0 {name=VVC value=\{vc_bottom\} savecurrent=false}
 C {devices/lab_pin.sym} -240 -100 0 0 {name=l15 sig_type=std_logic lab=VC}
 C {devices/gnd.sym} -240 0 0 0 {name=l16 lab=GND}
 C {devices/isource.sym} -400 150 0 0 {name=IB value=\{ibias\}}
@@ -59,29 +59,32 @@ C {devices/lab_pin.sym} -400 100 0 0 {name=l17 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -400 200 0 0 {name=l18 sig_type=std_logic lab=V0}
 C {devices/vsource.sym} 240 -210 0 0 {name=VLP value=0 savecurrent=false}
 C {devices/lab_pin.sym} 240 -260 0 0 {name=l19 sig_type=std_logic lab=VDD}
-C {devices/res.sym} 240 -130 0 0 {name=RLP value=2k m=1}
+C {devices/res.sym} 240 -130 0 0 {name=RLP value=\{rload\} m=1}
 C {devices/lab_pin.sym} 240 -80 0 0 {name=l20 sig_type=std_logic lab=OUTP}
 C {devices/vsource.sym} 380 -210 0 0 {name=VLN value=0 savecurrent=false}
 C {devices/lab_pin.sym} 380 -260 0 0 {name=l21 sig_type=std_logic lab=VDD}
-C {devices/res.sym} 380 -130 0 0 {name=RLN value=2k m=1}
+C {devices/res.sym} 380 -130 0 0 {name=RLN value=\{rload\} m=1}
 C {devices/lab_pin.sym} 380 -80 0 0 {name=l22 sig_type=std_logic lab=OUTN}
-C {devices/capa.sym} 240 90 0 0 {name=CLP value=50f m=1}
+C {devices/capa.sym} 240 90 0 0 {name=CLP value=\{cload\} m=1}
 C {devices/lab_pin.sym} 240 40 0 0 {name=l23 sig_type=std_logic lab=OUTP}
 C {devices/gnd.sym} 240 140 0 0 {name=l24 lab=GND}
-C {devices/capa.sym} 380 90 0 0 {name=CLN value=50f m=1}
+C {devices/capa.sym} 380 90 0 0 {name=CLN value=\{cload\} m=1}
 C {devices/lab_pin.sym} 380 40 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 380 140 0 0 {name=l26 lab=GND}
+C {devices/code_shown.sym} -560 -440 0 0 {name=CONDITIONS only_toplevel=true
+value="* Operating conditions, written by umami-gm size from design/transconductor.tcl
+.param vcm=1.6 ibias=25u vc_bottom=1.3 vc_top=1.9 vin_peak=0.2 rload=2k cload=50f
+.csparam vc_bottom=\{vc_bottom\}
+.csparam vc_top=\{vc_top\}
+.csparam vin_peak=\{vin_peak\}"}
 C {devices/code_shown.sym} -560 260 0 0 {name=SETUP only_toplevel=true
 value="
 .lib cornerMOShv.lib mos_tt
-.param vcm=1.6 ibias=25u
 "}
 C {devices/code_shown.sym} 0 260 0 0 {name=TUNE only_toplevel=true
 value="
 .control
 * five points over the VC range
-let vc_bottom = 1.3
-let vc_top = 1.9
 let vc_points = vector(5) * (vc_top - vc_bottom) / 4 + vc_bottom
 let gm_floor = 1e-6
 let gm = vector(5) * 0

@@ -34,7 +34,7 @@ On a fresh machine, run these two commands from the root of the project:
 | `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl), and the KLayout script that draws the one thick-oxide marker |
 | `benches/` | scripts that run benches outside `signoff` |
 | `bin/` | the `umami-gm` command |
-| `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`) |
+| `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, the schematic writer `schematic.tcl`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test driver and one `.test` file per topic, `cases/` written for the tests (with the stored device tables and fit), `faults/` planted faults |
 | `doc/` | user guides, design review, CI times |

@@ -48,9 +48,30 @@ The test `netlist_matched_cell` checks these groups on `build/netlist/transcondu
 
 The gain from the input to X is sqrt(k3/k5), where k is the device's own square-law factor and not its W/L. The operating-point bench prints it as gm3/gm5 at zero input (`k35_root_min`, `k35_root_max`). It reads 0.71 to 0.74 at every corner (table below), although the widths alone would give sqrt(14/8) = 1.32, because the PMOS input pair has about a third of the NMOS mobility. The sizing tool takes k from its device tables for the same reason.
 
+## Operating conditions
+
+Both testbenches take their operating conditions from one code block, CONDITIONS, which `umami-gm size` writes. No other part of a bench types these numbers. The loads read `{rload}` and `{cload}`, the sources read `{vcm}`, `{ibias}` and `{vc_bottom}`, and the control code reads the VC ends and the peak input from the vectors that `.csparam` makes of them.
+
+| Parameter | Value | Meaning |
+|---|---|---|
+| `vcm` | 1.6 V | input common mode |
+| `ibias` | 25 uA | bias current into V0 |
+| `vc_bottom`, `vc_top` | 1.3 V, 1.9 V | ends of the VC range |
+| `vin_peak` | 0.2 V | peak differential input of the operating-point bench |
+| `rload` | 2 kohm | load from each output to VDD |
+| `cload` | 50 fF | load from each output to VSS |
+
+Schematics are changed through xschem and never as text. `umami::schematic::write SOURCE TARGET EDITS` (package `umami::schematic`) loads SOURCE in batch xschem with `xschem/xschemrc`, sets each `{instance property value}` of EDITS with `xschem setprop` and saves TARGET with `xschem saveas`. It refuses an instance or a property that the schematic lacks, an xschem run that fails or writes nothing, and a saved copy that does not hold every value as asked, and it leaves the old TARGET in place then. xschem writes each wire from its left or upper end, so the first save of a hand-written schematic reverses the other wires. After that, a save with unchanged values gives the same bytes. The benches are committed in the saved form, the cell is not yet (listed miss `schematic_committed_transconductor`).
+
+| Test | Check |
+|---|---|
+| `netlist_conditions_once` | no bench netlist holds a value of CONDITIONS outside the block, and both loads of each kind read the parameter |
+| `tune_conditions_block` | with VC from 1.0 V and 100 fF loads in a copy of the tune bench, a stand-in of 125 uS/V (VC - 0.5 V) reads 62.5 uS at the first point and the bandwidth of the halved load pole |
+| `op_conditions_block` | a peak input of 0.1 V doubles the steering margin, and both VC ends at 1.6 V give one value of sqrt(k3/k5) |
+
 ## Operating-point margins
 
-The testbench `xschem/op_tb.sch` sets the DC operating point at VC = 1.3 V and 1.9 V, each with no input and with 0.2 V of differential input in both directions. It reports the least margin of each device over these six points, the output current imbalance at zero input and sqrt(k3/k5). To rerun the table below, type `make margins`, which runs the bench at every corner of the specification and writes `build/margins/margins.md`. You can name corners and an output folder yourself (`tclsh benches/margins.tcl -out build/cold tt_m40 ss_m40`).
+The testbench `xschem/op_tb.sch` sets the DC operating point at both ends of the VC range (1.3 V and 1.9 V), each with no input and with the peak differential input (0.2 V) in both directions. It reports the least margin of each device over these six points, the output current imbalance at zero input and sqrt(k3/k5). To rerun the table below, type `make margins`, which runs the bench at every corner of the specification and writes `build/margins/margins.md`. You can name corners and an output folder yourself (`tclsh benches/margins.tcl -out build/cold tt_m40 ss_m40`).
 
 The table below comes from `make margins` on 24 December 2026, with the hand sizes above. The last three columns are the output imbalance at zero input and the least and greatest sqrt(k3/k5).
 
