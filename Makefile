@@ -16,7 +16,7 @@ UMAMI := $(TCLSH) bin/umami-gm
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout signoff margins tables fit compare-tables tables-study store-tables test clean
+.PHONY: all netlists layout signoff margins size install-size tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
 
@@ -44,8 +44,16 @@ build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layou
 	@test -s $@ || { tail -40 $(@D)/magic.log; echo "$@ was not written"; exit 1; }
 	$(PYTHON) layout/thick_oxide.py $@
 
-signoff: netlists layout
+signoff: netlists layout size
 	signoff run signoff/transconductor.toml
+
+# sized schematic, bench conditions, sizes and report under build/design, from the stored tables
+size:
+	$(UMAMI) size design/transconductor.tcl
+
+# copy the sizer's outputs over xschem/ and design/; never run in CI
+install-size:
+	$(UMAMI) size --install design/transconductor.tcl
 
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists

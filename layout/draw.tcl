@@ -58,9 +58,8 @@ proc instance_bbox {name} {
 }
 
 # Draw one tap bar with a contact strip set back from its ends
-proc tap_bar {diffusion contact x1 y1 x2 y2} {
+proc tap_bar {diffusion contact x1 y1 x2 y2 {setback 0.35}} {
   global tap_contact tap_metal
-  set setback 0.35
   paint_rect $diffusion $x1 $y1 $x2 $y2
   if {$x2 - $x1 > $y2 - $y1} {
     set yc [expr {($y1 + $y2) / 2.0}]

@@ -46,6 +46,7 @@ set grid 0.005               ;# OffGrid, 5 nm
 set tap_width 0.36           ;# Act.a 0.15, Cnt.c 0.07
 set tap_contact 0.16         ;# Cnt.a 0.16
 set tap_metal 0.26           ;# M1.a 0.16, M1.c1 0.05
+set corner_setback 0.56      ;# Cnt.b 0.18 to the cuts of a crossing bar
 set ring_gap 0.5             ;# Act.b 0.21, TGO.b 0.27
 set device_gap 0.8           ;# Act.b 0.21
 set pmos_well_margin 0.62    ;# NW.c1 0.62
@@ -180,7 +181,7 @@ proc place_rows {} {
 
 # Draw substrate ties around and between the nmos rows (LU.b 20)
 proc draw_ties {row_boxes} {
-  global rows tap_width ring_gap
+  global rows tap_width ring_gap corner_setback
   set half_width 0.0
   foreach row_box $row_boxes {
     set half_width [expr {max($half_width, [lindex $row_box 2])}]
@@ -199,7 +200,7 @@ proc draw_ties {row_boxes} {
   set nmos_bottom [lindex $nmos_bars 0]
   set nmos_top [expr {[lindex $nmos_bars end] + $tap_width}]
   foreach bar_y [lsort -real -unique $nmos_bars] {
-    tap_bar hvpsd hvpsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}]
+    tap_bar hvpsd hvpsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
   }
   tap_bar hvpsd hvpsc [expr {-$ring_outer}] $nmos_bottom [expr {-$ring_inner}] $nmos_top
   tap_bar hvpsd hvpsc $ring_inner $nmos_bottom $ring_outer $nmos_top
@@ -209,15 +210,15 @@ proc draw_ties {row_boxes} {
 
 # Draw the n-well and its tie ring around the pmos row
 proc draw_well {row_boxes frame} {
-  global rows tap_width ring_gap well_ring_overlap
+  global rows tap_width ring_gap well_ring_overlap corner_setback
   set ring_inner [dict get $frame ring_inner]
   set ring_outer [dict get $frame ring_outer]
   set pmos_index [lsearch -index 3 $rows sg13_hv_pmos]
   lassign [lindex $row_boxes $pmos_index] x1 py1 x2 py2
   set ring_bottom [expr {$py1 - $ring_gap - $tap_width}]
   set ring_top [expr {$py2 + $ring_gap + $tap_width}]
-  tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom $ring_outer [expr {$ring_bottom + $tap_width}]
-  tap_bar hvnsd hvnsc [expr {-$ring_outer}] [expr {$ring_top - $tap_width}] $ring_outer $ring_top
+  tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom $ring_outer [expr {$ring_bottom + $tap_width}] $corner_setback
+  tap_bar hvnsd hvnsc [expr {-$ring_outer}] [expr {$ring_top - $tap_width}] $ring_outer $ring_top $corner_setback
   tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom [expr {-$ring_inner}] $ring_top
   tap_bar hvnsd hvnsc $ring_inner $ring_bottom $ring_outer $ring_top
   paint_rect nwell [expr {-$ring_outer - $well_ring_overlap}] [expr {$ring_bottom - $well_ring_overlap}] \

@@ -2,28 +2,6 @@
 
 puts "layout script inputs"
 
-# Run the layout script on a netlist of the tests, into a GDS of its own
-proc layout_run {name netlist {script ""}} {
-  global root work
-  if {$script eq ""} {
-    set script [file join $root layout transconductor.tcl]
-  }
-  check {[info exists ::env(PDK_ROOT)]} "PDK_ROOT is not set; run the tests through make"
-  set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-  check {[file exists $rc]} "the kit's magicrc is missing: $rc"
-  set dir [file join $work layout_$name]
-  file mkdir $dir
-  set gds [file join $dir $name.gds]
-  set ::env(LAYOUT_NETLIST) $netlist
-  set ::env(LAYOUT_GDS) $gds
-  set status [catch {
-    exec -ignorestderr sh -c "cd '$dir' && magic -dnull -noconsole -rcfile '$rc' '$script' > magic.log 2>&1"
-  }]
-  unset ::env(LAYOUT_NETLIST) ::env(LAYOUT_GDS)
-  set log [slurp [file join $dir magic.log]]
-  return [list $status $gds $log]
-}
-
 # A refused netlist must stop the script with its reason and write no GDS
 proc layout_refused {case reason} {
   global cases

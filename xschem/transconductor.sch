@@ -6,86 +6,86 @@ S {}
 E {}
 T {Tunable transconductor} -560 -480 0 0 0.5 0.5 {}
 T {Gm = 4 k1 (VC - Vth1) sqrt(k3/k5)} -560 -440 0 0 0.3 0.3 {}
-N -180 -360 -180 -380 {lab=VDD}
+N -180 -380 -180 -360 {lab=VDD}
 N -180 -300 -180 -280 {lab=D}
-N -220 -330 -240 -330 {lab=D}
+N -240 -330 -220 -330 {lab=D}
 N -180 -330 -160 -330 {lab=VDD}
-N 20 -360 20 -380 {lab=VDD}
+N 20 -380 20 -360 {lab=VDD}
 N 20 -300 20 -280 {lab=T}
-N -20 -330 -40 -330 {lab=D}
+N -40 -330 -20 -330 {lab=D}
 N 20 -330 40 -330 {lab=VDD}
-N -180 -210 -180 -230 {lab=T}
+N -180 -230 -180 -210 {lab=T}
 N -180 -150 -180 -130 {lab=X}
-N -220 -180 -240 -180 {lab=INP}
+N -240 -180 -220 -180 {lab=INP}
 N -180 -180 -160 -180 {lab=VDD}
-N 220 -210 220 -230 {lab=T}
+N 220 -230 220 -210 {lab=T}
 N 220 -150 220 -130 {lab=Y}
-N 180 -180 160 -180 {lab=INN}
+N 160 -180 180 -180 {lab=INN}
 N 220 -180 240 -180 {lab=VDD}
-N -280 20 -280 0 {lab=X}
+N -280 0 -280 20 {lab=X}
 N -280 80 -280 100 {lab=S1}
-N -320 50 -340 50 {lab=X}
+N -340 50 -320 50 {lab=X}
 N -280 50 -260 50 {lab=VSS}
-N -80 20 -80 0 {lab=D}
+N -80 0 -80 20 {lab=D}
 N -80 80 -80 100 {lab=S1}
-N -120 50 -140 50 {lab=VC}
+N -140 50 -120 50 {lab=VC}
 N -80 50 -60 50 {lab=VSS}
-N 120 20 120 0 {lab=D}
+N 120 0 120 20 {lab=D}
 N 120 80 120 100 {lab=S2}
-N 80 50 60 50 {lab=VC}
+N 60 50 80 50 {lab=VC}
 N 120 50 140 50 {lab=VSS}
-N 320 20 320 0 {lab=Y}
+N 320 0 320 20 {lab=Y}
 N 320 80 320 100 {lab=S2}
-N 280 50 260 50 {lab=Y}
+N 260 50 280 50 {lab=Y}
 N 320 50 340 50 {lab=VSS}
-N -180 220 -180 200 {lab=S1}
+N -180 200 -180 220 {lab=S1}
 N -180 280 -180 300 {lab=VSS}
-N -220 250 -240 250 {lab=V0}
+N -240 250 -220 250 {lab=V0}
 N -180 250 -160 250 {lab=VSS}
-N 20 220 20 200 {lab=V0}
+N 20 200 20 220 {lab=V0}
 N 20 280 20 300 {lab=VSS}
-N -20 250 -40 250 {lab=V0}
+N -40 250 -20 250 {lab=V0}
 N 20 250 40 250 {lab=VSS}
-N 220 220 220 200 {lab=S2}
+N 220 200 220 220 {lab=S2}
 N 220 280 220 300 {lab=VSS}
-N 180 250 160 250 {lab=V0}
+N 160 250 180 250 {lab=V0}
 N 220 250 240 250 {lab=VSS}
-N -480 20 -480 0 {lab=OUTP}
+N -480 0 -480 20 {lab=OUTP}
 N -480 80 -480 100 {lab=VSS}
-N -520 50 -540 50 {lab=X}
+N -540 50 -520 50 {lab=X}
 N -480 50 -460 50 {lab=VSS}
-N 520 20 520 0 {lab=OUTN}
+N 520 0 520 20 {lab=OUTN}
 N 520 80 520 100 {lab=VSS}
-N 480 50 460 50 {lab=Y}
+N 460 50 480 50 {lab=Y}
 N 520 50 540 50 {lab=VSS}
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -330 0 0 {name=M11
 l=1u
-w=24u
-ng=4
+w=36u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -330 0 0 {name=M12
 l=1u
-w=24u
-ng=4
+w=36u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} -200 -180 0 0 {name=M3
 l=1u
-w=14u
-ng=2
+w=12u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 -180 0 0 {name=M4
 l=1u
-w=14u
-ng=2
+w=12u
+ng=6
 m=1
 model=sg13_hv_pmos
 spiceprefix=X
@@ -124,24 +124,24 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} -200 250 0 0 {name=M9
 l=1u
-w=24u
-ng=4
+w=72u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 250 0 0 {name=M0
 l=1u
-w=12u
-ng=2
+w=36u
+ng=6
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 250 0 0 {name=M10
 l=1u
-w=24u
-ng=4
+w=72u
+ng=12
 m=1
 model=sg13_hv_nmos
 spiceprefix=X

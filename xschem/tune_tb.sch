@@ -73,7 +73,7 @@ C {devices/lab_pin.sym} 380 40 0 0 {name=l25 sig_type=std_logic lab=OUTN}
 C {devices/gnd.sym} 380 140 0 0 {name=l26 lab=GND}
 C {devices/code_shown.sym} -560 -440 0 0 {name=CONDITIONS only_toplevel=true
 value="* Operating conditions, written by umami-gm size from design/transconductor.tcl
-.param vcm=1.6 ibias=25u vc_bottom=1.3 vc_top=1.9 vin_peak=0.2 rload=2k cload=50f
+.param vcm=1.6 ibias=25u vc_bottom=1.2 vc_top=1.8 vin_peak=0.2 rload=2000 cload=50f
 .csparam vc_bottom=\{vc_bottom\}
 .csparam vc_top=\{vc_top\}
 .csparam vin_peak=\{vin_peak\}"}

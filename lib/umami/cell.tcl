@@ -12,6 +12,7 @@ namespace eval umami::cell {
   array set curves {}
   variable vds_table {}
   variable vsb_points {}
+  variable temperatures {}
   variable step 0.05
   variable columns {id_per_um gm_id gds_id vth_v cgs_per_um cgd_per_um csb_per_um cdb_per_um}
 }
@@ -21,6 +22,7 @@ interp alias {} umami::cell::refuse {} umami::refuse
 # Index the tables of every device and corner for fast lookup
 proc umami::cell::load {tables} {
   variable curves
+  variable temperatures
   variable vds_table
   variable vsb_points
   variable step
@@ -31,6 +33,7 @@ proc umami::cell::load {tables} {
   dict for {device corners} $tables {
     dict for {corner table} $corners {
       set path [dict get $table path]
+      dict set temperatures $corner [dict get $table header temperature_c]
       set vds [dict get $table header vds_v]
       if {$vds_table ne {} && abs($vds - $vds_table) > 1e-9} {
         refuse $path "Vds $vds V differs from $vds_table V of the other tables"
@@ -189,10 +192,13 @@ proc umami::cell::gate {device corner l vsb id vds} {
   return [expr {($low + $high) / 2}]
 }
 
-# Saturation voltage as the overdrive of the square law, never under 0.1 V,
-# because a device near threshold still needs a few kT/q across it
+# Saturation voltage, sqrt(Vov^2 + (4 kT/q)^2), which runs from 4 kT/q near
+# threshold to the overdrive of the square law in strong inversion
 proc umami::cell::vdsat {device corner l vsb vgs} {
-  return [expr {max(0.1, $vgs - [look $device $corner $l $vsb $vgs vth_v])}]
+  variable temperatures
+  set thermal [expr {1.380649e-23 * ([dict get $temperatures $corner] + 273.15) / 1.602176634e-19}]
+  set overdrive [expr {max(0.0, $vgs - [look $device $corner $l $vsb $vgs vth_v])}]
+  return [expr {sqrt($overdrive ** 2 + (4 * $thermal) ** 2)}]
 }
 
 # Source voltage S of a device whose gate and drain are fixed and whose bulk is VSS

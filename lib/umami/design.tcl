@@ -116,7 +116,10 @@ proc umami::design::read {path} {
     refuse $path $start "unbalanced braces or quotes from here to the end"
   }
 
-  # Check the keys together
+  # Check the keys together, a missing one at the last line
+  if {[lindex $lines end] eq {}} {
+    incr number -1
+  }
   foreach key [dict keys $keys] {
     if {![dict exists $design $key]} {
       refuse $path $number "no $key line"

@@ -240,30 +240,51 @@ proc umami::size::choose {design corners fits} {
   set sizes [with_fingers $sizes M5 $fingers $design]
   lappend log [format "lower pairs M5 to M8: %d fingers, sqrt(k3/k5) %.3f at %s against %g" $fingers $root $typical $wanted]
 
-  # Place the range and choose L1 and k1
+  # Place the range and choose L1 and k1; the lower cell of each range is kept for every L1
   set lengths [lmap l [umami::cell::lengths sg13_hv_nmos $typical] {
     expr {$l >= [dict get $design m1_length_least_um] - 1e-9 ? $l : [continue]}
   }]
   set guard [dict get $design ratio_guard]
+  set conditions [conditions $design]
+  set lower [dict create]
   set fallback {}
+  set spent {}
   set placed {}
   foreach length $lengths {
     dict set sizes M1 l $length
     for {set shift 0} {$shift <= [dict get $design vc_steps]} {incr shift} {
       set range [list [expr {$bottom - $shift * $step}] [expr {$top - $shift * $step}]]
-      set trial [size_tails $sizes $design $corners $range]
-      if {$trial eq {}} {
-        lappend log [format "VC %.2f to %.2f V: the tails cannot keep their margin, no lower range tried" {*}$range]
+      if {![dict exists $lower $shift]} {
+        set trial [size_tails $sizes $design $corners $range]
+        if {$trial eq {}} {
+          dict set lower $shift {}
+          lappend log [format "VC %.2f to %.2f V: no tail of up to %d fingers keeps the M9 margin" {*}$range [dict get $design fingers_most]]
+        } else {
+          lappend log [format "VC %.2f to %.2f V: M9, M10 %d fingers, M0 %d" {*}$range [dict get $trial M9 ng] [dict get $trial M0 ng]]
+          dict set lower $shift [list $trial [solve_range $corners $trial $design $range]]
+        }
+      }
+      if {[dict get $lower $shift] eq {}} {
         break
       }
-      set points [solve_range $corners $trial $design $range]
+      lassign [dict get $lower $shift] trial points
+      dict set trial M1 [dict get $sizes M1]
+      set points [with_output $points $trial $conditions]
       if {[worst_overdrive $points $corners] < [dict get $design m1_overdrive_v]} {
-        lappend log [format "VC %.2f to %.2f V: M1 overdrive at full input under %g V, no lower range tried" \
-          {*}$range [dict get $design m1_overdrive_v]]
+        lappend log [format "VC %.2f to %.2f V, M1 L = %g um: overdrive at full input under %g V, no lower range tried" \
+          {*}$range $length [dict get $design m1_overdrive_v]]
         break
       }
-      set trial [size_m1 $trial $design $corners $fits $points log]
-      set points [solve_range $corners $trial $design $range]
+      lassign [size_m1 $trial $design $corners $fits $points log] trial supply
+      if {$supply > [dict get $design supply_guard_ua] * 1e-6} {
+        lappend log [format "M1 L = %g um: the fewest fingers draw %.1f uA, over the guard band; a longer M1 is tried" \
+          $length [expr {$supply * 1e6}]]
+        if {$spent eq {} || $supply < [lindex $spent 2]} {
+          set spent [list $trial $range $supply]
+        }
+        break
+      }
+      set points [with_output $points $trial $conditions]
       set ratios [dict create]
       foreach corner $corners {
         dict set ratios $corner [ratio $points $corner]
@@ -283,12 +304,16 @@ proc umami::size::choose {design corners fits} {
       break
     }
   }
-  if {$placed eq {}} {
-    if {$fallback eq {}} {
-      broken headroom [lindex $corners 0] "no VC range keeps the tails and M1 in their margins"
-    }
+  if {$placed eq {} && $fallback ne {}} {
     set placed $fallback
     lappend log [format "no placement reaches the ratio guard band %g; kept the greatest least ratio %.3f" $guard [lindex $placed 2]]
+  }
+  if {$placed eq {} && $spent ne {}} {
+    set placed $spent
+    lappend log [format "no M1 meets the supply guard band; kept the least supply, %.1f uA" [expr {[lindex $placed 2] * 1e6}]]
+  }
+  if {$placed eq {}} {
+    broken m9 [lindex $corners 0] "no VC range keeps the tails and M1 in their margins"
   }
   lassign $placed sizes range
 
@@ -366,7 +391,19 @@ proc umami::size::size_m1 {sizes design corners fits points logName} {
   }
   lappend log [format "M1 L = %g um: k1 from the fit at %s gives %.2f um, %d fingers; supply %.1f uA at %s" \
     $l $corner $width $fingers [expr {$supply * 1e6}] $worst_corner]
-  return $trial
+  return [list $trial $supply]
+}
+
+# Recompute M1 and M2 on every solved point
+proc umami::size::with_output {points sizes conditions} {
+  dict for {corner ends} $points {
+    dict for {end inputs} $ends {
+      dict for {input point} $inputs {
+        dict set points $corner $end $input [umami::cell::output $point $sizes $conditions]
+      }
+    }
+  }
+  return $points
 }
 
 # Supply current at rest with another M1, from a solved point of the same lower cell
@@ -445,8 +482,11 @@ proc umami::size::check {design corners sizes range} {
     dict set row k35_root [expr {[dict get $points $corner bottom 0 gm3] / [dict get $points $corner bottom 0 gm5]}]
     dict set rows $corner $row
   }
+  return [judge $design $rows]
+}
 
-  # Sort out broken lines and missed guard bands
+# Sort the rows of the check into broken lines and missed guard bands
+proc umami::size::judge {design rows} {
   set stops {}
   set misses {}
   dict for {figure line} [lines $design] {
