@@ -31,12 +31,12 @@ Findings on the design
      - Two fault entries, one caught by the thd row and one by gm_prediction, each run on a patched copy at every corner before it lands.
      - pending ``umami:fault_k3k5_thd`` and ``umami:fault_k3k5_gm``
    * - R4
-     - An input pair of 1.5/1 um, as first sketched, leaves M12 out of saturation. In the present cell with M3 and M4 at 1.5/1 um, M12 reads -0.173 V of Vsd over Vdsat at tt and 27 C (test ``op_first_sketch_pair``), so any figure of such a cell comes from outside its headroom.
+     - An input pair of 1.5/1 um, as first sketched, leaves M12 out of saturation. In the sized cell with M3 and M4 at 1.5/1 um, M12 reads -0.141 V of Vsd over Vdsat at tt and 27 C (test ``op_first_sketch_pair``), so any figure of such a cell comes from outside its headroom.
      - medium
      - Hand sizes that meet every line of the headroom budget at every corner and both ends of VC.
      - ``make margins``, table in ``doc/transconductor.md``, tests ``op_m12_hand``, ``op_tail_both_orders`` and ``op_first_sketch_pair``
    * - R5
-     - M1 and M2 at 1.4/1 um draw 533 uA at ff and -40 C (test ``op_first_sketch_output_pair``), above the 500 uA supply row, and a narrower VC range that meets the current leaves the tuning ratio at its limit.
+     - M1 and M2 at 1.4/1 um draw 535 uA at ff and -40 C with VC from 1.3 V to 1.9 V (test ``op_first_sketch_output_pair``), above the 500 uA supply row, and a narrower VC range that meets the current leaves the tuning ratio at its limit.
      - medium
      - Keep the VC range, choose L1 for the ratio at the cold corners and k1 for the supply, and check both at every corner.
      - gm_tuning_ratio row of ``signoff run`` at every corner; test ``op_first_sketch_output_pair``; pending ``transconductor:spec:supply_current`` for the supply bench
@@ -83,6 +83,16 @@ Cases from the second review
      - medium
      - ``umami-gm compare`` leaves the data checksum out (the reader checks each file against its own rows) and holds the fit error to 1e-3 absolute.
      - tests ``compare_fifth_digit``, ``compare_checksum_differs``, ``compare_relative_fails``, ``compare_fit_error_fails`` and ``compare_fit_error_passes``; ``make compare-tables`` in CI
+   * - S2
+     - At ff and 125 C with VC from 1.3 V to 1.9 V, M1 and M2 at 2/2, 4/4 and 8/8 um give tuning ratios of 1.607, 1.665 and 1.678, under the 1.68 guard band, while a longer M1 costs most of the bandwidth. A bare M1 at the tables' Vds reads higher than the cell (1.796 against 1.712 at ff and 125 C from 1.2 V to 1.8 V), so a check on the bare device passes where the cell fails, and a sizer that stops on the guard band cannot finish.
+     - high
+     - The sizer lowers the VC range in steps, never narrowing it, and sizes the tails with it. It computes the ratio of the cell from the gm columns at the cell's own nodes (X = VC + Vgs5 - Vgs6, M1 at its own Vds), and only a broken line or limit stops it. The committed cell sits at 1.2 V to 1.8 V with M1 at 2/2 um and reads 1.712 at ff_125 after extraction.
+     - tests ``size_ratio_against_bench`` and ``size_finger_width_ratio``; gm_tuning_ratio row of ``signoff run``; ``doc/sizing.md``
+   * - S3
+     - A sizer that writes into ``xschem/transconductor.sch`` in CI makes ``[[rebuilt]]`` compare the schematic with itself, so a width typed in by hand is overwritten in CI, the netlist is made from the sizer's cell, and the hand edit stays committed unchecked.
+     - medium
+     - ``umami-gm size`` writes only under ``build/design/``, ``umami-gm size --install`` copies its outputs over the sources and CI never calls it, and ``[[rebuilt]]`` holds the committed schematics, sizes and report to the ones built.
+     - fault ``hand_width`` (caught by rebuilt in ``signoff run``); tests ``size_output_equals_committed`` and ``size_supply_limit_stops``
 
 Review of the interpolator rules
 --------------------------------
@@ -228,3 +238,8 @@ Other findings
      - medium
      - Wait only while no finished run is left to report, and keep the reason of a failed start as the run's log.
      - test ``tables_start_failure`` (it fails on the earlier runner)
+   * - P5
+     - The tie bars cross at the corners of the substrate and n-well rings, and each bar set its contacts back only 0.35 um from its ends. With the rows of the sized cell, the first cut of a horizontal bar fell 0.16 um from the last cut of a side bar, and the DRC deck of the PDK found 22 Cnt.b violations (0.18 um).
+     - medium
+     - Horizontal tie bars set their contacts back 0.56 um from their ends, clear of the side bars' cuts.
+     - drc check of ``signoff run``, no violation on the sized cell

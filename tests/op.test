@@ -39,10 +39,13 @@ proc op_run {name args} {
 }
 
 # Control lines that print readings at rest at each VC point of the bench, numbered 1 and 2
-proc at_rest {readings} {
+proc at_rest {readings {range {}}} {
+  if {$range eq {}} {
+    set range [list [condition op_tb vc_bottom] [condition op_tb vc_top]]
+  }
   set lines {}
   set point 0
-  foreach vc [list [condition op_tb vc_bottom] [condition op_tb vc_top]] {
+  foreach vc $range {
     incr point
     lappend lines "alterparam vcontrol = $vc" "alterparam vdiff = 0" reset op
     foreach {name expression} $readings {
@@ -95,8 +98,11 @@ test op_m12_hand {
 
 # Narrow one tail of M9 and M10 and then the other; the least margin must not depend on which
 test op_tail_both_orders {
-  set left [op_run op_narrow_m9 -edit {{^(XM9( \S+){5}) w=24u} {\1 w=16u}}]
-  set right [op_run op_narrow_m10 -edit {{^(XM10( \S+){5}) w=24u} {\1 w=16u}}]
+  global root
+  set devices [umami::netlist::read_cell [file join $root build netlist transconductor.spice]]
+  set narrow [format %gu [expr {[dict get $devices M9 w] * 2 / 3.0}]]
+  set left [op_run op_narrow_m9 -edit [list {^(XM9( \S+){5}) w=\S+} "\\1 w=$narrow"]]
+  set right [op_run op_narrow_m10 -edit [list {^(XM10( \S+){5}) w=\S+} "\\1 w=$narrow"]]
   set clean [op_run op_clean]
   near [dict get $left m9_margin_v] [dict get $right m9_margin_v] 2e-3 "least tail margin"
   check {abs([dict get $left m9_margin_v] - [dict get $clean m9_margin_v]) > 0.005} \
@@ -168,7 +174,7 @@ foreach {order edit} [list forward {} reversed $vc_reversed] {
     check {$greatest - $least > 0.003} "the two points are too close to tell least from greatest: $least, $greatest"
     near [dict get $figures k35_root_min] $least 5e-4 "least gm3 / gm5 against the replicas"
     near [dict get $figures k35_root_max] $greatest 5e-4 "greatest gm3 / gm5 against the replicas"
-    check {$least > 0.70 && $greatest < 0.74} "gm3 / gm5 spans $least to $greatest at tt and 27 C"
+    check {$least > 0.66 && $greatest < 0.70} "gm3 / gm5 spans $least to $greatest at tt and 27 C"
   }
 }
 
@@ -176,15 +182,16 @@ foreach {order edit} [list forward {} reversed $vc_reversed] {
 test op_first_sketch_pair {
   set edit {}
   foreach device {M3 M4} {
-    lappend edit "^(X${device}( \\S+){5}) w=14u l=1u ng=2" {\1 w=1.5u l=1u ng=2}
+    lappend edit "^(X${device}( \\S+){5}) w=\\S+ l=\\S+ ng=\\S+" {\1 w=1.5u l=1u ng=2}
   }
   set figures [op_run op_first_sketch -edit $edit]
   check {[dict get $figures m12_margin_v] < 0.02} "M12 keeps [dict get $figures m12_margin_v] V with the 1.5/1 um pair"
 }
 
-# M1 and M2 at 1.4/1 um draw about 530 uA at ff and -40 C; the supply is also summed branch by branch
+# M1 and M2 at 1.4/1 um draw about 530 uA at ff and -40 C over the first VC range, 1.3 V to 1.9 V;
+# the supply is also summed branch by branch
 test op_first_sketch_output_pair {
-  set edit {}
+  set edit {{^(\.param .*)vc_bottom=\S+ vc_top=\S+} {\1vc_bottom=1.3 vc_top=1.9}}
   foreach device {M1 M2} {
     lappend edit "^(X${device}( \\S+){5}) w=2u l=2u" {\1 w=1.4u l=1u}
   }
@@ -192,7 +199,7 @@ test op_first_sketch_output_pair {
     id11 {@n.x1.xm11.nsg13_hv_pmos[ids]}
     id12 {@n.x1.xm12.nsg13_hv_pmos[ids]}
   }]
-  set figures [op_run op_first_sketch_output -edit $edit -process ff -temp -40 -extra [at_rest $readings]]
+  set figures [op_run op_first_sketch_output -edit $edit -process ff -temp -40 -extra [at_rest $readings {1.3 1.9}]]
   set summed 0
   foreach point {1 2} {
     set branches 25e-6
@@ -210,12 +217,18 @@ test op_first_sketch_output_pair {
 test op_m6m7_halved_ss_125 {
   set edit {}
   foreach device {M6 M7} {
-    lappend edit "^(X${device}( \\S+){5}) w=8u l=1u ng=2" {\1 w=4u l=1u ng=2}
+    lappend edit "^(X${device}( \\S+){5}) w=\\S+ l=(\\S+) ng=(\\S+)" {\1 w=4u l=\3 ng=\4}
   }
   set clean [op_run op_ss_125_clean -process ss -temp 125]
   set halved [op_run op_m6m7_halved -edit $edit -process ss -temp 125]
-  check {[dict get $clean m9_margin_v] > 0.05} "the clean cell keeps [dict get $clean m9_margin_v] V on M9 and M10"
+  check {[dict get $clean m9_margin_v] > 0} "the clean cell leaves M9 and M10 with [dict get $clean m9_margin_v] V"
   check {[dict get $halved m9_margin_v] < 0} "M9 and M10 keep [dict get $halved m9_margin_v] V with M6 and M7 halved"
+}
+
+# The tails keep the 0.05 V margin of the design file at ss and 125 C
+test op_m9_guard_ss_125 {
+  set clean [op_run op_ss_125_guard -process ss -temp 125]
+  check {[dict get $clean m9_margin_v] >= 0.05} "M9 and M10 keep [dict get $clean m9_margin_v] V, under the 0.05 V guard band"
 }
 
 # The VC ends and the peak input come from CONDITIONS alone.  The steering margin is read at rest,

@@ -146,10 +146,17 @@ proc two_pole_hz {first second} {
 # Put a stand-in cell into a tune deck in place of the transistor cell
 proc standin_deck {name {source {}}} {
   global root cases work
-  if {$source eq {}} {
+  set stock [expr {$source eq {}}]
+  if {$stock} {
     set source [file join $root build netlist tune_tb.spice]
   }
   set deck [slurp $source]
+
+  # Hold the committed bench to the VC range that the hand values of the stand-ins assume
+  if {$stock} {
+    check {[regsub -line {^(\.param .*)vc_bottom=\S+ vc_top=\S+} $deck {\1vc_bottom=1.3 vc_top=1.9} deck]} \
+      "tune_tb.spice sets no VC range"
+  }
   set cell [slurp [file join $cases $name.spice]]
   set start [string first "\n.subckt transconductor " $deck]
   set stop [string first "\n.ends" $deck $start]

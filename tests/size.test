@@ -302,7 +302,9 @@ test size_second_simulation {
   global root work
   set row [report_row tt_27]
   set out [file join $work size_margins]
-  exec [info nameofexecutable] [file join $root benches margins.tcl] -out $out tt_27 2>@1
+  if {[catch {exec [info nameofexecutable] [file join $root benches margins.tcl] -out $out tt_27 2>@1} output]} {
+    error "the margins run failed: [string range $output end-600 end]"
+  }
   set bench {}
   foreach line [split [slurp [file join $out margins.md]] \n] {
     set cells [lmap cell [split [string trim $line |] |] {string trim $cell}]
@@ -334,4 +336,61 @@ test size_second_simulation {
   set pole [tcl::mathfunc::min {*}$poles]
   puts [format "  bare pole at tt_27: sizer %s MHz, ngspice operating point %.1f MHz" [dict get $row pole_mhz] $pole]
   near [expr {[dict get $row pole_mhz] / $pole}] 1 0.08 "bare pole of the sizer over the operating point's"
+}
+
+# The sizer's ratio for the cell against the tune bench on the schematic at ff_125, the corner
+# of least ratio. A bare M1 at the tables' Vds reads 1.796 there against 1.712 for the cell.
+test size_ratio_against_bench {
+  global root work
+  set row [report_row ff_125]
+  set deck [slurp [file join $root build netlist tune_tb.spice]]
+  check {[regsub -line {^\.lib cornerMOShv\.lib mos_tt$} $deck ".lib cornerMOShv.lib mos_ff\n.temp 125" deck]} \
+    "tune_tb.spice has no corner section to set"
+  regsub {\n\.end\s*$} $deck "\n.param vdd=3.3\n.end\n" deck
+  set path [file join $work size_ratio tune_tb.spice]
+  spit $path $deck
+  set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+  set figures [umami::bench::run $path [file join $work size_ratio run] gm_ratio $kit_init]
+  puts [format "  ff_125: ratio of the sizer %s, tune bench %.4f" [dict get $row ratio] [dict get $figures gm_ratio]]
+  near [dict get $row ratio] [dict get $figures gm_ratio] 0.06 "ratio of the sizer at ff_125"
+}
+
+# gm of a bare M1 (L = 2 um, Vds = 3 V) at 1.8 V over 1.2 V, drawn with 1 um and with 4 um fingers
+proc finger_ratios {process temperature} {
+  global work
+  set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+  set name size_fingers_${process}_$temperature
+  set path [file join $work $name fingers.spice]
+  spit $path "* M1 with narrow and wide fingers
+.lib cornerMOShv.lib mos_$process
+.temp $temperature
+VD d 0 3.0
+VG g 0 1.2
+XN d g 0 0 sg13_hv_nmos w=2u l=2u ng=2
+XW d g 0 0 sg13_hv_nmos w=8u l=2u ng=2
+.control
+op
+let narrow = @n.xn.nsg13_hv_nmos\[gm\]
+let wide = @n.xw.nsg13_hv_nmos\[gm\]
+alter vg dc = 1.8
+op
+let narrow_ratio = @n.xn.nsg13_hv_nmos\[gm\] / op1.narrow
+let wide_ratio = @n.xw.nsg13_hv_nmos\[gm\] / op1.wide
+echo narrow_ratio = \$&narrow_ratio
+echo wide_ratio = \$&wide_ratio
+.endc
+.end
+"
+  return [umami::bench::run $path [file join $work $name run] {narrow_ratio wide_ratio} $kit_init]
+}
+
+# The tables' 4 um fingers overstate the ratio of M1's 1 um fingers, least at ff_125
+test size_finger_width_ratio {
+  foreach {process temperature least most} {ff 125 0.02 0.08 ss -40 0.15 0.3} {
+    set figures [finger_ratios $process $temperature]
+    set difference [expr {[dict get $figures wide_ratio] - [dict get $figures narrow_ratio]}]
+    puts [format "  %s %s C: ratio %.3f with 1 um fingers, %.3f with 4 um fingers" $process $temperature \
+      [dict get $figures narrow_ratio] [dict get $figures wide_ratio]]
+    check {$difference > $least && $difference < $most} "the fingers change the ratio by $difference at $process $temperature"
+  }
 }

@@ -64,7 +64,8 @@ test tune_conditions_block {
   set value [conditions_with tune_tb {vc_bottom 1.0 vc_top 1.9 cload 100f}]
   set variant [bench_variant tune_conditions tune_tb [list [list CONDITIONS value $value]]]
   set names [concat $tune_figures gm_us_1 gm_us_5]
-  set stock [umami::bench::run [standin_deck standin_pole] [file join $work tune_conditions stock] $names]
+  set stock [umami::bench::run [standin_deck standin_pole [file join $root build netlist tune_tb.spice]] \
+    [file join $work tune_conditions stock] $names]
   set moved [umami::bench::run [standin_deck standin_pole $variant] [file join $work tune_conditions run] $names]
   puts "  committed: $stock"
   puts "  moved: $moved"

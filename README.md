@@ -1,6 +1,6 @@
 # umami-gm
 
-umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The schematic holds hand sizes until the sizing tool rewrites them. `doc/transconductor.md` describes the cell and how to run its benches, and `doc/tables.md` describes the device tables and the square-law fit that the tool sizes from.
+umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are written by `umami-gm size` from the stored device tables, and sign-off fails when they differ from the sizer's. `doc/transconductor.md` describes the cell and how to run its benches, `doc/tables.md` describes the device tables and the square-law fit, and `doc/sizing.md` describes the sizer.
 
 ## Set-up
 
@@ -43,7 +43,7 @@ Later steps add these folders:
 
 | Folder | Contents |
 |---|---|
-| `design/` | sizing inputs, the sized cell (`design/transconductor.tcl`) and the interpolator codes |
+| `design/` | the targets of the sizer (`design/transconductor.tcl`), and the sizes and sizing report that it writes |
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
 | `rules/` | layout checks of the project (guard ring, shield, latch-up spacing, wide metal) |
@@ -55,7 +55,9 @@ Later steps add these folders:
 |---|---|
 | `make netlists` | writes `build/netlist/` (the cell as a subcircuit, the benches as top-level decks) |
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
-| `make signoff` | runs `signoff run signoff/transconductor.toml` |
+| `make size` | runs `umami-gm size design/transconductor.tcl`, which writes the sized schematic, the benches' conditions, the sizes and the report to `build/design/` |
+| `make install-size` | runs `umami-gm size --install`, which also copies them over `xschem/` and `design/` (never run in CI) |
+| `make signoff` | runs `make size` and `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |
 | `make tables` | runs `umami-gm tables`, which writes a table of each device at each corner to `build/tables/` |
 | `make fit` | runs `umami-gm fit`, which writes the square-law fit of every table to `build/tables/squarelaw.csv` |
@@ -69,8 +71,8 @@ A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so tha
 
 ## The umami-gm command
 
-`bin/umami-gm help` lists the commands. The present ones are `tables`, `fit`, `ratio`, `check` and `compare`, described in `doc/tables.md`. Each checks its inputs first and, on a bad input, prints the file, line and reason and exits with status 1 without writing anything. Outputs are written to a temporary file and renamed into place.
+`bin/umami-gm help` lists the commands. The present ones are `tables`, `fit`, `ratio`, `check` and `compare`, described in `doc/tables.md`, and `size`, described in `doc/sizing.md`. Each checks its inputs first and, on a bad input, prints the file, line and reason and exits with status 1 without writing anything. Outputs are written to a temporary file and renamed into place.
 
 The stored tables in `tests/cases/` are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
 
-CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs `signoff` whole and prints the pending list.
+CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the sizer into `build/design/` (`make size`), runs `signoff` whole and prints the pending list.

@@ -10,7 +10,7 @@ The schematic is `xschem/transconductor.sch`. It contains thirteen devices, M0 t
 |---|---|---|
 | INP, INN | input | differential input, common mode 1.6 V |
 | OUTP, OUTN | output | drains of M1 and M2, which sink current from loads returned to VDD |
-| VC | input | Gm control, 1.3 V to 1.9 V |
+| VC | input | Gm control, 1.2 V to 1.8 V |
 | V0 | bias | gate of M0, M9 and M10, fed with 25 uA from VDD |
 | VDD | supply | 3.3 V |
 | VSS | ground | sources and substrate |
@@ -19,20 +19,20 @@ A positive INP - INN lowers the current in M1, and v(OUTP) - v(OUTN) rises acros
 
 ## Sizes
 
-The schematic holds hand sizes until the sizing tool rewrites them.
+The sizes are those of `umami-gm size design/transconductor.tcl` (see `doc/sizing.md`), which writes them into the schematic through xschem. They are listed in `design/transconductor.sizes.csv`, and sign-off fails when the schematic differs from the sizer's.
 
 | Device | Type | W (um) | L (um) | Fingers | Role |
 |---|---|---|---|---|---|
-| M3, M4 | sg13_hv_pmos | 14 | 1 | 2 | input pair |
-| M11 | sg13_hv_pmos | 24 | 1 | 4 | diode at D |
-| M12 | sg13_hv_pmos | 24 | 1 | 4 | tail of the input pair |
+| M3, M4 | sg13_hv_pmos | 12 | 1 | 6 | input pair |
+| M11 | sg13_hv_pmos | 36 | 1 | 6 | diode at D |
+| M12 | sg13_hv_pmos | 36 | 1 | 6 | tail of the input pair |
 | M5, M8 | sg13_hv_nmos | 8 | 1 | 2 | diodes at X and Y |
 | M6, M7 | sg13_hv_nmos | 8 | 1 | 2 | gates on VC |
-| M9, M10 | sg13_hv_nmos | 24 | 1 | 4 | tails of the lower pairs |
-| M0 | sg13_hv_nmos | 12 | 1 | 2 | bias diode |
+| M9, M10 | sg13_hv_nmos | 72 | 1 | 12 | tails of the lower pairs |
+| M0 | sg13_hv_nmos | 36 | 1 | 6 | bias diode |
 | M1, M2 | sg13_hv_nmos | 2 | 2 | 2 | square-law pair |
 
-The input pair is wide enough for M12 to keep its saturation margin at ss and 125 C, the corner of highest threshold and least mobility, while sqrt(2) Vov3 stays well above the 0.2 V peak input. M1 and M2 are 2 um long because a longer device follows the square law more closely at the cold corners, which holds the tuning ratio there. M0 has half the width of a tail, so each tail carries twice the bias (50 uA at tt).
+The VC range sits at 1.2 V to 1.8 V, 0.1 V below the range of the hand-sized cell, because the tuning ratio at ff and 125 C reached its guard band only there. The tails are three times as wide as in the hand-sized cell, to keep M9 and M10 saturated at the lower bottom of VC. M0 has half the width of a tail, so each tail carries twice the bias (50 uA at tt).
 
 Each matched group must have equal width, length and fingers:
 
@@ -44,9 +44,9 @@ Each matched group must have equal width, length and fingers:
 | M9, M10 | tails of the lower pairs |
 | M11, M12 | mirror of the input-pair tail |
 
-The test `netlist_matched_cell` checks these groups on `build/netlist/transconductor.spice`, and the layout script refuses a netlist that breaks them. LVS cannot catch an unmatched pair, because schematic and layout agree with each other. Note that M5 to M8 are one group. With M6 and M7 at 4 um against 8 um for M5 and M8, each pair is still equal inside, yet the M9 margin at ss and 125 C falls from 0.063 V to -0.033 V (test `op_m6m7_halved_ss_125`).
+The test `netlist_matched_cell` checks these groups on `build/netlist/transconductor.spice`, and the layout script refuses a netlist that breaks them. LVS cannot catch an unmatched pair, because schematic and layout agree with each other. Note that M5 to M8 are one group. With M6 and M7 at 4 um against 8 um for M5 and M8, each pair is still equal inside, yet M9 and M10 leave saturation at ss and 125 C (test `op_m6m7_halved_ss_125`).
 
-The gain from the input to X is sqrt(k3/k5), where k is the device's own square-law factor and not its W/L. The operating-point bench prints it as gm3/gm5 at zero input (`k35_root_min`, `k35_root_max`). It reads 0.71 to 0.74 at every corner (table below), although the widths alone would give sqrt(14/8) = 1.32, because the PMOS input pair has about a third of the NMOS mobility. The sizing tool takes k from its device tables for the same reason.
+The gain from the input to X is sqrt(k3/k5), where k is the device's own square-law factor and not its W/L. The operating-point bench prints it as gm3/gm5 at zero input (`k35_root_min`, `k35_root_max`). It reads 0.68 to 0.70 at every corner (table below), although the widths alone would give sqrt(12/8) = 1.22, because the PMOS input pair has about a third of the NMOS mobility. The sizing tool takes k from its device tables for the same reason.
 
 ## Operating conditions
 
@@ -56,12 +56,12 @@ Both testbenches take their operating conditions from one code block, CONDITIONS
 |---|---|---|
 | `vcm` | 1.6 V | input common mode |
 | `ibias` | 25 uA | bias current into V0 |
-| `vc_bottom`, `vc_top` | 1.3 V, 1.9 V | ends of the VC range |
+| `vc_bottom`, `vc_top` | 1.2 V, 1.8 V | ends of the VC range, as the sizer places it |
 | `vin_peak` | 0.2 V | peak differential input of the operating-point bench |
 | `rload` | 2 kohm | load from each output to VDD |
 | `cload` | 50 fF | load from each output to VSS |
 
-Schematics are changed through xschem and never as text. `umami::schematic::write SOURCE TARGET EDITS` (package `umami::schematic`) loads SOURCE in batch xschem with `xschem/xschemrc`, sets each `{instance property value}` of EDITS with `xschem setprop` and saves TARGET with `xschem saveas`. It refuses an instance or a property that the schematic lacks, an xschem run that fails or writes nothing, and a saved copy that does not hold every value as asked, and it leaves the old TARGET in place then. xschem writes each wire from its left or upper end, so the first save of a hand-written schematic reverses the other wires. After that, a save with unchanged values gives the same bytes. The benches are committed in the saved form, the cell is not yet (listed miss `schematic_committed_transconductor`).
+Schematics are changed through xschem and never as text. `umami::schematic::write SOURCE TARGET EDITS` (package `umami::schematic`) loads SOURCE in batch xschem with `xschem/xschemrc`, sets each `{instance property value}` of EDITS with `xschem setprop` and saves TARGET with `xschem saveas`. It refuses an instance or a property that the schematic lacks, an xschem run that fails or writes nothing, and a saved copy that does not hold every value as asked, and it leaves the old TARGET in place then. xschem writes each wire from its left or upper end, so the first save of a hand-written schematic reverses the other wires. After that, a save with unchanged values gives the same bytes. The cell and the benches are committed in the saved form.
 
 | Test | Check |
 |---|---|
@@ -71,21 +71,21 @@ Schematics are changed through xschem and never as text. `umami::schematic::writ
 
 ## Operating-point margins
 
-The testbench `xschem/op_tb.sch` sets the DC operating point at both ends of the VC range (1.3 V and 1.9 V), each with no input and with the peak differential input (0.2 V) in both directions. It reports the least margin of each device over these six points, the output current imbalance at zero input and sqrt(k3/k5). To rerun the table below, type `make margins`, which runs the bench at every corner of the specification and writes `build/margins/margins.md`. You can name corners and an output folder yourself (`tclsh benches/margins.tcl -out build/cold tt_m40 ss_m40`).
+The testbench `xschem/op_tb.sch` sets the DC operating point at both ends of the VC range (1.2 V and 1.8 V), each with no input and with the peak differential input (0.2 V) in both directions. It reports the least margin of each device over these six points, the output current imbalance at zero input and sqrt(k3/k5). To rerun the table below, type `make margins`, which runs the bench at every corner of the specification and writes `build/margins/margins.md`. You can name corners and an output folder yourself (`tclsh benches/margins.tcl -out build/cold tt_m40 ss_m40`).
 
-The table below comes from `make margins` on 24 December 2026, with the hand sizes above. The last three columns are the output imbalance at zero input and the least and greatest sqrt(k3/k5).
+The table below comes from `make margins` on 25 December 2026, with the sizes of commit 941ec52. The last three columns are the output imbalance at zero input and the least and greatest sqrt(k3/k5).
 
 | Corner | M12 Vsd - Vdsat (V) | M9, M10 Vds - Vdsat (V) | Steering margin sqrt(2) Vov3 / 0.2 V | M3, M4 Vsd - Vdsat at full input (V) | M1, M2 Vgs - Vth at full input (V) | M1, M2 Vds - Vdsat (V) | Supply (uA) | Imbalance (%) | sqrt(k3/k5) least | sqrt(k3/k5) greatest |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 0.234 | 0.123 | 2.179 | 0.439 | 0.581 | 2.090 | 305 | 0.00 | 0.712 | 0.719 |
-| tt_m40 | 0.253 | 0.133 | 1.976 | 0.485 | 0.535 | 2.050 | 360 | 0.00 | 0.717 | 0.723 |
-| tt_125 | 0.216 | 0.105 | 2.501 | 0.354 | 0.662 | 2.094 | 257 | 0.00 | 0.723 | 0.734 |
-| ss_m40 | 0.205 | 0.090 | 1.999 | 0.531 | 0.490 | 2.122 | 329 | 0.00 | 0.720 | 0.725 |
-| ss_125 | 0.168 | 0.063 | 2.529 | 0.399 | 0.619 | 2.146 | 241 | 0.00 | 0.725 | 0.736 |
-| ff_m40 | 0.301 | 0.179 | 1.957 | 0.438 | 0.583 | 1.972 | 397 | 0.00 | 0.713 | 0.719 |
-| ff_125 | 0.264 | 0.151 | 2.474 | 0.308 | 0.708 | 2.038 | 276 | 0.00 | 0.719 | 0.731 |
+| tt_27 | 0.255 | 0.097 | 2.301 | 0.549 | 0.490 | 2.188 | 280 | 0.00 | 0.676 | 0.684 |
+| tt_m40 | 0.274 | 0.105 | 2.063 | 0.594 | 0.444 | 2.159 | 325 | 0.00 | 0.683 | 0.689 |
+| tt_125 | 0.237 | 0.085 | 2.677 | 0.466 | 0.572 | 2.181 | 241 | 0.00 | 0.685 | 0.696 |
+| ss_m40 | 0.226 | 0.064 | 2.082 | 0.640 | 0.399 | 2.226 | 297 | 0.00 | 0.685 | 0.691 |
+| ss_125 | 0.189 | 0.045 | 2.705 | 0.511 | 0.529 | 2.231 | 226 | 0.00 | 0.686 | 0.698 |
+| ff_m40 | 0.321 | 0.149 | 2.048 | 0.546 | 0.492 | 2.086 | 359 | 0.00 | 0.679 | 0.686 |
+| ff_125 | 0.285 | 0.128 | 2.650 | 0.419 | 0.618 | 2.128 | 258 | 0.00 | 0.681 | 0.693 |
 
-Every line of the headroom budget holds at every corner. Each device is saturated at both ends of the VC range and at full input, M1 and M2 still conduct at VC = 1.3 V with the full input against them, and the input pair has twice the overdrive that full steering needs. The least margin is that of M9 and M10 at ss and 125 C (63 mV at VC = 1.3 V). The supply current in this table is that of the operating point. The supply row of the specification has its own bench, which is not built yet (pending `transconductor:spec:supply_current`).
+Every line of the headroom budget holds at every corner. Each device is saturated at both ends of the VC range and at full input, M1 and M2 still conduct at VC = 1.2 V with the full input against them, and the input pair has twice the overdrive that full steering needs. The least margin is that of M9 and M10 at ss and 125 C, 45 mV at VC = 1.2 V. That is 5 mV under the 0.05 V guard band of the design file (listed miss `op_m9_guard_ss_125`, see `doc/sizing.md`). The supply current in this table is that of the operating point. The supply row of the specification has its own bench, which is not built yet (pending `transconductor:spec:supply_current`).
 
 The bench figures have hand checks in `make test`:
 
@@ -96,16 +96,17 @@ The bench figures have hand checks in `make test`:
 | `op_imbalance_clean` | the clean cell reads under 1 %, equal to the imbalance taken from the voltage across the loads |
 | `op_imbalance_m2_wide`, `op_imbalance_m1_wide` | M2 or M1 widened to 4 um reads 66 %, within 5 points of the square-law estimate of 66.7 % |
 | `op_k35_root_replica_forward`, `op_k35_root_replica_reversed` | sqrt(k3/k5) lies within 5e-4 of gm3/gm5 of copies of M3 and M5 held at the same node voltages, with the VC points in both orders |
-| `op_m6m7_halved_ss_125` | M6 and M7 at 4 um take the M9 margin at ss and 125 C from 0.063 V to -0.033 V |
+| `op_m6m7_halved_ss_125` | M6 and M7 at 4 um take the M9 margin at ss and 125 C under zero |
+| `op_m9_guard_ss_125` | M9 and M10 keep the 0.05 V guard band at ss and 125 C (a listed miss: 0.045 V) |
 | `margins_temperature_sense` | the supply current falls and Vgs - Vth of M1 rises from tt_m40 to tt_125, so a margins run at the wrong temperature fails |
 
 ## Tuning
 
-The tune testbench `xschem/tune_tb.sch` loads each output with 2 kohm to VDD and 50 fF to VSS and feeds V0 with 25 uA from VDD. It runs an AC analysis at VC = 1.3, 1.45, 1.6, 1.75 and 1.9 V and prints Gm at 1 MHz and the -3 dB bandwidth at each point. From these it prints:
+The tune testbench `xschem/tune_tb.sch` loads each output with 2 kohm to VDD and 50 fF to VSS and feeds V0 with 25 uA from VDD. It runs an AC analysis at five evenly spaced points from the bottom to the top of the VC range (1.2, 1.35, 1.5, 1.65 and 1.8 V) and prints Gm at 1 MHz and the -3 dB bandwidth at each point. From these it prints:
 
 | Figure | Meaning |
 |---|---|
-| `gm_ratio` | Gm at VC = 1.9 V over Gm at VC = 1.3 V |
+| `gm_ratio` | Gm at the top of the VC range over Gm at its bottom |
 | `bw_change_pct` | spread of the bandwidth over the five points, relative to the least |
 | `bw_min_mhz` | least bandwidth |
 | `gm_linearity_pct` | largest departure of Gm from its least-squares line over VC, relative to the line |
@@ -113,19 +114,21 @@ The tune testbench `xschem/tune_tb.sch` loads each output with 2 kohm to VDD and
 
 A response that never falls by 3 dB, or a Gm under the bench floor of 1 uS, reads as a bandwidth of 1 MHz (the bottom of the sweep) with a spread of 100 %. A dead cell therefore fails the bandwidth rows instead of passing them. A Gm under the floor at either end of the range gives a ratio of 0.
 
-The bench figures are tested on ideal stand-in cells in `make test`. The bandwidth search is compared with a hand calculation of two real poles (500 MHz and the 1.59 GHz load pole) in `tune_bandwidth_hand`, and the linearity figure with a hand calculation in `tune_linearity_hand`. Two stand-ins whose Gm changes sign inside the VC range, one in each direction, must read `gm_sign = -1` (`tune_standin_sign_change`, `tune_standin_sign_change_mirror`).
+The bench figures are tested on ideal stand-in cells in `make test`, with the bench's VC range set to 1.3 V to 1.9 V, for which their hand values are worked out. The bandwidth search is compared with a hand calculation of two real poles (500 MHz and the 1.59 GHz load pole) in `tune_bandwidth_hand`, and the linearity figure with a hand calculation in `tune_linearity_hand`. Two stand-ins whose Gm changes sign inside the VC range, one in each direction, must read `gm_sign = -1` (`tune_standin_sign_change`, `tune_standin_sign_change_mirror`).
 
-On the schematic, `signoff sim signoff/transconductor.toml tune --schematic --corner C` of 24 December 2026 gave these figures for the hand sizes:
+On the schematic, `signoff sim signoff/transconductor.toml tune --schematic` of 25 December 2026 gave these figures for the sizes of commit 941ec52:
 
 | Corner | gm_ratio | bw_change_pct | bw_min_mhz | gm_linearity_pct | gm_sign |
 |---|---|---|---|---|---|
-| tt_27 | 1.744 | 0.94 | 460.6 | 1.58 | 1 |
-| tt_m40 | 1.855 | 1.01 | 501.1 | 1.79 | 1 |
-| tt_125 | 1.642 | 0.85 | 396.3 | 1.32 | 1 |
-| ss_m40 | 1.925 | 0.86 | 493.1 | 2.02 | 1 |
-| ss_125 | 1.684 | 0.99 | 389.8 | 1.55 | 1 |
-| ff_m40 | 1.794 | 1.30 | 508.4 | 1.59 | 1 |
-| ff_125 | 1.607 | 1.15 | 402.9 | 1.15 | 1 |
+| tt_27 | 1.908 | 1.85 | 400.9 | 1.61 | 1 |
+| tt_m40 | 2.068 | 2.32 | 436.0 | 1.74 | 1 |
+| tt_125 | 1.758 | 1.68 | 344.2 | 1.35 | 1 |
+| ss_m40 | 2.175 | 1.87 | 428.7 | 1.97 | 1 |
+| ss_125 | 1.815 | 1.29 | 338.0 | 1.63 | 1 |
+| ff_m40 | 1.979 | 2.71 | 443.5 | 1.55 | 1 |
+| ff_125 | 1.712 | 2.06 | 350.8 | 1.15 | 1 |
+
+The hand-sized cell, with VC from 1.3 V to 1.9 V, read a least ratio of 1.607 at ff_125 in the same bench.
 
 ## Layout
 
@@ -137,7 +140,7 @@ On the schematic, `signoff sim signoff/transconductor.toml tune --schematic --co
 | middle, NMOS | M5 M6 M7 M8 |
 | top, PMOS in one n-well | M3 M12 M11 M4 |
 
-Substrate ties (p+ bars with contacts) run below, between and above the NMOS rows and down both sides. An n+ tie ring in the n-well surrounds the PMOS row. Columns on a supply go straight down to the tie bar of their row on Metal1. Every other drain, source and gate is strapped on Metal3 and taken on Metal4 to a Metal5 trunk of its net. Trunks of pins run to the cell edge, where the pin is labelled on Metal5 (VDD and VSS on the Metal1 tie bars). Net D is drawn as two trunks, one for M6 and M7 and one for M11 and M12, joined by a single Metal4 link wire in a step of its own, so that the fault `link_ratio` can leave it out.
+Substrate ties (p+ bars with contacts) run below, between and above the NMOS rows and down both sides. Where a horizontal bar meets a side bar, its contacts stop 0.56 um short of its end, clear of the side bar's cuts (Cnt.b). An n+ tie ring in the n-well surrounds the PMOS row. Columns on a supply go straight down to the tie bar of their row on Metal1. Every other drain, source and gate is strapped on Metal3 and taken on Metal4 to a Metal5 trunk of its net. Trunks of pins run to the cell edge, where the pin is labelled on Metal5 (VDD and VSS on the Metal1 tie bars). Net D is drawn as two trunks, one for M6 and M7 and one for M11 and M12, joined by a single Metal4 link wire in a step of its own, so that the fault `link_ratio` can leave it out.
 
 The script is split by job:
 
@@ -156,7 +159,7 @@ Matched placement (common centroid, dummies), the closed guard ring and the shie
 
 ## Sign-off
 
-`make signoff` runs `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout and runs the tune bench at every corner on the extracted netlist. The `signoff run` of the CI run in `doc/ci_time.md` found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 81.4 fF of wiring capacitance and 293 wire resistors. The cell is 30.98 um by 25.41 um, 787.2 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+`make signoff` runs `make size` and then `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout, runs the tune bench at every corner on the extracted netlist, and holds the committed schematics, sizes and sizing report equal to the ones that `make size` builds (`[[rebuilt]]`). The `signoff run` of the sources of commit 941ec52 on 25 December 2026 found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 138.2 fF of wiring capacitance and 783 wire resistors. The cell is 58.58 um by 24.41 um, 1429.9 um2 by its bounding box, against the 20000 um2 of the area row. The tails of 72 um make the bottom row 55.6 um wide. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
 ## Tuning after extraction
 
@@ -164,14 +167,14 @@ The same run gave these tune figures on the extracted netlist (`build/signoff/tr
 
 | Corner | gm_ratio | bw_change_pct | bw_min_mhz | gm_linearity_pct | gm_sign |
 |---|---|---|---|---|---|
-| tt_27 | 1.744 | 1.12 | 330.7 | 1.59 | 1 |
-| tt_m40 | 1.853 | 1.28 | 362.7 | 1.81 | 1 |
-| tt_125 | 1.641 | 0.98 | 281.6 | 1.33 | 1 |
-| ss_m40 | 1.925 | 0.96 | 355.1 | 2.04 | 1 |
-| ss_125 | 1.684 | 0.73 | 275.0 | 1.56 | 1 |
-| ff_m40 | 1.793 | 1.51 | 371.0 | 1.60 | 1 |
-| ff_125 | 1.607 | 1.34 | 288.2 | 1.16 | 1 |
+| tt_27 | 1.907 | 2.10 | 297.2 | 1.62 | 1 |
+| tt_m40 | 2.067 | 2.60 | 325.4 | 1.76 | 1 |
+| tt_125 | 1.758 | 1.77 | 253.6 | 1.36 | 1 |
+| ss_m40 | 2.174 | 2.05 | 318.9 | 1.99 | 1 |
+| ss_125 | 1.816 | 1.52 | 247.8 | 1.64 | 1 |
+| ff_m40 | 1.977 | 2.87 | 332.8 | 1.56 | 1 |
+| ff_125 | 1.712 | 2.31 | 259.2 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 27 to 29 %. The wiring adds 11 to 12 fF to each of nodes X and Y, where the pole of the cell lies (summed from the extracted netlist of the same run). The bandwidth prediction must include this wiring (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.607 against 1.4, the least bandwidth 275 MHz against 50 MHz, and the largest spread 1.51 % against 10 %.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 25 to 27 %. The wiring adds 12.6 fF to node X and 12.1 fF to node Y, where the pole of the cell lies, and 13.7 fF and 13.5 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). The bandwidth prediction must include this wiring (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 247.8 MHz against 50 MHz, and the largest spread 2.87 % against 10 %.
 
-With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects.
+With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails.
