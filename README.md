@@ -16,7 +16,7 @@ On a fresh machine, run these two commands from the root of the project:
 | Tool | Used for | Where to get it |
 |---|---|---|
 | `signoff` | sign-off of the project: DRC, LVS, extraction and the benches of the specification at every corner | comes installed on the project machines, on the PATH as `signoff`. It is not part of this repository and is not distributed with it |
-| xschem | schematic, symbol and bench netlists | https://xschem.sourceforge.io |
+| xschem | schematic, symbol and bench netlists, and the batch writer through which the sizer sets the sizes and conditions | https://xschem.sourceforge.io |
 | Magic 8.3 | layout, with the device generators of the PDK | http://opencircuitdesign.com/magic (Debian package `magic`) |
 | Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
 | ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
