@@ -188,22 +188,24 @@ proc bench_variant {name bench edits} {
   return $deck
 }
 
-# Read one parameter of the CONDITIONS block of a committed bench
-proc condition {bench name} {
+# Read the CONDITIONS block of a committed bench
+proc conditions_value {bench} {
   global root
   package require umami::schematic
   set instances [umami::schematic::instances [file join $root xschem $bench.sch]]
-  set value [dict get $instances CONDITIONS properties value]
+  return [dict get $instances CONDITIONS properties value]
+}
+
+# Read one parameter of the CONDITIONS block of a committed bench
+proc condition {bench name} {
+  set value [conditions_value $bench]
   check {[regexp -line "^\\.param .*\\m$name=(\\S+)" $value -> number]} "CONDITIONS of $bench sets no $name"
   return $number
 }
 
 # Return the CONDITIONS block of a bench with some parameters set anew
 proc conditions_with {bench changes} {
-  global root
-  package require umami::schematic
-  set instances [umami::schematic::instances [file join $root xschem $bench.sch]]
-  set value [dict get $instances CONDITIONS properties value]
+  set value [conditions_value $bench]
   foreach {name number} $changes {
     set count [regsub -line "^(\\.param .*\\m$name=)\\S+" $value "\\1$number" value]
     check {$count == 1} "CONDITIONS of $bench sets no $name"

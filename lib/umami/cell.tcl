@@ -100,11 +100,9 @@ proc umami::cell::along {key vgs column} {
   return [expr {$low * (1 - $share) + $high * $share}]
 }
 
-# Read a column at any Vgs and Vsb, between the Vsb points of the tables
-proc umami::cell::look {device corner l vsb vgs column} {
-  variable curves
+# Find the two Vsb points of the tables around a Vsb, and the share of the upper one
+proc umami::cell::bracket {device corner vsb} {
   variable vsb_points
-  set l [expr {double($l)}]
   if {$vsb < [lindex $vsb_points 0] - 1e-9 || $vsb > [lindex $vsb_points end] + 1e-9} {
     refuse "tables" "Vsb $vsb V of $device at $corner is outside [lindex $vsb_points 0] to [lindex $vsb_points end] V"
   }
@@ -114,12 +112,19 @@ proc umami::cell::look {device corner l vsb vgs column} {
   }
   set low [lindex $vsb_points $index]
   set high [lindex $vsb_points $index+1]
+  return [list $low $high [expr {($vsb - $low) / ($high - $low)}]]
+}
+
+# Read a column at any Vgs and Vsb, between the Vsb points of the tables
+proc umami::cell::look {device corner l vsb vgs column} {
+  variable curves
+  set l [expr {double($l)}]
+  lassign [bracket $device $corner $vsb] low high share
   foreach point [list $low $high] {
     if {![info exists curves([list $device $corner $l $point])]} {
       refuse "tables" "no curve of $device at $corner, L = $l um, Vsb = $point V"
     }
   }
-  set share [expr {($vsb - $low) / ($high - $low)}]
   set first [along [list $device $corner $l $low] $vgs $column]
   set second [along [list $device $corner $l $high] $vgs $column]
   return [expr {$first * (1 - $share) + $second * $share}]
@@ -128,44 +133,19 @@ proc umami::cell::look {device corner l vsb vgs column} {
 # Current per um of width at a Vds of its own, corrected from the tables' Vds by gds/id
 proc umami::cell::current {device corner l vsb vgs vds} {
   variable curves
-  variable vsb_points
   variable vds_table
-  variable step
   set l [expr {double($l)}]
-  if {$vsb < [lindex $vsb_points 0] - 1e-9 || $vsb > [lindex $vsb_points end] + 1e-9} {
-    refuse "tables" "Vsb $vsb V of $device at $corner is outside [lindex $vsb_points 0] to [lindex $vsb_points end] V"
-  }
-  set index 0
-  while {$index < [llength $vsb_points] - 2 && [lindex $vsb_points $index+1] < $vsb} {
-    incr index
-  }
-  set low [lindex $vsb_points $index]
-  set high [lindex $vsb_points $index+1]
-  set across [expr {($vsb - $low) / ($high - $low)}]
+  lassign [bracket $device $corner $vsb] low high across
 
-  # Interpolate along Vgs on both curves, the current in its square root
+  # Interpolate along Vgs on both curves
   set result 0.0
   foreach point [list $low $high] weight [list [expr {1 - $across}] $across] {
     set key [list $device $corner $l $point]
-    if {![info exists curves($key,id_per_um)]} {
+    if {![info exists curves($key)]} {
       refuse "tables" "no curve of $device at $corner, L = $l um, Vsb = $point V"
     }
-    set currents $curves($key,id_per_um)
-    set slopes $curves($key,gds_id)
-    set last [expr {[llength $currents] - 1}]
-    if {$vgs < 0 || $vgs > $last * $step + 1e-9} {
-      refuse "tables" "Vgs $vgs V is outside the tables at $device $corner, L = $l um"
-    }
-    set row [expr {min(int($vgs / $step), $last - 1)}]
-    set share [expr {$vgs / $step - $row}]
-    set first [lindex $currents $row]
-    set second [lindex $currents $row+1]
-    if {$first > 0 && $second > 0} {
-      set id [expr {(sqrt($first) * (1 - $share) + sqrt($second) * $share) ** 2}]
-    } else {
-      set id [expr {$first * (1 - $share) + $second * $share}]
-    }
-    set slope [expr {[lindex $slopes $row] * (1 - $share) + [lindex $slopes $row+1] * $share}]
+    set id [along $key $vgs id_per_um]
+    set slope [along $key $vgs gds_id]
     set result [expr {$result + $weight * $id * max(0.0, 1 + $slope * ($vds - $vds_table))}]
   }
   return $result

@@ -330,32 +330,28 @@ proc umami::size::worst_overdrive {points corners} {
 
 # Tails: the fewest fingers, in steps of 4 so that M0 keeps an even count, that hold the M9 margin
 proc umami::size::size_tails {sizes design corners range} {
-  set most [dict get $design fingers_most]
-  set margin [dict get $design m9_margin_v]
-  set conditions [conditions $design]
-  set peak [dict get $design vin_peak_v]
-  set bottom [lindex $range 0]
-  for {set fingers 4} {$fingers <= $most} {incr fingers 4} {
+  for {set fingers 4} {$fingers <= [dict get $design fingers_most]} {incr fingers 4} {
     set trial [with_fingers $sizes M9 $fingers $design]
     set trial [with_fingers $trial M0 [expr {$fingers / 2}] $design]
-    set held 1
-    foreach corner $corners {
-      foreach input [list $peak -$peak] {
-        set point [umami::cell::solve $corner $trial $conditions $bottom $input]
-        if {[dict get $point m9] < $margin} {
-          set held 0
-          break
-        }
-      }
-      if {!$held} {
-        break
-      }
-    }
-    if {$held} {
+    if {[holds $trial $design $corners [lindex $range 0] m9 [dict get $design m9_margin_v]]} {
       return $trial
     }
   }
   return {}
+}
+
+# Test one margin at every corner at one VC with the full input either way
+proc umami::size::holds {sizes design corners vc figure margin} {
+  set conditions [conditions $design]
+  set peak [dict get $design vin_peak_v]
+  foreach corner $corners {
+    foreach input [list $peak -$peak] {
+      if {[dict get [umami::cell::solve $corner $sizes $conditions $vc $input] $figure] < $margin} {
+        return 0
+      }
+    }
+  }
+  return 1
 }
 
 # M1: L1 is given; k1 from the supply guard band at each corner by the fit, the least width kept
@@ -421,25 +417,9 @@ proc umami::size::supply_at {corner sizes design point} {
 # Mirror M11, M12: the fewest even fingers that hold the M12 margin at the top of the range
 proc umami::size::size_mirror {sizes design corners range} {
   set most [dict get $design fingers_most]
-  set margin [dict get $design m12_margin_v]
-  set conditions [conditions $design]
-  set peak [dict get $design vin_peak_v]
-  set top [lindex $range 1]
   for {set fingers 2} {$fingers <= $most} {incr fingers 2} {
     set trial [with_fingers $sizes M11 $fingers $design]
-    set held 1
-    foreach corner $corners {
-      foreach input [list $peak -$peak] {
-        if {[dict get [umami::cell::solve $corner $trial $conditions $top $input] m12] < $margin} {
-          set held 0
-          break
-        }
-      }
-      if {!$held} {
-        break
-      }
-    }
-    if {$held} {
+    if {[holds $trial $design $corners [lindex $range 1] m12 [dict get $design m12_margin_v]]} {
       return $trial
     }
   }
