@@ -1,19 +1,20 @@
 # CI time
 
-`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 633b209, with an empty HOME, on all eight cores of the machine. The run ended green with 131 tests passed, both table comparisons passed, and `SIGNOFF OPEN transconductor (not signed off): 6 passed; open: spec; not applicable: lef, rebuilt`.
+`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 619375f, with an empty HOME, on the eight cores of the machine while another job ran the sizer tests in other clones. The run ended green with 167 tests passed and one listed miss (`op_m9_guard_ss_125`), both table comparisons passed, and `SIGNOFF OPEN transconductor (not signed off): 7 passed; open: spec; not applicable: lef`.
 
 | Part | Seconds |
 |---|---|
 | packages (apt tcllib, already installed) | 3 |
 | tools | 0 |
-| test (`make test`, 131 tests) | 249 |
-| tables (`make compare-tables`: tables, fit and both comparisons) | 46 |
+| test (`make test`, 168 tests) | 252 |
+| tables (`make compare-tables`: tables, fit and both comparisons) | 49 |
 | netlists | 0 |
-| layout | 1 |
-| signoff (`signoff run` whole, with the fault on a patched copy) | 23 |
-| whole run | 322 |
+| layout | 3 |
+| size (`make size`: the sizer from the stored tables into `build/design/`) | 27 |
+| signoff (`signoff run` whole, with both faults on patched copies) | 42 |
+| whole run | 376 |
 
-The limit is 60 minutes. The same run of commit 9dbe2cc, one test fewer, took 176 s for `make test` and 249 s in all. Run one topic at a time on the same commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
+The limit is 60 minutes. The sizer reads the fourteen stored tables (about 9 s, most of it the sha256 of tcllib) and solves the operating point of the cell 256 times from them (counted on the same commit). The size topic of `make test` runs the sizer three times. The earlier run of commit 633b209 took 249 s for `make test` (131 tests) and 322 s in all. Run one topic at a time on that commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
 
 ## Tables and fit
 
