@@ -14,7 +14,7 @@
 | signoff (`signoff run` whole, with both faults on patched copies) | 42 |
 | whole run | 376 |
 
-The limit is 60 minutes. The sizer reads the fourteen stored tables (about 9 s, most of it the sha256 of tcllib) and solves the operating point of the cell 256 times from them (counted on the same commit). The size topic of `make test` runs the sizer three times. The earlier run of commit 633b209 took 249 s for `make test` (131 tests) and 322 s in all. Run one topic at a time on that commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
+The limit is 60 minutes. The sizer reads the fourteen stored tables (about 9 s, most of it the sha256 of tcllib) and solves the operating point of the cell 256 times from them (counted on the same commit). The size topic of `make test` runs the sizer in full twice. The earlier run of commit 633b209 took 249 s for `make test` (131 tests) and 322 s in all. Run one topic at a time on that commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
 
 ## Tables and fit
 
