@@ -78,6 +78,47 @@ test size_design_missing_file {
   check {$status == 1 && [string first "$path: no such file" $output] >= 0} "a missing design file gave $status: $output"
 }
 
+test size_design_margin_percent {
+  set path [design_variant percent {^supply_margin_pct 20$} {supply_margin_pct 100}]
+  design_refused percent $path [line_of $path {^supply_margin_pct}] "supply_margin_pct value 100 is not a percentage from 0 to under 100"
+}
+
+test size_design_range_at_vdd {
+  set path [design_variant at_vdd {^vc_range_v 1.3 1.9$} {vc_range_v 1.3 3.3}]
+  design_refused at_vdd $path [line_of $path {^vc_range_v}] "VC range top 3.3 V is not below VDD"
+}
+
+# Write a copy of the limits with one line replaced, and return its path
+proc limits_variant {name pattern replacement} {
+  global root work
+  set text [slurp [file join $root signoff transconductor.limits.toml]]
+  check {[regsub -line $pattern $text $replacement text]} "no line of the limits matches $pattern"
+  set path [file join $work size_$name limits.toml]
+  spit $path $text
+  return $path
+}
+
+# A refused limits file stops the sizer with its reason and writes no output
+proc limits_refused {name path reason} {
+  global design_file
+  set out [file join [file dirname $path] out]
+  lassign [umami_gm size --limits $path --out $out $design_file] status output
+  puts "  $name: [lindex [split $output \n] end]"
+  check {$status == 1} "$name: exit status $status, not 1"
+  check {[string first "umami-gm: $reason" $output] >= 0} "$name: the output does not say '$reason'"
+  check {![file exists $out]} "$name: an output folder was written"
+}
+
+test size_limits_garbled_bound {
+  set path [limits_variant garbled_bound {^max = 500$} {max = 5OO}]
+  limits_refused garbled_bound $path "$path:[line_of $path {^max = 5OO$}]: max is '5OO', not a number"
+}
+
+test size_limits_missing_bound {
+  set path [limits_variant missing_bound {^max = 500\n} {}]
+  limits_refused missing_bound $path "$path: no max of spec row supply_current"
+}
+
 # Width of M1 for k1 = 100 uA/V^2 at tt_27, L = 2 um, against the stored fit
 # (k' = 110.36 uA/V^2 in the window 0.5 to 1.4 V): W = 2 k1 L / k' = 3.6245 um
 test size_width_hand {
@@ -97,6 +138,15 @@ test size_least_both_orders {
     check {[umami::size::greatest $values] eq {tt_27 1.9}} "greatest of $values is [umami::size::greatest $values]"
   }
   check {[catch {umami::size::least {}}]} "the least of no values did not fail"
+}
+
+# A tie goes to the first corner in the order given
+test size_least_ties {
+  foreach values {{tt_27 1.7 ff_125 1.7} {ff_125 1.7 tt_27 1.7}} {
+    set first [list [lindex $values 0] 1.7]
+    check {[umami::size::least $values] eq $first} "least of $values is [umami::size::least $values]"
+    check {[umami::size::greatest $values] eq $first} "greatest of $values is [umami::size::greatest $values]"
+  }
 }
 
 # Rows of the check with every figure well inside its guard band
@@ -154,6 +204,36 @@ test size_judge_just_past_limits {
   }
   set result [umami::size::judge $design [judge_rows {}]]
   check {[dict get $result stops] eq {} && [dict get $result misses] eq {}} "clean rows gave [dict get $result stops] [dict get $result misses]"
+}
+
+# A figure exactly at its limit holds the line and misses the guard band
+test size_judge_at_limits {
+  set design [judge_design]
+  foreach {figure limit} {ratio 1.4 supply_ua 500 pole_mhz 50 m9 0 m6 0 m3 0 m12 0 m1_overdrive 0 m1_margin 0 steering 1} {
+    set result [umami::size::judge $design [judge_rows [list ff_125 $figure $limit]]]
+    check {[dict get $result stops] eq {}} "$figure at its limit $limit stopped the sizer: [dict get $result stops]"
+    check {[llength [dict get $result misses]] == 1} "$figure at its limit $limit is not listed as a missed guard band"
+  }
+}
+
+# The headroom lines of M6, M3 and M1 against their own guard bands
+test size_judge_headroom_lines {
+  set design [judge_design]
+  foreach {figure inside outside guard} {
+    m6 0.25 -0.001 0.2
+    m3 0.15 -0.001 0.1
+    m1_margin 0.35 -0.001 0.3
+  } {
+    set result [umami::size::judge $design [judge_rows [list ff_125 $figure $outside]]]
+    check {[lrange [lindex [dict get $result stops] 0] 0 1] eq [list $figure ff_125]} \
+      "$figure at $outside did not stop the sizer: [dict get $result stops]"
+    set result [umami::size::judge $design [judge_rows [list ff_125 $figure $inside]]]
+    check {[dict get $result stops] eq {}} "$figure at $inside stopped the sizer: [dict get $result stops]"
+    check {[llength [dict get $result misses]] == 0} "$figure at $inside missed a guard band: [dict get $result misses]"
+    set result [umami::size::judge $design [judge_rows [list ff_125 $figure [expr {$guard - 0.001}]]]]
+    check {[llength [dict get $result misses]] == 1 && [string match "*at ff_125*$guard" [lindex [dict get $result misses] 0]]} \
+      "$figure just under $guard is not listed as a missed guard band: [dict get $result misses]"
+  }
 }
 
 # A supply limit of 100 uA cannot be met: the sizer names the budget and corner and writes nothing
@@ -393,4 +473,96 @@ test size_finger_width_ratio {
       [dict get $figures narrow_ratio] [dict get $figures wide_ratio]]
     check {$difference > $least && $difference < $most} "the fingers change the ratio by $difference at $process $temperature"
   }
+}
+
+# Load the stored tables once for the tests that solve the cell
+proc stored_tables {} {
+  global cases tables_loaded
+  if {![info exists tables_loaded]} {
+    umami::cell::load [umami::fit::read_tables [file join $cases tables]]
+    set tables_loaded 1
+  }
+}
+
+# Sizes of the committed cell as a dict of group lead to w, l and ng
+proc committed_sizes {} {
+  global root
+  set sizes [dict create]
+  foreach line [lrange [split [string trim [slurp [file join $root design transconductor.sizes.csv]]] \n] 3 end] {
+    lassign [split $line ,] device model w l ng finger group
+    if {$device eq [lindex [split $group /] 0]} {
+      dict set sizes $device [dict create w $w l $l ng $ng]
+    }
+  }
+  return $sizes
+}
+
+proc limit_corners {} {
+  global root
+  return [dict keys [umami::limits::corners [file join $root signoff transconductor.limits.toml]]]
+}
+
+# At VC = 1.2 V the M9 margin takes 12 tail fingers, so a limit of 12 is reached and one of 8 is not
+test size_tails_most_fingers {
+  global design_file
+  stored_tables
+  set design [umami::design::read $design_file]
+  dict set design fingers_most 12
+  set trial [umami::size::size_tails [committed_sizes] $design [limit_corners] {1.2 1.8}]
+  check {$trial ne {}} "no tail of up to 12 fingers holds the M9 margin"
+  puts "  at most 12 fingers: M9 [dict get $trial M9 ng], M0 [dict get $trial M0 ng]"
+  check {[dict get $trial M9 ng] == 12 && [dict get $trial M0 ng] == 6} "the tails are [dict get $trial M9] and [dict get $trial M0]"
+  dict set design fingers_most 8
+  check {[umami::size::size_tails [committed_sizes] $design [limit_corners] {1.2 1.8}] eq {}} "a tail of up to 8 fingers was sized"
+}
+
+# With 4 fingers M12 keeps 0.076 V at VC = 1.2 V and 0.059 V at 1.8 V, so a 0.07 V
+# margin takes 6 fingers at the top of the range
+test size_mirror_top_of_range {
+  global design_file
+  stored_tables
+  set design [umami::design::read $design_file]
+  dict set design m12_margin_v 0.07
+  set trial [umami::size::size_mirror [committed_sizes] $design [limit_corners] {1.2 1.8}]
+  puts "  M12 margin 0.07 V: M11 [dict get $trial M11 ng] fingers"
+  check {[dict get $trial M11 ng] == 6} "the mirror has [dict get $trial M11 ng] fingers, not 6"
+}
+
+# With a guard band out of reach the sizer keeps the placement of greatest least ratio
+test size_fallback_greatest_ratio {
+  global design_file cases
+  stored_tables
+  set design [umami::design::read $design_file]
+  dict set design ratio_guard 10
+  dict set design supply_guard_ua 400
+  dict set design vc_steps 1
+  set corners {tt_27 ff_125}
+  set chosen [umami::size::choose $design $corners [umami::size::read_fit [file join $cases squarelaw.csv] [limit_corners]]]
+  set ratios {}
+  set kept {}
+  foreach line [dict get $chosen log] {
+    if {[regexp {^VC ([0-9.]+) to ([0-9.]+) V, M1 L = ([0-9.]+) um, \d+ fingers: least ratio ([0-9.]+)} $line -> bottom top length ratio]} {
+      lappend ratios [list $ratio $bottom $top $length]
+    }
+    regexp {kept the greatest least ratio ([0-9.]+)$} $line -> kept
+  }
+  check {[llength $ratios] >= 2} "fewer than two placements were tried: [dict get $chosen log]"
+  lassign [lindex [lsort -real -decreasing -index 0 $ratios] 0] ratio bottom top length
+  puts "  [llength $ratios] placements, greatest least ratio $ratio at VC $bottom to $top V, L = $length um; kept $kept"
+  check {$kept eq $ratio} "kept the least ratio '$kept', not the greatest $ratio"
+  set range [dict get $chosen range]
+  check {abs([lindex $range 0] - $bottom) < 1e-6 && abs([lindex $range 1] - $top) < 1e-6} "the kept range is $range"
+  check {[dict get $chosen sizes M1 l] == $length} "the kept M1 has L = [dict get $chosen sizes M1 l] um"
+}
+
+# A current just over the one at Vgs = 3.3 V is refused, and one just under is solved
+test size_gate_beyond_tables {
+  stored_tables
+  set top [umami::cell::current sg13_hv_nmos tt_27 1 0 3.3 3.3]
+  set vgs [umami::cell::gate sg13_hv_nmos tt_27 1 0 [expr {0.99 * $top}] gate]
+  check {$vgs > 3.2 && $vgs < 3.3} "the gate for 0.99 of the top current is $vgs V"
+  set status [catch {umami::cell::gate sg13_hv_nmos tt_27 1 0 [expr {1.01 * $top}] gate} message options]
+  check {$status == 1 && [dict get $options -errorcode] eq {UMAMI INPUT}} "1.01 of the top current gave $status: $message"
+  check {[string match "*cannot carry*" $message]} "wrong reason: $message"
+  puts "  refused: $message"
 }

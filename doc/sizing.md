@@ -128,13 +128,21 @@ The M9 margin misses its guard band on the bench at ss_125, the corner of highes
 
 | Test | Check |
 |---|---|
-| `size_design_missing_key`, `size_design_garbled_number`, `size_design_swapped_range`, `size_design_unknown_key`, `size_design_repeated_key`, `size_design_missing_file` | each refused design file stops the sizer with its file, line and reason and writes no output |
+| `size_design_missing_key`, `size_design_garbled_number`, `size_design_swapped_range`, `size_design_unknown_key`, `size_design_repeated_key`, `size_design_missing_file`, `size_design_margin_percent`, `size_design_range_at_vdd` | each refused design file stops the sizer with its file, line and reason and writes no output, among them a guard band of 100 % and a VC range whose top reaches VDD |
+| `size_limits_garbled_bound`, `size_limits_missing_bound` | a supply bound that is not a number, and a supply row without its max, stop the sizer with the limits file, line and reason and write no output |
 | `size_supply_limit_stops` | a supply limit of 100 uA stops the sizer at ff_m40, the schematics keep their sha256 and an old output stays |
 | `size_width_hand` | W of M1 for k1 = 100 uA/V^2 at tt_27, L = 2 um equals 2 k1 L / k' = 3.6245 um from the stored fit |
 | `size_least_both_orders`, `size_ratio_least_both_orders` | the least and greatest of two unequal corners are the same in both orders, and the ratio check stops on the corner of least ratio |
 | `size_judge_just_past_limits` | each limit is checked just inside and just outside, and a figure inside the limit but past the guard band is listed |
+| `size_least_ties` | a tie between two corners goes to the first one given, for the least and the greatest |
+| `size_judge_at_limits` | a figure exactly at its limit holds the line and is listed as a missed guard band |
+| `size_judge_headroom_lines` | the M6, M3 and M1 headroom lines stop just under 0 V, and each is held to its own guard band |
 | `size_output_equals_committed`, `size_matched_groups_even` | the sizer's outputs equal the committed files, every group has one size and every count is even |
 | `size_unmatched_copy_refused` | a copy of the sizer's cell with M6 and M7 halved is refused by the layout script |
 | `size_second_simulation` | at tt_27 the report's M9 margin, M1 overdrive, steering margin, supply and sqrt(k3/k5) agree with the operating-point bench, M12 reads under the bench by less than 0.1 V, and the bare pole is within 8 % of the one from the model's capacitances in an ngspice operating point |
 | `size_ratio_against_bench` | the report's ratio at ff_125 is within 0.06 of the tune bench on the schematic |
 | `size_finger_width_ratio` | a bare M1 with 1 um fingers has a ratio 0.02 to 0.08 lower than with 4 um fingers at ff_125, and 0.15 to 0.3 lower at ss_m40 |
+| `size_tails_most_fingers` | at VC = 1.2 V the tails take 12 fingers under a limit of 12, and none are found under a limit of 8 |
+| `size_mirror_top_of_range` | a 0.07 V M12 margin takes 6 mirror fingers, because 4 fingers keep 0.076 V at the bottom of the range but 0.059 V at its top |
+| `size_fallback_greatest_ratio` | with the ratio guard band out of reach, the sizer keeps the range and L1 of the greatest least ratio |
+| `size_gate_beyond_tables` | a current 1 % over the one at Vgs = 3.3 V is refused, and one 1 % under is solved |
