@@ -566,3 +566,13 @@ test size_gate_beyond_tables {
   check {[string match "*cannot carry*" $message]} "wrong reason: $message"
   puts "  refused: $message"
 }
+
+# A report with a broken budget lists it and never claims every guard band met
+test size_report_broken {
+  set design [judge_design]
+  dict set design name design/transconductor.tcl
+  set result [umami::size::judge $design [judge_rows {ff_125 supply_ua 510}]]
+  set text [umami::size::report_text $design {} {1.2 1.8} {} [dict set result rows [judge_rows {ff_125 supply_ua 510}]]]
+  check {[string match "*broken at ff_125: supply at rest (uA) is 510, over 500*" $text]} "the report does not list the broken supply"
+  check {![string match "*Every guard band*" $text]} "the report claims every guard band met"
+}

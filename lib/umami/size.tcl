@@ -553,13 +553,22 @@ proc umami::size::report_text {design sizes range log result} {
     }
     append text "\n"
   }
+  if {[llength [dict get $result stops]]} {
+    append text "\n## Broken budgets\n\n"
+    foreach stop [dict get $result stops] {
+      lassign $stop figure corner reason
+      append text "- broken at $corner: $reason\n"
+    }
+  }
   append text "\n## Guard bands\n\n"
   if {[llength [dict get $result misses]]} {
     foreach miss [dict get $result misses] {
       append text "- missed: $miss\n"
     }
-  } else {
+  } elseif {![llength [dict get $result stops]]} {
     append text "Every guard band of [dict get $design name] is met at every corner.\n"
+  } else {
+    append text "No other guard band is missed.\n"
   }
   return $text
 }

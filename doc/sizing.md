@@ -146,3 +146,4 @@ The M9 margin misses its guard band on the bench at ss_125, the corner of highes
 | `size_mirror_top_of_range` | a 0.07 V M12 margin takes 6 mirror fingers, because 4 fingers keep 0.076 V at the bottom of the range but 0.059 V at its top |
 | `size_fallback_greatest_ratio` | with the ratio guard band out of reach, the sizer keeps the range and L1 of the greatest least ratio |
 | `size_gate_beyond_tables` | a current 1 % over the one at Vgs = 3.3 V is refused, and one 1 % under is solved |
+| `size_report_broken` | a report with a broken budget lists it with its corner and does not say that every guard band is met |

@@ -126,7 +126,7 @@ The square law holds M1 within 0.8 % over its window at every corner. The pair's
 
 ## Tuning ratio of M1
 
-The next table gives gm of M1 at VC = 1.9 V over gm at 1.3 V in three ways: from the gm columns (`umami-gm ratio ... sg13_hv_nmos CORNER 2 0 1.3 1.9`), from the fit as (1.9 - Vth) / (1.3 - Vth), and the tune bench's gm_ratio of the whole cell on the schematic (`signoff sim signoff/transconductor.toml tune --schematic --corner C` of 24 December 2026, quoted in `doc/transconductor.md`). The first two columns come from the same run of `make tables-study`.
+The next table gives gm of M1 at VC = 1.9 V over gm at 1.3 V in three ways: from the gm columns (`umami-gm ratio ... sg13_hv_nmos CORNER 2 0 1.3 1.9`), from the fit as (1.9 - Vth) / (1.3 - Vth), and the tune bench's gm_ratio of the whole hand-sized cell on the schematic with VC from 1.3 V to 1.9 V (`signoff sim signoff/transconductor.toml tune --schematic --corner C` of 24 December 2026, before the sizer placed the range at 1.2 V to 1.8 V). The first two columns come from the same run of `make tables-study`.
 
 | Corner | From the gm columns | From the fit | Tune bench, cell |
 |---|---|---|---|
