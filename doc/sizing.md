@@ -67,7 +67,7 @@ Every figure comes from the device tables (id/W, gm/id, gds/id, Vth and the capa
 
 ## The committed cell
 
-The report of the committed cell (`design/transconductor.report.md`, written by `umami-gm size` at commit 941ec52 and rebuilt equal by every CI run since) places the VC range at 1.2 V to 1.8 V with M1 at 2/2 um. The log of the run shows why: at 1.3 to 1.9 V the least ratio is 1.619 at ff_125 and at 1.25 to 1.85 V it is 1.667, both under the 1.68 guard band, while 1.2 to 1.8 V reaches 1.754. M1 at L = 1 um draws 675 uA at ff_m40 even at its fewest fingers and was dropped. The lower range needs wider tails, 12 fingers of 6 um against 4 at the start.
+The report of the committed cell (`design/transconductor.report.md`, written by `umami-gm size` at commit 941ec52, and held by signoff's rebuilt check to the copy that CI builds) places the VC range at 1.2 V to 1.8 V with M1 at 2/2 um. The log of the run shows why: at 1.3 to 1.9 V the least ratio is 1.619 at ff_125 and at 1.25 to 1.85 V it is 1.667, both under the 1.68 guard band, while 1.2 to 1.8 V reaches 1.753 (1.754 in the check, once the mirror has its final size). M1 at L = 1 um draws 675 uA at ff_m40 even at its fewest fingers and was dropped. The lower range needs wider tails, 12 fingers of 6 um against 8 at the range of the design file.
 
 | Corner | M9, M10 (V) | M6, M7 (V) | M3, M4 (V) | M12 (V) | M1 overdrive (V) | M1 Vds - Vov (V) | Steering | Supply (uA) | Ratio | Bare pole (MHz) | sqrt(k3/k5) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
