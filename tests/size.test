@@ -119,6 +119,14 @@ test size_limits_missing_bound {
   limits_refused missing_bound $path "$path: no max of spec row supply_current"
 }
 
+# A key set twice in one block is refused at its second line, even when the second value reads well
+test size_limits_repeated_key {
+  set path [limits_variant repeated_key {^max = 500$} "max = 5OO\nmax = 500"]
+  limits_refused repeated_key $path "$path:[expr {[line_of $path {^max = 5OO$}] + 1}]: max is set twice in the spec block of line"
+  set path [limits_variant repeated_vdd {^vdd = 3.3$} "vdd = 3.3\nvdd = 3.3"]
+  limits_refused repeated_vdd $path "$path:[expr {[line_of $path {^vdd = 3.3$}] + 1}]: vdd is set twice in the corner block of line"
+}
+
 # Width of M1 for k1 = 100 uA/V^2 at tt_27, L = 2 um, against the stored fit
 # (k' = 110.36 uA/V^2 in the window 0.5 to 1.4 V): W = 2 k1 L / k' = 3.6245 um
 test size_width_hand {
@@ -419,7 +427,7 @@ test size_second_simulation {
 }
 
 # The sizer's ratio for the cell against the tune bench on the schematic at ff_125, the corner
-# of least ratio. A bare M1 at the tables' Vds reads 1.796 there against 1.712 for the cell.
+# of least ratio. A bare M1 with the tables' 4 um fingers reads 1.796 there against 1.712 for the cell.
 test size_ratio_against_bench {
   global root work
   set row [report_row ff_125]

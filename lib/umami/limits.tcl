@@ -41,61 +41,74 @@ proc umami::limits::kit {path} {
   refuse $path $number "no kit line"
 }
 
-# Read the corners as a dict of name to process, vdd, temp and line
-proc umami::limits::corners {path} {
-  set corners [dict create]
-  set corner {}
+# Read the blocks of one table kind as a list of dicts of key to value, with the
+# block's line as line and the line of each key under lines
+proc umami::limits::blocks {path table} {
+  set blocks {}
+  set block {}
   set number 0
   foreach line [concat [lines $path] {{[end]}}] {
     incr number
 
-    # Close the corner block at the next table
-    if {[string match {\[*} $line] && $corner ne {}} {
-      foreach key {name process vdd temp} {
-        if {![dict exists $corner $key]} {
-          refuse $path [dict get $corner line] "corner block without a readable $key"
-        }
-      }
-      set name [dict get $corner name]
-      if {[dict exists $corners $name]} {
-        refuse $path [dict get $corner line] "corner $name named twice"
-      }
-      dict set corners $name $corner
-      set corner {}
+    # Close the block at the next table
+    if {[string match {\[*} $line] && $block ne {}} {
+      lappend blocks $block
+      set block {}
     }
-    if {[string trim $line] eq {[[corner]]}} {
-      set corner [dict create line $number]
+    if {[string trim $line] eq "\[\[$table\]\]"} {
+      set block [dict create line $number lines {}]
       continue
     }
-    if {$corner eq {} || ![regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
-      continue
+    if {$block ne {} && [regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
+      if {[dict exists $block lines $key]} {
+        refuse $path $number "$key is set twice in the $table block of line [dict get $block line]"
+      }
+      dict set block $key $value
+      dict set block lines $key $number
     }
+  }
+  return $blocks
+}
 
-    # Check each value as it is read
-    switch -- $key {
-      name {
-        if {![regexp {^[a-z0-9_]+$} $value]} {
-          refuse $path $number "corner name '$value' is not a plain name"
+# Read the corners as a dict of name to process, vdd, temp and line
+proc umami::limits::corners {path} {
+  set corners [dict create]
+  foreach corner [blocks $path corner] {
+
+    # Check each value of the block
+    dict for {key number} [dict get $corner lines] {
+      set value [dict get $corner $key]
+      switch -- $key {
+        name {
+          if {![regexp {^[a-z0-9_]+$} $value]} {
+            refuse $path $number "corner name '$value' is not a plain name"
+          }
         }
-      }
-      process {
-        if {![regexp {^[a-z]+$} $value]} {
-          refuse $path $number "process is '$value'"
+        process {
+          if {![regexp {^[a-z]+$} $value]} {
+            refuse $path $number "process is '$value'"
+          }
         }
-      }
-      vdd - temp {
-        if {![string is double -strict $value]} {
-          refuse $path $number "$key is '$value', not a number"
+        vdd - temp {
+          if {![string is double -strict $value]} {
+            refuse $path $number "$key is '$value', not a number"
+          }
         }
-      }
-      default {
-        continue
       }
     }
-    dict set corner $key $value
+    foreach key {name process vdd temp} {
+      if {![dict exists $corner $key]} {
+        refuse $path [dict get $corner line] "corner block without a readable $key"
+      }
+    }
+    set name [dict get $corner name]
+    if {[dict exists $corners $name]} {
+      refuse $path [dict get $corner line] "corner $name named twice"
+    }
+    dict set corners $name [dict filter $corner key name process vdd temp line]
   }
   if {[dict size $corners] == 0} {
-    refuse $path $number "no corners"
+    refuse $path [llength [lines $path]] "no corners"
   }
   return $corners
 }
@@ -116,28 +129,16 @@ proc umami::limits::select {corners wanted} {
 # Read the bounds of the spec rows as a dict of name to figure, min, max and line
 proc umami::limits::rows {path} {
   set rows [dict create]
-  set row {}
-  set number 0
-  foreach line [concat [lines $path] {{[end]}}] {
-    incr number
-    if {[string match {\[*} $line] && $row ne {}} {
-      if {![dict exists $row name]} {
-        refuse $path [dict get $row line] "spec block without a name"
+  foreach row [blocks $path spec] {
+    if {![dict exists $row name]} {
+      refuse $path [dict get $row line] "spec block without a name"
+    }
+    foreach side {min max} {
+      if {[dict exists $row $side] && ![string is double -strict [dict get $row $side]]} {
+        refuse $path [dict get $row lines $side] "$side is '[dict get $row $side]', not a number"
       }
-      dict set rows [dict get $row name] $row
-      set row {}
     }
-    if {[string trim $line] eq {[[spec]]}} {
-      set row [dict create line $number]
-      continue
-    }
-    if {$row eq {} || ![regexp {^(\w+)\s*=\s*"?([^"]*?)"?\s*$} $line -> key value]} {
-      continue
-    }
-    if {$key in {min max} && ![string is double -strict $value]} {
-      refuse $path $number "$key is '$value', not a number"
-    }
-    dict set row $key $value
+    dict set rows [dict get $row name] [dict remove $row lines]
   }
   return $rows
 }

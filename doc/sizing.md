@@ -130,6 +130,7 @@ The M9 margin misses its guard band on the bench at ss_125, the corner of highes
 |---|---|
 | `size_design_missing_key`, `size_design_garbled_number`, `size_design_swapped_range`, `size_design_unknown_key`, `size_design_repeated_key`, `size_design_missing_file`, `size_design_margin_percent`, `size_design_range_at_vdd` | each refused design file stops the sizer with its file, line and reason and writes no output, among them a guard band of 100 % and a VC range whose top reaches VDD |
 | `size_limits_garbled_bound`, `size_limits_missing_bound` | a supply bound that is not a number, and a supply row without its max, stop the sizer with the limits file, line and reason and write no output |
+| `size_limits_repeated_key` | a key set twice in one spec or corner block of the limits is refused at its second line, even when the second value reads well |
 | `size_supply_limit_stops` | a supply limit of 100 uA stops the sizer at ff_m40, the schematics keep their sha256 and an old output stays |
 | `size_width_hand` | W of M1 for k1 = 100 uA/V^2 at tt_27, L = 2 um equals 2 k1 L / k' = 3.6245 um from the stored fit |
 | `size_least_both_orders`, `size_ratio_least_both_orders` | the least and greatest of two unequal corners are the same in both orders, and the ratio check stops on the corner of least ratio |
