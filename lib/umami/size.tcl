@@ -33,32 +33,27 @@ proc umami::size::broken {budget corner reason} {
   return -code error -errorcode {UMAMI BUDGET} "budget $budget broken at $corner: $reason"
 }
 
-# Least value of a dict of corner to value, as a corner and its value
-proc umami::size::least {values} {
+# Least or greatest value of a dict of corner to value, as a corner and its value;
+# a tie goes to the corner given first
+proc umami::size::extreme {values sense} {
   if {![dict size $values]} {
-    return -code error "no values to pick the least from"
+    return -code error "no values to pick the [expr {$sense eq "<" ? "least" : "greatest"}] from"
   }
   set found {}
   dict for {corner value} $values {
-    if {$found eq {} || $value < [lindex $found 1]} {
+    if {$found eq {} || [tcl::mathop::$sense $value [lindex $found 1]]} {
       set found [list $corner $value]
     }
   }
   return $found
 }
 
-# Greatest value of a dict of corner to value, as a corner and its value
+proc umami::size::least {values} {
+  return [extreme $values <]
+}
+
 proc umami::size::greatest {values} {
-  if {![dict size $values]} {
-    return -code error "no values to pick the greatest from"
-  }
-  set found {}
-  dict for {corner value} $values {
-    if {$found eq {} || $value > [lindex $found 1]} {
-      set found [list $corner $value]
-    }
-  }
-  return $found
+  return [extreme $values >]
 }
 
 # Read the square-law fits as a dict keyed by device, corner, length, Vsb and window
@@ -93,13 +88,17 @@ proc umami::size::width_for_k {fits corner l k} {
   return [expr {2.0 * $k * $l / $kprime}]
 }
 
+# Key of the design file for one group, M0 taking those of the tails
+proc umami::size::design_key {group what} {
+  if {$group eq "M0"} {
+    set group M9
+  }
+  return [string tolower $group]_$what
+}
+
 # Width of a group from its finger count
 proc umami::size::with_fingers {sizes group fingers design} {
-  if {$group eq "M0"} {
-    set unit [dict get $design m9_finger_um]
-  } else {
-    set unit [dict get $design [string tolower $group]_finger_um]
-  }
+  set unit [dict get $design [design_key $group finger_um]]
   dict set sizes $group ng $fingers
   dict set sizes $group w [expr {$fingers * $unit}]
   return $sizes
@@ -182,14 +181,8 @@ proc umami::size::choose {design corners fits} {
 
   # Fixed lengths and first finger counts
   set sizes [dict create]
-  foreach group {M1 M3 M5 M9 M0 M11} {
-    set key [string tolower $group]_length_um
-    if {$group eq "M0"} {
-      set key m9_length_um
-    }
-    if {$group ne "M1"} {
-      dict set sizes $group l [dict get $design $key]
-    }
+  foreach group {M3 M5 M9 M0 M11} {
+    dict set sizes $group l [dict get $design [design_key $group length_um]]
   }
   dict set sizes M1 l [dict get $design m1_length_least_um]
   foreach group {M1 M3 M5} {
