@@ -213,38 +213,36 @@ exit 0}
   set status [catch {exec {*}$command -q -x -r --rcfile $rcfile --script $script < /dev/null 2>@1} output]
   file delete $script
 
-  # Keep the script's own error, or else all that xschem printed
-  set reason [lsearch -inline -glob [split $output \n] "xschem script: *"]
-  if {$reason eq {}} {
-    set reason [string trim $output]
-  }
-  set output [expr {$reason eq {} ? {} : ": $reason"}]
-  if {$status} {
-    file delete $partial
-    umami::refuse $target "xschem failed$output"
-  }
-  if {![file isfile $partial] || [file size $partial] == 0} {
-    file delete $partial
-    umami::refuse $target "xschem wrote nothing$output"
-  }
-
-  # Read the copy back before it replaces the target
-  if {[catch {instances $partial} saved]} {
-    file delete $partial
-    umami::refuse $target "the saved copy cannot be read: $saved"
-  }
-  if {[lsort [dict keys $saved]] ne [lsort [dict keys $present]]} {
-    file delete $partial
-    umami::refuse $target "the saved copy holds other instances than $source"
-  }
-  dict for {instance values} $asked {
-    dict for {property value} $values {
-      set properties [dict get $saved $instance properties]
-      if {![dict exists $properties $property] || [dict get $properties $property] ne $value} {
-        file delete $partial
-        umami::refuse $target "$instance $property was not saved as asked"
+  # Check the run and the copy, and drop the copy on any refusal
+  try {
+    set reason [lsearch -inline -glob [split $output \n] "xschem script: *"]
+    if {$reason eq {}} {
+      set reason [string trim $output]
+    }
+    set output [expr {$reason eq {} ? {} : ": $reason"}]
+    if {$status} {
+      umami::refuse $target "xschem failed$output"
+    }
+    if {![file isfile $partial] || [file size $partial] == 0} {
+      umami::refuse $target "xschem wrote nothing$output"
+    }
+    if {[catch {instances $partial} saved]} {
+      umami::refuse $target "the saved copy cannot be read: $saved"
+    }
+    if {[lsort [dict keys $saved]] ne [lsort [dict keys $present]]} {
+      umami::refuse $target "the saved copy holds other instances than $source"
+    }
+    dict for {instance values} $asked {
+      dict for {property value} $values {
+        set properties [dict get $saved $instance properties]
+        if {![dict exists $properties $property] || [dict get $properties $property] ne $value} {
+          umami::refuse $target "$instance $property was not saved as asked"
+        }
       }
     }
+  } on error {message options} {
+    file delete $partial
+    return -options $options $message
   }
   file rename -force $partial $target
   return $target
