@@ -84,7 +84,7 @@ Cases from the second review
      - ``umami-gm compare`` leaves the data checksum out (the reader checks each file against its own rows) and holds the fit error to 1e-3 absolute.
      - tests ``compare_fifth_digit``, ``compare_checksum_differs``, ``compare_relative_fails``, ``compare_fit_error_fails`` and ``compare_fit_error_passes``; ``make compare-tables`` in CI
    * - S2
-     - At ff and 125 C with VC from 1.3 V to 1.9 V, M1 and M2 at 2/2, 4/4 and 8/8 um give tuning ratios of 1.607, 1.665 and 1.678, under the 1.68 guard band, while a longer M1 costs most of the bandwidth. A bare M1 at the tables' Vds reads higher than the cell (1.796 against 1.712 at ff and 125 C from 1.2 V to 1.8 V), so a check on the bare device passes where the cell fails, and a sizer that stops on the guard band cannot finish.
+     - At ff and 125 C the hand-sized cell, with VC from 1.3 V to 1.9 V and M1 at 2/2 um, reads a tuning ratio of 1.607 on the tune bench (schematic, 24 December 2026), under the 1.68 guard band, so a sizer that keeps the range and stops on the guard band cannot finish. A bare M1 drawn with the tables' 4 um fingers reads 1.796 from 1.2 V to 1.8 V at Vds = 3 V (test ``size_finger_width_ratio``) against 1.712 for the sized cell on the tune bench, so a check on the bare device passes where the cell may fail.
      - high
      - The sizer lowers the VC range in steps, never narrowing it, and sizes the tails with it. It computes the ratio of the cell from the gm columns at the cell's own nodes (X = VC + Vgs5 - Vgs6, M1 at its own Vds), and only a broken line or limit stops it. The committed cell sits at 1.2 V to 1.8 V with M1 at 2/2 um and reads 1.712 at ff_125 after extraction.
      - tests ``size_ratio_against_bench`` and ``size_finger_width_ratio``; gm_tuning_ratio row of ``signoff run``; ``doc/sizing.md``
