@@ -16,7 +16,8 @@ UMAMI := $(TCLSH) bin/umami-gm
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout signoff margins size install-size tables fit compare-tables tables-study store-tables test clean
+.PHONY: all netlists layout extract signoff margins size install-size predict compare-prediction install-prediction \
+  prediction-study tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
 
@@ -44,8 +45,15 @@ build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layou
 	@test -s $@ || { tail -40 $(@D)/magic.log; echo "$@ was not written"; exit 1; }
 	$(PYTHON) layout/thick_oxide.py $@
 
-signoff: netlists layout size
+signoff: netlists layout size compare-prediction
 	signoff run signoff/transconductor.toml
+
+# flat netlist of the layout with its wiring, as signoff simulates it
+extract: build/extracted/transconductor.spice
+
+build/extracted/transconductor.spice: build/layout/transconductor.gds build/netlist/transconductor.spice
+	signoff extract signoff/transconductor.toml
+	@test -s $@
 
 # sized schematic, bench conditions, sizes and report under build/design, from the stored tables
 size:
@@ -54,6 +62,22 @@ size:
 # copy the sizer's outputs over xschem/ and design/; never run in CI
 install-size:
 	$(UMAMI) size --install design/transconductor.tcl
+
+# Gm, the pole of eq. 5 and the bandwidth at every corner, from the sized cell and the extracted wiring
+predict: netlists extract
+	$(UMAMI) predict
+
+# committed prediction against a fresh one, within the tolerances of doc/tables.md
+compare-prediction: predict
+	$(UMAMI) compare design/transconductor.predicted.csv build/design/transconductor.predicted.csv
+
+# copy a fresh prediction over design/; never run in CI
+install-prediction: netlists extract
+	$(UMAMI) predict --install
+
+# tune bench on the schematic and after extraction against the committed prediction, for doc/prediction.md
+prediction-study: netlists layout
+	$(TCLSH) benches/prediction_study.tcl
 
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists

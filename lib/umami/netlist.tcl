@@ -3,24 +3,32 @@
 package provide umami::netlist 0.1
 
 namespace eval umami::netlist {
-  namespace export read_cell to_microns check_matched
+  namespace export read_cell to_microns spice_value check_matched
 
   # Devices that must share w, l and ng
   variable matched_groups {{M1 M2} {M3 M4} {M5 M6 M7 M8} {M9 M10} {M11 M12}}
 }
 
-# Convert a SPICE length such as 24u or 500n to um
-proc umami::netlist::to_microns {text} {
+# Read a SPICE number such as 25u, 50f or 2.2meg
+proc umami::netlist::spice_value {text} {
   set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
   set text [string tolower $text]
   if {![regexp {^([-+]?[0-9]*\.?[0-9]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?$} $text -> number suffix]} {
-    error "cannot read length '$text'"
+    error "cannot read number '$text'"
   }
   set scale 1.0
   if {$suffix ne ""} {
     set scale [dict get $scales $suffix]
   }
-  return [expr {$number * $scale * 1e6}]
+  return [expr {$number * $scale}]
+}
+
+# Convert a SPICE length such as 24u or 500n to um
+proc umami::netlist::to_microns {text} {
+  if {[catch {spice_value $text} value]} {
+    error "cannot read length '$text'"
+  }
+  return [expr {$value * 1e6}]
 }
 
 # Read the transistors of one subcircuit as a dict of dicts

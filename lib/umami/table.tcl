@@ -15,14 +15,21 @@ namespace eval umami::table {
   variable columns {
     device {l_um vsb_v vgs_v id_per_um gm_id gds_id vth_v cgs_per_um cgd_per_um csb_per_um cdb_per_um}
     squarelaw {device corner l_um vsb_v vov_min_v vov_max_v kprime_a_per_v2 vth_v fit_error points}
+    prediction {corner sweep point ibias_ua vc_v v0_v k1_ua_per_v2 vth1_v k35_root gm_us gm5_us gm1_us
+      cgs5_ff csb5_ff cdb9_ff cgs1_ff cdb3_ff cdb5_ff cgd3_ff cgd1_ff cdb1_ff
+      bare_pole_mhz x_pole_mhz out_pole_mhz bw_mhz bw_unwired_mhz}
   }
   variable keys {
     device {table device corner process temperature_c vds_v finger_width_um fingers kit
       kit_corner_lib_sha256 kit_model_sha256 kit_parameters_sha256 ngspice command data_sha256}
     squarelaw {table devices corners windows command data_sha256}
+    prediction {table corners cell m1 fit conditions extracted wiring_ff command data_sha256}
   }
   variable numeric_keys {temperature_c vds_v finger_width_um fingers}
-  variable generators {device {umami-gm tables} squarelaw {umami-gm fit}}
+  variable generators {device {umami-gm tables} squarelaw {umami-gm fit} prediction {umami-gm predict}}
+
+  # Sweeps of a prediction
+  variable sweeps {vc bias}
 }
 
 interp alias {} umami::table::refuse {} umami::limits::refuse
@@ -78,6 +85,7 @@ proc umami::table::read {path {corners {}}} {
   variable columns
   variable keys
   variable numeric_keys
+  variable sweeps
   if {$corners eq {}} {
     set corners [dict keys [umami::limits::corners [file join $root signoff transconductor.limits.toml]]]
   }
@@ -152,7 +160,7 @@ proc umami::table::read {path {corners {}}} {
   set rows {}
   set row_lines {}
   set width [llength $expected]
-  set text_columns [expr {$kind eq "squarelaw" ? 2 : 0}]
+  set text_columns [expr {$kind eq "device" ? 0 : 2}]
   set block {}
   set previous_vgs {}
   foreach line [lrange $lines $first_data end] {
@@ -178,13 +186,21 @@ proc umami::table::read {path {corners {}}} {
       }
       set block [list $l_um $vsb_v]
       set previous_vgs $vgs_v
-    } else {
+    } elseif {$kind eq "squarelaw"} {
       lassign $values device corner
       if {$device ni $devices} {
         refuse $path $line_number "unknown device $device"
       }
       if {$corner ni $corners} {
         refuse $path $line_number "unknown corner $corner"
+      }
+    } else {
+      lassign $values corner sweep
+      if {$corner ni $corners} {
+        refuse $path $line_number "unknown corner $corner"
+      }
+      if {$sweep ni $sweeps} {
+        refuse $path $line_number "unknown sweep $sweep"
       }
     }
     lappend rows $values

@@ -3,6 +3,7 @@
 package require sha256
 package require umami::limits
 package require umami::table
+package require umami::jobs
 package provide umami::tables 0.1
 
 namespace eval umami::tables {
@@ -209,47 +210,11 @@ proc umami::tables::rows {path device lengths vectors} {
   return $rows
 }
 
-# Start one ngspice process in its own folder
-proc umami::tables::start {job} {
-  variable state
-  set folder [dict get $job folder]
-  set here [pwd]
-  cd $folder
-  set status [catch {open |[list ngspice -b deck.spice 2>@1] r} channel]
-  cd $here
-  if {$status} {
-    set state([dict get $job name]) [list failed "cannot start ngspice: $channel"]
-    set state(log,[dict get $job name]) $channel
-    incr state(done)
-    return
-  }
-  fconfigure $channel -blocking 0
-  set state([dict get $job name]) running
-  set state(log,[dict get $job name]) {}
-  fileevent $channel readable [list umami::tables::collect $channel [dict get $job name] [clock milliseconds]]
-}
-
-proc umami::tables::collect {channel name started} {
-  variable state
-  append state(log,$name) [read $channel]
-  if {![eof $channel]} {
-    return
-  }
-  fconfigure $channel -blocking 1
-  if {[catch {close $channel} message]} {
-    set state($name) [list failed [lindex [split $message \n] 0]]
-  } else {
-    set state($name) [list finished [expr {([clock milliseconds] - $started) / 1000.0}]]
-  }
-  incr state(done)
-}
-
 # Characterise every device at every corner asked for
 proc umami::tables::run {options} {
   variable root
   variable devices
   variable lengths
-  variable state
   variable sweep
   set options [dict merge [dict create jobs 1 corners {} out [file join $root build tables] command {umami-gm tables}] $options]
   set inputs [check_inputs $options]
@@ -283,38 +248,8 @@ proc umami::tables::run {options} {
   }
 
   # Run them, a few at a time
-  array unset state
-  set state(done) 0
+  set outcomes [umami::jobs::run $jobs [dict get $options jobs] tables]
   set total [llength $jobs]
-  set waiting $jobs
-  set running 0
-  set reported 0
-  set limit [dict get $options jobs]
-  while {$reported < $total} {
-    while {[llength $waiting] && $running < $limit} {
-      set waiting [lassign $waiting job]
-      start $job
-      incr running
-    }
-    while {$state(done) <= $reported} {
-      vwait umami::tables::state(done)
-    }
-    foreach job $jobs {
-      set name [dict get $job name]
-      if {[info exists state($name)] && [lindex $state($name) 0] in {finished failed}
-          && ![info exists state(reported,$name)]} {
-        set state(reported,$name) 1
-        incr reported
-        incr running -1
-        lassign $state($name) outcome detail
-        if {$outcome eq "finished"} {
-          set detail "$detail s"
-        }
-        puts "tables: $reported/$total $name $outcome ($detail)"
-        flush stdout
-      }
-    }
-  }
 
   # Build every table before any is written
   set failures {}
@@ -322,11 +257,8 @@ proc umami::tables::run {options} {
   foreach job $jobs {
     set name [dict get $job name]
     set folder [dict get $job folder]
-    set handle [open [file join $folder ngspice.out] w]
-    puts -nonewline $handle $state(log,$name)
-    close $handle
-    if {[lindex $state($name) 0] ne "finished"} {
-      lappend failures "$name: ngspice failed ([lindex $state($name) 1]), see [file join $folder ngspice.out]"
+    if {[lindex [dict get $outcomes $name] 0] ne "finished"} {
+      lappend failures "$name: ngspice failed ([lindex [dict get $outcomes $name] 1]), see [file join $folder ngspice.out]"
       continue
     }
     if {[catch {rows [file join $folder sweep.txt] [dict get $job device] [dict get $job lengths] \

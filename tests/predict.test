@@ -1,0 +1,362 @@
+# Prediction tests
+
+puts "prediction"
+
+package require umami::predict
+package require umami::table
+
+set ::env(PDK) ihp-sg13g2
+set predicted_path [file join $root design transconductor.predicted.csv]
+set pieces_case [file join $cases extracted_pieces.spice]
+set wiring_case [file join $cases extracted_wiring.spice]
+
+# Wiring of the whole sized cell that signoff reported for the layout of tests/cases/extracted_wiring.spice
+# (signoff run on the layout of commit 9b086ef, figure transconductor.wiring_fF = 138.20591)
+set signoff_wiring_ff 138.2059
+
+# Read the rows of a prediction as dicts of column to value
+proc prediction_rows {path} {
+  set table [umami::table::read $path]
+  set rows {}
+  foreach row [dict get $table rows] {
+    set values [dict create]
+    foreach column [dict get $table columns] value $row {
+      dict set values $column $value
+    }
+    lappend rows $values
+  }
+  return $rows
+}
+
+proc prediction_row {path corner sweep point} {
+  foreach row [prediction_rows $path] {
+    if {[dict get $row corner] eq $corner && [dict get $row sweep] eq $sweep && [dict get $row point] == $point} {
+      return $row
+    }
+  }
+  error "$path: no row $corner $sweep $point"
+}
+
+# Read the wiring of the header of a prediction
+proc prediction_wiring {path} {
+  set table [umami::table::read $path]
+  set wires [dict create]
+  foreach pair [split [dict get $table header wiring_ff] ,] {
+    lassign [string trim $pair] net value
+    dict set wires $net $value
+  }
+  return $wires
+}
+
+# Run a proc that must refuse and return its message
+proc refusal {script} {
+  set status [catch {uplevel 1 $script} message options]
+  check {$status == 1} "no refusal"
+  check {[lindex [dict get $options -errorcode] 0] eq "UMAMI"} "stopped for another reason: $message"
+  return $message
+}
+
+# Hand sums over the capacitors of the trimmed extraction, in fF
+test predict_wiring_hand {
+  global pieces_case
+  set wires [umami::predict::wiring $pieces_case]
+  puts "  $wires"
+  set hand {X 1.899748 Y 0.618655 S1 1.941835 S2 0.01915 OUTP 0.90262 OUTN 1.320187 total 5.583928}
+  dict for {net value} $hand {
+    near [dict get $wires $net] $value 1e-6 "wiring of $net"
+  }
+}
+
+# The schematic's names in upper case find the same wiring
+test predict_wiring_any_case {
+  global pieces_case work
+  set text [string map {x__ X__ y__ Y__ s1__ S1__ s2__ S2__ OUTP__ outp__ OUTN__ outn__} [slurp $pieces_case]]
+  set path [file join $work wiring_case extracted.spice]
+  spit $path $text
+  set wires [umami::predict::wiring $path]
+  near [dict get $wires X] 1.899748 1e-6 "wiring of X"
+  near [dict get $wires OUTN] 1.320187 1e-6 "wiring of OUTN"
+}
+
+# A capacitor between two pieces of X adds to the total and to no net
+test predict_wiring_same_net {
+  global pieces_case work
+  set text [string map [list ".ends" "Cw900 x__a_n5494_172n3 x__a_n5494_172t3 1e-15\n.ends"] [slurp $pieces_case]]
+  set path [file join $work wiring_same extracted.spice]
+  spit $path $text
+  set wires [umami::predict::wiring $path]
+  near [dict get $wires X] 1.899748 1e-6 "wiring of X"
+  near [dict get $wires total] 6.583928 1e-6 "total wiring"
+}
+
+test predict_wiring_missing_net {
+  global pieces_case work
+  set lines [lsearch -all -inline -not -glob [split [slurp $pieces_case] \n] "*s2__*"]
+  set path [file join $work wiring_missing extracted.spice]
+  spit $path [join $lines \n]
+  set message [refusal {umami::predict::wiring $path}]
+  check {$message eq "$path: net S2 has no capacitor"} "reason is '$message'"
+}
+
+test predict_wiring_garbled_value {
+  global pieces_case work
+  set text [string map {3.755e-18 3.755q} [slurp $pieces_case]]
+  set path [file join $work wiring_garbled extracted.spice]
+  spit $path $text
+  set message [refusal {umami::predict::wiring $path}]
+  check {[string match "$path:6: capacitor Cw5 has the value '3.755q'" $message]} "reason is '$message'"
+}
+
+test predict_wiring_missing_file {
+  global work
+  set path [file join $work no_such extracted.spice]
+  set message [refusal {umami::predict::wiring $path}]
+  check {$message eq "$path: no such file"} "reason is '$message'"
+}
+
+# Every capacitor of the real extraction against the figure signoff reported
+test predict_wiring_total_signoff {
+  global wiring_case signoff_wiring_ff
+  set wires [umami::predict::wiring $wiring_case]
+  puts "  $wires"
+  near [dict get $wires total] $signoff_wiring_ff 0.001 "total wiring"
+  foreach net {X Y S1 S2 OUTP OUTN} {
+    check {[dict get $wires $net] > 1} "$net carries [dict get $wires $net] fF"
+  }
+}
+
+# The poles of literal values, worked by hand:
+#   eq. 5: 20 + 0.5 (2 x 6 + 12) + 2 (10 + 1.5 + 1) = 57 fF
+#   X: 57 + 2 (2 + 0.5 (1 + 100 uS x 2 kohm) + (10 + 12) / 2) + 0.5 (8 + 6) / 2 = 87.7 fF
+#   output: 50 + 0.25 + 0.5 + (4 + 2) / 2 = 53.75 fF
+test predict_poles_hand {
+  set femto {cgs5 20 csb5 6 cdb9 12 cgs1 10 cdb3 1.5 cdb5 1 cgd3 2 cgd1 0.5 cdb1 0.25}
+  set wires {X 10 Y 12 S1 8 S2 6 OUTP 4 OUTN 2}
+  set poles [umami::predict::poles 200e-6 100e-6 $femto $wires 2000 50]
+  near [dict get $poles c_eq5] 57 1e-9 "eq. 5 capacitance"
+  near [dict get $poles c_x] 87.7 1e-9 "X capacitance"
+  near [dict get $poles c_out] 53.75 1e-9 "output capacitance"
+  near [expr {[dict get $poles bare] / 1e6}] 558.4384 1e-3 "bare pole (MHz)"
+  near [expr {[dict get $poles x] / 1e6}] 362.9531 1e-3 "X pole (MHz)"
+  near [expr {[dict get $poles out] / 1e6}] 1480.5111 1e-3 "output pole (MHz)"
+  near [expr {[dict get $poles bandwidth] / 1e6}] 343.8734 1e-3 "bandwidth (MHz)"
+}
+
+# One fF more on each capacitance moves the node it sits on by its weight
+test predict_poles_node_weights {
+  set femto {cgs5 20 csb5 6 cdb9 12 cgs1 10 cdb3 1.5 cdb5 1 cgd3 2 cgd1 0.5 cdb1 0.25}
+  set wires {X 10 Y 12 S1 8 S2 6 OUTP 4 OUTN 2}
+  set base [umami::predict::poles 200e-6 100e-6 $femto $wires 2000 50]
+  set weights {
+    cgs5 {1 0} csb5 {1 0} cdb9 {0.5 0} cgs1 {2 0} cdb3 {2 0} cdb5 {2 0} cgd3 {2 0}
+    cgd1 {2.4 1} cdb1 {0 1}
+  }
+  dict for {name weight} $weights {
+    set more [dict replace $femto $name [expr {[dict get $femto $name] + 1}]]
+    set moved [umami::predict::poles 200e-6 100e-6 $more $wires 2000 50]
+    near [expr {[dict get $moved c_x] - [dict get $base c_x]}] [lindex $weight 0] 1e-9 "X weight of $name"
+    near [expr {[dict get $moved c_out] - [dict get $base c_out]}] [lindex $weight 1] 1e-9 "output weight of $name"
+  }
+  set weights {X {1 0} Y {1 0} S1 {0.25 0} S2 {0.25 0} OUTP {0 0.5} OUTN {0 0.5}}
+  dict for {name weight} $weights {
+    set more [dict replace $wires $name [expr {[dict get $wires $name] + 1}]]
+    set moved [umami::predict::poles 200e-6 100e-6 $femto $more 2000 50]
+    near [expr {[dict get $moved c_x] - [dict get $base c_x]}] [lindex $weight 0] 1e-9 "X weight of wire $name"
+    near [expr {[dict get $moved c_out] - [dict get $base c_out]}] [lindex $weight 1] 1e-9 "output weight of wire $name"
+  }
+}
+
+# The committed bandwidth at tt_27 from its own capacitances, with the poles worked out here
+test predict_committed_bandwidth_hand {
+  global predicted_path
+  set row [prediction_row $predicted_path tt_27 vc 1]
+  set wires [prediction_wiring $predicted_path]
+  dict with row {}
+  set pi [expr {acos(-1)}]
+  set eq5 [expr {$cgs5_ff + $csb5_ff + $cdb9_ff / 2 + 2 * ($cgs1_ff + $cdb3_ff + $cdb5_ff)}]
+  set x_node [expr {$eq5 + 2 * $cgd3_ff + 2 * $cgd1_ff * (1 + $gm1_us * 1e-6 * 2000)
+    + [dict get $wires X] + [dict get $wires Y] + ([dict get $wires S1] + [dict get $wires S2]) / 4}]
+  set out_node [expr {50 + $cdb1_ff + $cgd1_ff + ([dict get $wires OUTP] + [dict get $wires OUTN]) / 2}]
+  set x_pole [expr {$gm5_us * 1e-6 / (2 * $pi * $x_node * 1e-15)}]
+  set out_pole [expr {1 / (2 * $pi * 2000 * $out_node * 1e-15)}]
+  set bandwidth [expr {[two_pole_hz $x_pole $out_pole] / 1e6}]
+  puts [format "  eq. 5 %.3f fF, X %.3f fF, output %.3f fF, X pole %.2f MHz, output pole %.2f MHz, bandwidth %.2f MHz" \
+    $eq5 $x_node $out_node [expr {$x_pole / 1e6}] [expr {$out_pole / 1e6}] $bandwidth]
+  near $bare_pole_mhz [expr {$gm5_us * 1e-6 / (2 * $pi * $eq5 * 1e-15) / 1e6}] [expr {1e-4 * $bare_pole_mhz}] bare_pole_mhz
+  near $x_pole_mhz [expr {$x_pole / 1e6}] [expr {1e-4 * $x_pole_mhz}] x_pole_mhz
+  near $out_pole_mhz [expr {$out_pole / 1e6}] [expr {1e-4 * $out_pole_mhz}] out_pole_mhz
+  near $bw_mhz $bandwidth [expr {1e-4 * $bw_mhz}] bw_mhz
+}
+
+# Gm at one point, worked by hand: 4 x 55.18 uA/V2 x (1.2 - 0.62799) V x 0.68375 = 86.326 uS
+test predict_gm_hand {
+  near [expr {1e6 * [umami::predict::gm 55.18e-6 0.62799 1.2 0.68375]}] 86.3262 1e-3 "Gm (uS)"
+}
+
+# k1 and Vth1 of the committed prediction come from the fit of M1 (2/2 um) at each corner
+test predict_committed_gm_fit {
+  global predicted_path cases
+  set fit [umami::table::read [file join $cases squarelaw.csv]]
+  foreach corner {tt_27 ss_m40 ff_125} {
+    set row [prediction_row $predicted_path $corner vc 5]
+    foreach fit_row [dict get $fit rows] {
+      lassign $fit_row device name l vsb low high kprime vth
+      if {$device eq "sg13_hv_nmos" && $name eq $corner && $l == 2 && $vsb == 0 && $low == 0.5} {
+        near [dict get $row k1_ua_per_v2] [expr {1e6 * $kprime / 2}] [expr {1e-4 * [dict get $row k1_ua_per_v2]}] \
+          "k1 at $corner"
+        near [dict get $row vth1_v] $vth 1e-6 "Vth1 at $corner"
+      }
+    }
+    set hand [expr {4 * [dict get $row k1_ua_per_v2] * ([dict get $row vc_v] - [dict get $row vth1_v]) \
+      * [dict get $row k35_root]}]
+    near [dict get $row gm_us] $hand [expr {1e-4 * $hand}] "Gm at $corner"
+  }
+}
+
+# Extra capacitance at X and Y, at S1 and S2, and at the outputs of the schematic, against the weights
+# of the prediction: the bandwidth of the tune bench at the first VC point at tt_27 moves by the ratio
+# that the prediction gives, and a weight of 1 on X or on S1 would miss it
+test predict_weights_simulated {
+  global root work predicted_path
+  set row [prediction_row $predicted_path tt_27 vc 1]
+  set femto [dict create]
+  foreach name {cgs5 csb5 cdb9 cgs1 cdb3 cdb5 cgd3 cgd1 cdb1} {
+    dict set femto $name [dict get $row ${name}_ff]
+  }
+  set gm5 [expr {[dict get $row gm5_us] * 1e-6}]
+  set gm1 [expr {[dict get $row gm1_us] * 1e-6}]
+  set bare {X 0 Y 0 S1 0 S2 0 OUTP 0 OUTN 0}
+  set base_pole [dict get [umami::predict::poles $gm5 $gm1 $femto $bare 2000 50] bandwidth]
+  set deck [slurp [file join $root build netlist tune_tb.spice]]
+  check {[regexp -line {vc_bottom=1.2 } $deck]} "tune_tb.spice does not start VC at 1.2 V as the row does"
+  set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+  set simulated [dict create]
+  foreach {name nets} {none {} x {X Y} s {S1 S2} out {OUTP OUTN}} {
+    set extra {}
+    foreach net $nets {
+      append extra "CW$net $net VSS 10f\n"
+    }
+    set text [string map [list "\n.ends" "\n$extra.ends"] $deck]
+    regsub {\n\.end\s*$} $text "\n.param vdd=3.3\n.end\n" text
+    set path [file join $work weights_$name tune_tb.spice]
+    spit $path $text
+    dict set simulated $name [dict get [umami::bench::run $path [file join $work weights_$name run] bw_mhz_1 $kit_init] bw_mhz_1]
+  }
+  foreach {name wires wrong} {
+    x {X 10 Y 10 S1 0 S2 0 OUTP 0 OUTN 0} {X 5 Y 5 S1 0 S2 0 OUTP 0 OUTN 0}
+    s {X 0 Y 0 S1 10 S2 10 OUTP 0 OUTN 0} {X 0 Y 0 S1 20 S2 20 OUTP 0 OUTN 0}
+    out {X 0 Y 0 S1 0 S2 0 OUTP 10 OUTN 10} {X 0 Y 0 S1 0 S2 0 OUTP 20 OUTN 20}
+  } {
+    set ratio [expr {[dict get $simulated $name] / [dict get $simulated none]}]
+    set predicted [expr {[dict get [umami::predict::poles $gm5 $gm1 $femto $wires 2000 50] bandwidth] / $base_pole}]
+    set wrong_ratio [expr {[dict get [umami::predict::poles $gm5 $gm1 $femto $wrong 2000 50] bandwidth] / $base_pole}]
+    puts [format "  10 fF at %s: simulated ratio %.4f, predicted %.4f, with the weight halved or doubled %.4f" \
+      $name $ratio $predicted $wrong_ratio]
+    near $ratio $predicted 0.01 "bandwidth ratio with 10 fF at $name"
+    check {abs($ratio - $wrong_ratio) > 0.02} "a wrong weight at $name would pass"
+  }
+}
+
+# A fresh run at tt_27 on the stored wiring case agrees with the committed rows
+test predict_run_tt_27 {
+  global work predicted_path wiring_case
+  set out [file join $work predict_tt_27]
+  lassign [umami_gm predict --jobs 1 --out $out --extracted $wiring_case tt_27] status output
+  puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
+  check {$status == 0} "status $status"
+  set fresh [prediction_rows [file join $out transconductor.predicted.csv]]
+  check {[llength $fresh] == 8} "[llength $fresh] rows"
+  set init [slurp [file join $out predict tt_27 .spiceinit]]
+  check {[string match "*set num_threads=1*" $init]} ".spiceinit of the run sets no single thread"
+  foreach row $fresh {
+    set stored [prediction_row $predicted_path tt_27 [dict get $row sweep] [dict get $row point]]
+    foreach column {v0_v gm_us gm5_us cgs5_ff cdb9_ff bare_pole_mhz bw_mhz} {
+      set value [dict get $row $column]
+      near $value [dict get $stored $column] [expr {2e-3 * abs($value)}] "$column of [dict get $row sweep] [dict get $row point]"
+    }
+  }
+
+  # Bias sweep at mid VC: half, whole and twice the bias, the pole rising with it
+  set sweep [lmap row $fresh {if {[dict get $row sweep] ne "bias"} continue; set row}]
+  check {[lmap row $sweep {dict get $row ibias_ua}] eq {12.5 25 50}} "bias points [lmap row $sweep {dict get $row ibias_ua}]"
+  lassign [lmap row $sweep {dict get $row bw_mhz}] low middle high
+  check {$low < $middle && $middle < $high} "bandwidth $low, $middle, $high MHz does not rise with the bias"
+  lassign [lmap row $sweep {dict get $row v0_v}] low middle high
+  check {$low < $middle && $middle < $high} "V0 $low, $middle, $high V does not rise with the bias"
+}
+
+test predict_refuses_kit {
+  global work wiring_case
+  set out [file join $work predict_nokit]
+  set saved $::env(PDK)
+  set ::env(PDK) nokit
+  try {
+    lassign [umami_gm predict --out $out --extracted $wiring_case tt_27] status output
+  } finally {
+    set ::env(PDK) $saved
+  }
+  check {$status == 1} "status $status"
+  check {[string match "*environment: PDK is nokit*ihp-sg13g2*" $output]} "reason is '$output'"
+  check {![file exists $out]} "$out was written"
+}
+
+test predict_refuses_missing_extraction {
+  global work
+  set out [file join $work predict_no_extraction]
+  set missing [file join $work no_such extracted.spice]
+  lassign [umami_gm predict --out $out --extracted $missing] status output
+  check {$status == 1} "status $status"
+  check {[string match "*$missing: no such file*" $output]} "reason is '$output'"
+  check {![file exists $out]} "$out was written"
+}
+
+test predict_install_needs_every_corner {
+  global work wiring_case predicted_path
+  set before [file mtime $predicted_path]
+  lassign [umami_gm predict --install --out [file join $work predict_install] --extracted $wiring_case tt_27] status output
+  check {$status == 1} "status $status"
+  check {[string match "*--install writes the committed prediction, which holds every corner*" $output]} "reason is '$output'"
+  check {[file mtime $predicted_path] == $before} "the committed prediction was touched"
+}
+
+test predict_conditions_refused {
+  global root work
+  set text [slurp [file join $root build netlist tune_tb.spice]]
+  foreach {name edit reason} {
+    no_cload {regsub { cload=\S+} $text {} text} "no .param cload"
+    twice {regsub {(\.param vcm=\S+)} $text "\\1 vcm=1.7" text} "vcm is set twice"
+    falling {regsub {vc_top=\S+} $text {vc_top=1.1} text} "VC range 1.2 to 1.1 V does not rise"
+  } {
+    eval $edit
+    set path [file join $work conditions_$name tune_tb.spice]
+    spit $path $text
+    set message [refusal {umami::predict::conditions $path}]
+    check {[string match "$path*: $reason" $message]} "$name: reason is '$message'"
+    set text [slurp [file join $root build netlist tune_tb.spice]]
+  }
+}
+
+# The reader and compare on a prediction
+test predict_reader_sweep {
+  global predicted_path work
+  set text [restamp [regsub -line {^tt_27,vc,1,} [slurp $predicted_path] {tt_27,ac,1,}]]
+  set path [file join $work prediction_sweep transconductor.predicted.csv]
+  spit $path $text
+  set message [refusal {umami::table::read $path}]
+  check {[string match "$path:*: unknown sweep ac" $message]} "reason is '$message'"
+}
+
+test predict_compare_tolerance {
+  global predicted_path work
+  set row [prediction_row $predicted_path ss_125 vc 3]
+  set gm [dict get $row gm_us]
+  foreach {name scale status} {digit 1.0001 0 over 1.002 1} {
+    set text [slurp $predicted_path]
+    set moved [format %.5g [expr {$gm * $scale}]]
+    check {[regsub -line "^(ss_125,vc,3,(\[^,\]*,){6})$gm," $text "\\1$moved," text] == 1} "no Gm of ss_125 point 3"
+    set path [file join $work prediction_$name transconductor.predicted.csv]
+    spit $path [restamp $text]
+    lassign [umami_gm compare $predicted_path $path] got output
+    check {$got == $status} "$name: status $got: $output"
+  }
+}
