@@ -19,7 +19,7 @@ Findings on the design
      - The bare pole at X and Y ("CMOS variable transconductance circuit with constant bandwidth", section "Operation of linear transconductor") leaves out the output pole and the wiring at X and Y, so a prediction from it reads high. The wiring alone lowers the bandwidth of the extracted cell by 27 to 29 % against the schematic at every corner (``signoff run`` in ``doc/transconductor.md``), more than the 20 % of the prediction row.
      - high
      - Predict the -3 dB point of two poles, X with its wiring and the output node, and keep the bare pole as its own column.
-     - pending ``transconductor:spec:bw_prediction`` and ``umami:predict``
+     - bw_prediction row of ``signoff run`` at every corner (3.4 % to 6.3 %, where the bare pole reads 60 % to 64 % high, ``doc/prediction.md``); tests ``predict_committed_bandwidth_hand``, ``predict_poles_node_weights`` and ``predict_weights_simulated``
    * - R2
      - The kit's xschemrc writes the cell's ``.subckt`` line as a comment, so LVS and extraction find no ports, and setting ``top_is_subckt`` in the project wraps every bench.
      - high
@@ -29,7 +29,7 @@ Findings on the design
      - Widening the input pair four times doubles the gain from the input to X and Y, and Gm with it, while THD at mid VC can stay under the 1 % row, so a fault meant for the thd row may pass it. The THD figures wait for the thd bench.
      - high
      - Two fault entries, one caught by the thd row and one by gm_prediction, each run on a patched copy at every corner before it lands.
-     - pending ``umami:fault_k3k5_thd`` and ``umami:fault_k3k5_gm``
+     - fault ``k3k5_gm``, caught by gm_prediction at every corner (41.0 % to 46.5 % on the patched copy, ``doc/prediction.md``); pending ``umami:fault_k3k5_thd``
    * - R4
      - An input pair of 1.5/1 um, as first sketched, leaves M12 out of saturation. In the sized cell with M3 and M4 at 1.5/1 um, M12 reads -0.141 V of Vsd over Vdsat at tt and 27 C (test ``op_first_sketch_pair``), so any figure of such a cell comes from outside its headroom.
      - medium
@@ -44,7 +44,7 @@ Findings on the design
      - With the M6/M7-to-M11 link open, the response never falls by 3 dB, so a search that prints the top of the sweep passes the dead cell, and a sign check that stops the bench voids the fault.
      - medium
      - Print the bottom of the sweep when nothing falls by 3 dB or Gm is under a floor, and hold the sign with a goal.
-     - tests ``tune_no_fall``, ``tune_under_floor`` and ``tune_swapped_inputs``, goal ``tune.gm_sign``, fault ``link_ratio``
+     - tests ``tune_no_fall``, ``tune_under_floor``, ``tune_swapped_inputs`` and ``post_dead_cell``, goal ``tune.gm_sign``, faults ``link_ratio`` and ``link_gm``
    * - R7
      - A corrupted-table test that edits one value is always stopped by the checksum, so removing any other refusal leaves it passing.
      - medium
@@ -54,7 +54,7 @@ Findings on the design
      - The model's pole(V0) has one point per corner, a V0 pin that draws no current leaves the bias source alone on its node, and an inverted output passes a magnitude test.
      - medium
      - Sweep the bias in predict, give the V0 branch the law of M0, and compare signed Gm and phase with the cell.
-     - pending ``umami:model``
+     - bias sweep of ``umami-gm predict`` at 0.5, 1 and 2 times I0 (test ``predict_run_tt_27``); pending ``umami:model`` for the rest
    * - R9
      - A LEF written by Magic to the committed path is compared with itself in CI.
      - medium
@@ -78,6 +78,11 @@ Cases from the second review
      - high
      - Drive the bench with quadrature sines of 0.4 V peak-to-peak differential at 25 MHz, and hold the largest step over the mean step at 2 or less with a binding goal.
      - tests ``interp_sine_even_steps`` and ``interp_square_caught_by_step_ratio``; rule in ``doc/interpolator.md``; pending ``umami:interp_step_ratio``
+   * - S1
+     - ``signoff extract`` of the sized cell keeps the case of the ports (OUTP, OUTP__label4xn0) but writes internal nets in lower case and in pieces (x, x__a_n5494_172n3). No capacitor of that extraction names X, Y, S1 or S2 in the schematic's case, so a wiring sum on those names finds 0 fF on X where the layout carries 12.571 fF, and the bandwidth prediction misses by the whole wiring with a wrong cause.
+     - high
+     - Match net names without regard to case over every NET__* piece, stop with the file and net when X, Y, S1, S2, OUTP or OUTN has no capacitor, test on a trimmed real extraction and hold the total to the wiring that signoff reports.
+     - tests ``predict_wiring_hand``, ``predict_wiring_any_case``, ``predict_wiring_missing_net`` and ``predict_wiring_total_signoff`` (138.206 fF against signoff's 138.2059 fF); bw_prediction row of ``signoff run``
    * - S5
      - A rebuilt value of 1.2346e-05 against a stored 1.2345e-05 is 8e-5 relative, inside the 1e-3 of the comparison, but the data checksum of the two files differs, so a comparison that holds the checksum fails on every machine whose last digits differ. A fit error moves by nearly 1 % relative for one flipped digit.
      - medium

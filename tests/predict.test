@@ -123,6 +123,12 @@ test predict_wiring_total_signoff {
   foreach net {X Y S1 S2 OUTP OUTN} {
     check {[dict get $wires $net] > 1} "$net carries [dict get $wires $net] fF"
   }
+
+  # A sum on the schematic's names, in their case, finds nothing on the internal nets
+  foreach net {X Y S1 S2} {
+    set found [regexp -all -line "^C\\S+ (\\S+ )?${net}(__\\S*)? " [slurp $wiring_case]]
+    check {$found == 0} "$found capacitors name $net in its schematic case"
+  }
 }
 
 # The poles of literal values, worked by hand:
@@ -359,4 +365,31 @@ test predict_compare_tolerance {
     lassign [umami_gm compare $predicted_path $path] got output
     check {$got == $status} "$name: status $got: $output"
   }
+}
+
+# The study's errors from saved runs of known figures: Gm 10 % under the prediction, the
+# extracted bandwidth 25 % over it and the schematic's 5 % under its unwired figure
+test predict_study_saved_runs {
+  global root work predicted_path
+  set from [file join $work study_runs]
+  foreach {view bw_column gm_scale bw_scale} {extracted bw_mhz 1.1 0.8 schematic bw_unwired_mhz 1.1 1.05} {
+    set pairs {}
+    foreach point {1 2 3 4 5} {
+      set row [prediction_row $predicted_path tt_27 vc $point]
+      lappend pairs "gm_us_$point=[expr {[dict get $row gm_us] / $gm_scale}]" \
+        "bw_mhz_$point=[expr {[dict get $row $bw_column] / $bw_scale}]"
+    }
+    spit [file join $from tt_27.$view.txt] "tune tt_27: [join $pairs {, }]\nrow bandwidth, met\n"
+  }
+  set out [file join $work study_out]
+  set status [catch {exec [info nameofexecutable] [file join $root benches prediction_study.tcl] \
+    -from $from -out $out tt_27 2>@1} output]
+  check {$status == 0} "status $status: $output"
+  set text [slurp [file join $out prediction.md]]
+  check {[regexp -line {^\| tt_27 \| ([^|]+) \| ([^|]+) \| ([^|]+) \| ([^|]+) \| ([^|]+) \|$} $text -> \
+    gm_schematic gm_extracted bw_schematic bw_extracted bare]} "no summary row in $text"
+  puts "  tt_27: Gm $gm_schematic, $gm_extracted %, bandwidth $bw_schematic, $bw_extracted %, eq. 5 $bare %"
+  check {[string trim $gm_schematic] eq "+10.0" && [string trim $gm_extracted] eq "+10.0"} "Gm errors $gm_schematic, $gm_extracted"
+  check {[string trim $bw_schematic] eq "+5.0"} "schematic bandwidth error $bw_schematic"
+  check {[string trim $bw_extracted] eq "-20.0"} "extracted bandwidth error $bw_extracted"
 }

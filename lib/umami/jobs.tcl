@@ -1,9 +1,24 @@
 # ngspice runs in their own folders
 
+package require umami::limits
 package provide umami::jobs 0.1
 
 namespace eval umami::jobs {
-  namespace export run
+  namespace export run kit
+}
+
+# Check that the environment names the kit of the limits and return its libs.tech folder
+proc umami::jobs::kit {limits} {
+  set kit [umami::limits::kit $limits]
+  foreach name {PDK_ROOT PDK} {
+    if {![info exists ::env($name)] || $::env($name) eq {}} {
+      umami::refuse "environment" "$name is not set"
+    }
+  }
+  if {$::env(PDK) ne $kit} {
+    umami::refuse "environment" "PDK is $::env(PDK), but $limits names the kit $kit"
+  }
+  return [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
 }
 
 # Start one ngspice process on the deck of its folder

@@ -253,16 +253,7 @@ proc umami::predict::inputs {options} {
   variable root
   set limits [file join $root signoff transconductor.limits.toml]
   set corners [umami::limits::select [umami::limits::corners $limits] [dict get $options corners]]
-  set kit [umami::limits::kit $limits]
-  foreach name {PDK_ROOT PDK} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-      refuse "environment" "$name is not set"
-    }
-  }
-  if {$::env(PDK) ne $kit} {
-    refuse "environment" "PDK is $::env(PDK), but $limits names the kit $kit"
-  }
-  set spiceinit [file join $::env(PDK_ROOT) $::env(PDK) libs.tech ngspice .spiceinit]
+  set spiceinit [file join [umami::jobs::kit $limits] ngspice .spiceinit]
   if {![file isfile $spiceinit]} {
     refuse $spiceinit "no such file in the kit"
   }

@@ -58,15 +58,7 @@ proc umami::tables::check_inputs {options} {
   set kit [umami::limits::kit $limits]
 
   # Kit
-  foreach name {PDK_ROOT PDK} {
-    if {![info exists ::env($name)] || $::env($name) eq {}} {
-      refuse "environment" "$name is not set"
-    }
-  }
-  if {$::env(PDK) ne $kit} {
-    refuse "environment" "PDK is $::env(PDK), but $limits names the kit $kit"
-  }
-  set tech [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
+  set tech [umami::jobs::kit $limits]
   set models [file join $tech ngspice models]
   set files [dict create \
     spiceinit [file join $tech ngspice .spiceinit] \

@@ -1,6 +1,6 @@
 # umami-gm
 
-umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are written by `umami-gm size` from the stored device tables, and sign-off fails when they differ from the sizer's. `doc/transconductor.md` describes the cell and how to run its benches, `doc/tables.md` describes the device tables and the square-law fit, and `doc/sizing.md` describes the sizer.
+umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are written by `umami-gm size` from the stored device tables, and sign-off fails when they differ from the sizer's. `umami-gm predict` predicts Gm and the bandwidth of the sized cell with the wiring of its layout, and sign-off holds both to the tune bench at every corner. `doc/transconductor.md` describes the cell and how to run its benches, `doc/tables.md` describes the device tables and the square-law fit, `doc/sizing.md` describes the sizer, and `doc/prediction.md` the prediction.
 
 ## Set-up
 
@@ -32,18 +32,18 @@ On a fresh machine, run these two commands from the root of the project:
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
 | `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl), and the KLayout script that draws the one thick-oxide marker |
-| `benches/` | scripts that run benches outside `signoff` |
+| `benches/` | the post script of the tune bench, and scripts that run benches and studies outside `signoff` |
 | `bin/` | the `umami-gm` command |
-| `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, the schematic writer `schematic.tcl`) |
+| `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, `size.tcl` with `cell.tcl` and `design.tcl`, the schematic writer `schematic.tcl`, `predict.tcl`, and the ngspice runner `jobs.tcl`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |
 | `tests/` | test driver and one `.test` file per topic, `cases/` written for the tests (with the stored device tables and fit), `faults/` planted faults |
+| `design/` | the targets of the sizer (`design/transconductor.tcl`), the sizes and sizing report that it writes, and the committed prediction |
 | `doc/` | user guides, design review, CI times |
 
 Later steps add these folders:
 
 | Folder | Contents |
 |---|---|
-| `design/` | the targets of the sizer (`design/transconductor.tcl`), and the sizes and sizing report that it writes |
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
 | `rules/` | layout checks of the project (guard ring, shield, latch-up spacing, wide metal) |
@@ -57,7 +57,12 @@ Later steps add these folders:
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
 | `make size` | runs `umami-gm size design/transconductor.tcl`, which writes the sized schematic, the benches' conditions, the sizes and the report to `build/design/` |
 | `make install-size` | runs `umami-gm size --install`, which also copies them over `xschem/` and `design/` (never run in CI) |
-| `make signoff` | runs `make size` and `signoff run signoff/transconductor.toml` |
+| `make extract` | runs `signoff extract signoff/transconductor.toml`, which writes the flat netlist of the layout with its wiring to `build/extracted/transconductor.spice` |
+| `make predict` | runs `umami-gm predict`, which writes `build/design/transconductor.predicted.csv` from operating points of the cell and the extracted wiring |
+| `make compare-prediction` | rebuilds the prediction and compares the committed `design/transconductor.predicted.csv` with it |
+| `make install-prediction` | runs `umami-gm predict --install`, which also copies the prediction over `design/` (never run in CI) |
+| `make prediction-study` | runs the tune bench on the schematic and after extraction at every corner and compares it with the committed prediction, as in `doc/prediction.md` |
+| `make signoff` | runs `make size`, `make compare-prediction` and `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |
 | `make tables` | runs `umami-gm tables`, which writes a table of each device at each corner to `build/tables/` |
 | `make fit` | runs `umami-gm fit`, which writes the square-law fit of every table to `build/tables/squarelaw.csv` |
@@ -71,8 +76,8 @@ A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so tha
 
 ## The umami-gm command
 
-`bin/umami-gm help` lists the commands. The present ones are `tables`, `fit`, `ratio`, `check` and `compare`, described in `doc/tables.md`, and `size`, described in `doc/sizing.md`. Each checks its inputs first and, on a bad input, prints the file, line and reason and exits with status 1 without writing anything. Outputs are written to a temporary file and renamed into place.
+`bin/umami-gm help` lists the commands. The present ones are `tables`, `fit`, `ratio`, `check` and `compare`, described in `doc/tables.md`, `size`, described in `doc/sizing.md`, and `predict`, described in `doc/prediction.md`. Each checks its inputs first and, on a bad input, prints the file, line and reason and exits with status 1 without writing anything. Outputs are written to a temporary file and renamed into place.
 
-The stored tables in `tests/cases/` are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
+The stored tables in `tests/cases/` and the committed prediction are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
 
-CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the sizer into `build/design/` (`make size`), runs `signoff` whole and prints the pending list.
+CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.

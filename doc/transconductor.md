@@ -111,6 +111,7 @@ The tune testbench `xschem/tune_tb.sch` loads each output with 2 kohm to VDD and
 | `bw_min_mhz` | least bandwidth |
 | `gm_linearity_pct` | largest departure of Gm from its least-squares line over VC, relative to the line |
 | `gm_sign` | 1 when the real part of Gm is positive at all five points, else -1 |
+| `gm_error_pct`, `bw_error_pct` | largest difference of Gm and of the bandwidth from the committed prediction over the five points, relative to the simulated figure, printed by the post script `benches/tune_post.tcl` (`doc/prediction.md`) |
 
 A response that never falls by 3 dB, or a Gm under the bench floor of 1 uS, reads as a bandwidth of 1 MHz (the bottom of the sweep) with a spread of 100 %. A dead cell therefore fails the bandwidth rows instead of passing them. A Gm under the floor at either end of the range gives a ratio of 0.
 
@@ -175,6 +176,6 @@ The same run gave these tune figures on the extracted netlist (`build/signoff/tr
 | ff_m40 | 1.977 | 2.87 | 332.8 | 1.56 | 1 |
 | ff_125 | 1.712 | 2.31 | 259.2 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 25 to 27 %. The wiring adds 12.6 fF to node X and 12.1 fF to node Y, where the pole of the cell lies, and 13.7 fF and 13.5 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). The bandwidth prediction must include this wiring (pending `transconductor:spec:bw_prediction`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 247.8 MHz against 50 MHz, and the largest spread 2.87 % against 10 %.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 25 to 27 %. The wiring adds 12.6 fF to node X and 12.1 fF to node Y, where the pole of the cell lies, and 13.7 fF and 13.5 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). `umami-gm predict` includes this wiring in its bandwidth, and the rows gm_prediction and bw_prediction hold the prediction within 20 % of these runs at every corner (`doc/prediction.md`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 247.8 MHz against 50 MHz, and the largest spread 2.87 % against 10 %.
 
-With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails.
+With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails. The faults `link_gm` (the same open link) and `k3k5_gm` (the input pair widened four times) are caught by the gm_prediction row, as `doc/prediction.md` describes.
