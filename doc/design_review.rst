@@ -54,7 +54,7 @@ Findings on the design
      - The model's pole(V0) has one point per corner, a V0 pin that draws no current leaves the bias source alone on its node, and an inverted output passes a magnitude test.
      - medium
      - Sweep the bias in predict, give the V0 branch the law of M0, and compare signed Gm and phase with the cell.
-     - bias sweep of ``umami-gm predict`` at 0.5, 1 and 2 times I0 (test ``predict_run_tt_27``); pending ``umami:model`` for the rest
+     - bias sweep of ``umami-gm predict`` at 0.5, 1 and 2 times I0 (test ``predict_run_two_corners``); pending ``umami:model`` for the rest
    * - R9
      - A LEF written by Magic to the committed path is compared with itself in CI.
      - medium

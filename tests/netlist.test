@@ -134,3 +134,15 @@ test netlist_conditions_once {
     puts "  $bench: [lindex $block 1]"
   }
 }
+
+# SPICE numbers in either case, with every suffix
+test netlist_spice_value {
+  package require umami::netlist
+  foreach {text value} {1E-15 1e-15 25U 25e-6 25u 25e-6 2.2meg 2.2e6 2.2MEG 2.2e6 50f 50e-15 3k 3e3 1.5 1.5 -2m -2e-3} {
+    set read [umami::netlist::spice_value $text]
+    check {abs($read - $value) <= 1e-9 * abs($value)} "$text reads as $read, not $value"
+  }
+  foreach text {1.2q 25uu {} u} {
+    check {[catch {umami::netlist::spice_value $text}]} "'$text' was read"
+  }
+}

@@ -107,6 +107,15 @@ test predict_wiring_garbled_value {
   check {[string match "$path:6: capacitor Cw5 has the value '3.755q'" $message]} "reason is '$message'"
 }
 
+test predict_wiring_negative_value {
+  global pieces_case work
+  set text [string map {" 3.755e-18" " -3.755e-18"} [slurp $pieces_case]]
+  set path [file join $work wiring_negative extracted.spice]
+  spit $path $text
+  set message [refusal {umami::predict::wiring $path}]
+  check {$message eq "$path:6: capacitor Cw5 has the value '-3.755e-18'"} "reason is '$message'"
+}
+
 test predict_wiring_missing_file {
   global work
   set path [file join $work no_such extracted.spice]
@@ -126,8 +135,8 @@ test predict_wiring_total_signoff {
 
   # A sum on the schematic's names, in their case, finds nothing on the internal nets
   foreach net {X Y S1 S2} {
-    set found [regexp -all -line "^C\\S+ (\\S+ )?${net}(__\\S*)? " [slurp $wiring_case]]
-    check {$found == 0} "$found capacitors name $net in its schematic case"
+    set named [regexp -all -line "^C\\S+ (\\S+ )?${net}(__\\S*)? " [slurp $wiring_case]]
+    check {$named == 0} "$named capacitors name $net in its schematic case"
   }
 }
 
@@ -263,19 +272,22 @@ test predict_weights_simulated {
   }
 }
 
-# A fresh run at tt_27 on the stored wiring case agrees with the committed rows
-test predict_run_tt_27 {
+# A fresh run at tt_27 and ff_125 on the stored wiring case agrees with the committed rows.
+# ngspice writes notes on stderr at ff_125, which must not fail the run.
+test predict_run_two_corners {
   global work predicted_path wiring_case
-  set out [file join $work predict_tt_27]
-  lassign [umami_gm predict --jobs 1 --out $out --extracted $wiring_case tt_27] status output
+  set out [file join $work predict_two_corners]
+  lassign [umami_gm predict --jobs 2 --out $out --extracted $wiring_case tt_27 ff_125] status output
   puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
   check {$status == 0} "status $status"
   set fresh [prediction_rows [file join $out transconductor.predicted.csv]]
-  check {[llength $fresh] == 8} "[llength $fresh] rows"
-  set init [slurp [file join $out predict tt_27 .spiceinit]]
-  check {[string match "*set num_threads=1*" $init]} ".spiceinit of the run sets no single thread"
+  check {[llength $fresh] == 16} "[llength $fresh] rows"
+  foreach corner {tt_27 ff_125} {
+    set init [slurp [file join $out predict $corner .spiceinit]]
+    check {[string match "*set num_threads=1*" $init]} ".spiceinit of $corner sets no single thread"
+  }
   foreach row $fresh {
-    set stored [prediction_row $predicted_path tt_27 [dict get $row sweep] [dict get $row point]]
+    set stored [prediction_row $predicted_path [dict get $row corner] [dict get $row sweep] [dict get $row point]]
     foreach column {v0_v gm_us gm5_us cgs5_ff cdb9_ff bare_pole_mhz bw_mhz} {
       set value [dict get $row $column]
       near $value [dict get $stored $column] [expr {2e-3 * abs($value)}] "$column of [dict get $row sweep] [dict get $row point]"
@@ -283,7 +295,7 @@ test predict_run_tt_27 {
   }
 
   # Bias sweep at mid VC: half, whole and twice the bias, the pole rising with it
-  set sweep [lmap row $fresh {if {[dict get $row sweep] ne "bias"} continue; set row}]
+  set sweep [lmap row $fresh {if {[dict get $row sweep] ne "bias" || [dict get $row corner] ne "tt_27"} continue; set row}]
   check {[lmap row $sweep {dict get $row ibias_ua}] eq {12.5 25 50}} "bias points [lmap row $sweep {dict get $row ibias_ua}]"
   lassign [lmap row $sweep {dict get $row bw_mhz}] low middle high
   check {$low < $middle && $middle < $high} "bandwidth $low, $middle, $high MHz does not rise with the bias"
@@ -342,7 +354,27 @@ test predict_conditions_refused {
   }
 }
 
+# SPICE keeps no case, so .PARAM reads as .param
+test predict_conditions_upper_case {
+  global root work
+  set text [regsub -line {^\.param } [slurp [file join $root build netlist tune_tb.spice]] {.PARAM }]
+  set path [file join $work conditions_upper tune_tb.spice]
+  spit $path $text
+  set conditions [umami::predict::conditions $path]
+  near [dict get $conditions vcm] 1.6 1e-12 vcm
+  near [dict get $conditions cload] 50e-15 1e-21 cload
+}
+
 # The reader and compare on a prediction
+test predict_reader_corner {
+  global predicted_path work
+  set text [restamp [regsub -line {^tt_27,vc,1,} [slurp $predicted_path] {xx_27,vc,1,}]]
+  set path [file join $work prediction_corner transconductor.predicted.csv]
+  spit $path $text
+  set message [refusal {umami::table::read $path}]
+  check {[string match "$path:*: unknown corner xx_27" $message]} "reason is '$message'"
+}
+
 test predict_reader_sweep {
   global predicted_path work
   set text [restamp [regsub -line {^tt_27,vc,1,} [slurp $predicted_path] {tt_27,ac,1,}]]
@@ -350,6 +382,27 @@ test predict_reader_sweep {
   spit $path $text
   set message [refusal {umami::table::read $path}]
   check {[string match "$path:*: unknown sweep ac" $message]} "reason is '$message'"
+}
+
+# 2e-3 on any one number of a row fails the comparison, so no floor is set too wide
+test predict_compare_every_column {
+  global predicted_path work
+  package require umami::compare
+  set lines [split [slurp $predicted_path] \n]
+  set index [lsearch -glob $lines "ss_125,vc,3,*"]
+  set columns [split [lindex $lines [lsearch -glob $lines "corner,*"]] ,]
+  set values [split [lindex $lines $index] ,]
+  set path [file join $work prediction_column transconductor.predicted.csv]
+  set caught 0
+  foreach column [lrange $columns 3 end] value [lrange $values 3 end] {
+    set moved [lreplace $values [lsearch -exact $columns $column] [lsearch -exact $columns $column] \
+      [format %.6g [expr {$value * 1.002}]]]
+    spit $path [restamp [join [lreplace $lines $index $index [join $moved ,]] \n]]
+    set differences [umami::compare::files $predicted_path $path]
+    check {[llength $differences] == 1} "$column moved by 2e-3 gives [llength $differences] differences"
+    incr caught
+  }
+  check {$caught == [llength $columns] - 3} "$caught columns tried"
 }
 
 test predict_compare_tolerance {

@@ -83,6 +83,17 @@ foreach {order changes} {first {2 1.05 4 1.1} second {2 1.1 4 1.05}} {
   }
 }
 
+# The last VC point counts as much as the others
+test post_last_point {
+  set gm [committed_points tt_27 gm_us]
+  set simulated [dict replace $gm 5 [expr {[dict get $gm 5] / 1.1}]]
+  set folder [run_log last_point $simulated [committed_points tt_27 bw_mhz]]
+  lassign [post $folder tt_27] status output
+  check {$status == 0} "status $status"
+  near [printed $output gm_error_pct] 10 1e-3 gm_error_pct
+  near [printed $output bw_error_pct] 0 1e-3 bw_error_pct
+}
+
 # Each corner reads its own rows: the tt_27 figures read at ss_125 show an error
 test post_reads_own_corner {
   set folder [run_log own_corner [committed_points tt_27 gm_us] [committed_points tt_27 bw_mhz]]

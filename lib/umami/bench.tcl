@@ -27,16 +27,17 @@ proc umami::bench::run {deck folder names {spiceinit {}}} {
   puts $init "set num_threads=1"
   close $init
 
+  # Keep stderr apart, so that its notes never land inside a printed figure
   set log [file join $folder ngspice.out]
   set here [pwd]
   cd $folder
-  set status [catch {exec ngspice -b [file tail $deck] > ngspice.out 2>@1} message]
+  set status [catch {exec ngspice -b [file tail $deck] > ngspice.out 2> ngspice.err} message]
   cd $here
   set handle [open $log]
   set text [read $handle]
   close $handle
   if {$status} {
-    error "$deck: ngspice failed ([string trim [lindex [split $message \n] 0]]), see $log"
+    error "$deck: ngspice failed ([string trim [lindex [split $message \n] 0]]), see $log and ngspice.err"
   }
   return [figures $text $names $deck]
 }

@@ -21,13 +21,14 @@ proc umami::jobs::kit {limits} {
   return [file join $::env(PDK_ROOT) $::env(PDK) libs.tech]
 }
 
-# Start one ngspice process on the deck of its folder
+# Start one ngspice process on the deck of its folder. Its notes on stderr go to a file of their
+# own, because in one pipe with stdout they can land inside a printed line.
 proc umami::jobs::start {job} {
   variable state
   set name [dict get $job name]
   set here [pwd]
   cd [dict get $job folder]
-  set status [catch {open |[list ngspice -b deck.spice 2>@1] r} channel]
+  set status [catch {open |[list ngspice -b deck.spice 2> ngspice.err] r} channel]
   cd $here
   if {$status} {
     set state($name) [list failed "cannot start ngspice: $channel"]
@@ -56,7 +57,8 @@ proc umami::jobs::collect {channel name started} {
   incr state(done)
 }
 
-# Run the decks of the jobs, LIMIT at a time, and keep each log as FOLDER/ngspice.out.
+# Run the decks of the jobs, LIMIT at a time, and keep each output as FOLDER/ngspice.out
+# beside FOLDER/ngspice.err.
 # Return a dict of job name to its outcome (finished or failed) and detail.
 proc umami::jobs::run {jobs limit label} {
   variable state

@@ -414,7 +414,7 @@ proc umami::predict::run {options} {
     set name [dict get $job name]
     set log [file join [dict get $job folder] ngspice.out]
     if {[lindex [dict get $outcomes $name] 0] ne "finished"} {
-      lappend failures "$name: ngspice failed ([lindex [dict get $outcomes $name] 1]), see $log"
+      lappend failures "$name: ngspice failed ([lindex [dict get $outcomes $name] 1]), see $log and ngspice.err"
       continue
     }
     if {[catch {umami::bench::figures [slurp $log] $names $log} figures]} {

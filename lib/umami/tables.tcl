@@ -250,7 +250,7 @@ proc umami::tables::run {options} {
     set name [dict get $job name]
     set folder [dict get $job folder]
     if {[lindex [dict get $outcomes $name] 0] ne "finished"} {
-      lappend failures "$name: ngspice failed ([lindex [dict get $outcomes $name] 1]), see [file join $folder ngspice.out]"
+      lappend failures "$name: ngspice failed ([lindex [dict get $outcomes $name] 1]), see [file join $folder ngspice.out] and ngspice.err"
       continue
     }
     if {[catch {rows [file join $folder sweep.txt] [dict get $job device] [dict get $job lengths] \

@@ -185,7 +185,7 @@ Each fault entry was run with `signoff sim signoff/transconductor.toml tune` at 
 | `predict_committed_bandwidth_hand` | the committed bandwidth at tt_27 from its own capacitances and wiring, worked out apart from the tool |
 | `predict_gm_hand`, `predict_committed_gm_fit` | Gm of literal values by hand, and k1, Vth1 and Gm of the committed rows against the fit |
 | `predict_weights_simulated` | the weights of X, S1 and the outputs against ngspice with 10 fF added |
-| `predict_run_tt_27` | a fresh run agrees with the committed rows, runs one thread, and the bias sweep rises |
+| `predict_run_two_corners` | a fresh run at tt_27 and ff_125 agrees with the committed rows, runs one thread per corner, and the bias sweep rises |
 | `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_install_needs_every_corner`, `predict_conditions_refused` | refused inputs, with nothing written |
 | `predict_reader_sweep`, `predict_compare_tolerance` | the reader refuses an unknown sweep; compare passes a change in the fifth digit and fails one of 2e-3 |
 | `predict_study_saved_runs` | the study's signed errors from saved runs of known figures |
