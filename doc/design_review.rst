@@ -210,6 +210,11 @@ Each case below is a single slip planted in a copy of the sources that passed ``
      - medium
      - The rebuild test runs ff_m40 beside tt_27, and a test holds the stored fit to the sense of temperature and process (Vth and k' fall with temperature, Vth rises from ff to ss).
      - tests ``tables_rebuild_two_corners`` and ``tables_corner_sense``
+   * - D7
+     - Slips planted in copies of the prediction code passed its first tests: a negative capacitor taken into the wiring, ``.PARAM`` in upper case refused, the fifth VC point left out of the post script's comparison, one ngspice run more than the job limit, a failed run reported as finished, an unknown corner read from a prediction, a floor of 1 fF on ``cgd1_ff`` in the comparison, and ``1E-15`` or ``2.2meg`` refused by the SPICE number reader.
+     - medium
+     - A test for each, and a comparison test that moves every number of a row by 2e-3 in turn.
+     - tests ``predict_wiring_negative_value``, ``predict_conditions_upper_case``, ``post_last_point``, ``jobs_limit_held``, ``jobs_failed_run``, ``predict_reader_corner``, ``predict_compare_every_column`` and ``netlist_spice_value``; each fails with its slip
 
 Other findings
 --------------
@@ -248,3 +253,13 @@ Other findings
      - medium
      - Horizontal tie bars set their contacts back 0.56 um from their ends, clear of the side bars' cuts.
      - drc check of ``signoff run``, no violation on the sized cell
+   * - P6
+     - ngspice writes notes of its gmin stepping on stderr in the operating points of five corners (all but tt_27 and ss_125). The job runner took stderr into the same pipe as the printed figures, and in a slip run without ``num_threads=1`` a note landed inside the line ``bias2_m3_gm = ...`` at ff_125, so that figure could not be read.
+     - medium
+     - The job runner and the bench runner write stderr to ``ngspice.err`` beside ``ngspice.out``.
+     - tests ``predict_run_two_corners`` (ff_125) and ``jobs_failed_run``
+   * - P7
+     - The route test ``route_columns_order`` appended to a variable that it never cleared, and a new test topic that ran before it set a variable of the same name, so the clean-clone CI run of commit e47a923 failed on a correct router.
+     - low
+     - The route test clears its list first, and the new topic uses another name.
+     - ``make test`` in the CI run of ``doc/ci_time.md``

@@ -110,6 +110,7 @@ test route_columns_order {
   set wide [column_wire b 0.0 4.0 0 2]
   set forward [route::assign_columns [list $narrow $wide]]
   set backward [route::assign_columns [list $wide $narrow]]
+  set found {}
   foreach placed [list $forward $backward] {
     set x [dict create]
     foreach v $placed {
