@@ -1,20 +1,21 @@
 # CI time
 
-`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 619375f, with an empty HOME, on the eight cores of the machine while another job ran the sizer tests in other clones. The run ended green with 167 tests passed and one listed miss (`op_m9_guard_ss_125`), both table comparisons passed, and `SIGNOFF OPEN transconductor (not signed off): 7 passed; open: spec; not applicable: lef`.
+`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 03454e7, with an empty HOME, pinned to two cores (`taskset -c 0,1`). The run ended green with 219 tests passed and one listed miss (`op_m9_guard_ss_125`), both table comparisons and the prediction comparison passed, and `SIGNOFF OPEN transconductor (not signed off): 7 passed; open: spec; not applicable: lef`, with the four faults caught.
 
 | Part | Seconds |
 |---|---|
-| packages (apt tcllib, already installed) | 3 |
+| packages (apt tcllib, already installed) | 1 |
 | tools | 0 |
-| test (`make test`, 168 tests) | 252 |
-| tables (`make compare-tables`: tables, fit and both comparisons) | 49 |
+| test (`make test`, 220 tests) | 127 |
+| tables (`make compare-tables`: tables, fit and both comparisons) | 17 |
 | netlists | 0 |
-| layout | 3 |
-| size (`make size`: the sizer from the stored tables into `build/design/`) | 27 |
-| signoff (`signoff run` whole, with both faults on patched copies) | 42 |
-| whole run | 376 |
+| layout | 1 |
+| size (`make size`: the sizer from the stored tables into `build/design/`) | 12 |
+| prediction (`make compare-prediction`: `signoff extract`, `umami-gm predict` at seven corners and the comparison) | 4 |
+| signoff (`signoff run` whole, with the four faults on patched copies) | 45 |
+| whole run | 207 |
 
-The limit is 60 minutes. The sizer reads the fourteen stored tables (about 9 s, most of it the sha256 of tcllib) and solves the operating point of the cell 256 times from them (counted on the same commit). The size topic of `make test` runs the sizer in full twice. The earlier run of commit 633b209 took 249 s for `make test` (131 tests) and 322 s in all. Run one topic at a time on that commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
+The run of commit 619375f on eight cores took 376 s, with `make test` at 252 s, while another job ran in other clones. The limit is 60 minutes. The sizer reads the fourteen stored tables (about 9 s, most of it the sha256 of tcllib) and solves the operating point of the cell 256 times from them (counted on the same commit). The size topic of `make test` runs the sizer in full twice. The earlier run of commit 633b209 took 249 s for `make test` (131 tests) and 322 s in all. Run one topic at a time on that commit (`tclsh tests/run.tcl TOPIC`), the four topics of the tables took 166 s of 216 s (compare 78 s, reader 36 s, tables 27 s, fit 25 s). They read stored tables many times, and each read takes the sha256 of tcllib over the whole table. On a machine without tcllib, `apt-get install` adds its own time (and that of `apt-get update` where the first try fails), which this run did not measure.
 
 ## Tables and fit
 

@@ -124,7 +124,7 @@ The tables below come from `make prediction-study` on the sources of commit 1760
 | ff_m40 | +3.9 | +3.8 | +3.1 | -3.4 | +63.8 |
 | ff_125 | +9.3 | +9.2 | +2.7 | -4.6 | +59.7 |
 
-Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the same sources measured gm_prediction from 3.63 % to 9.22 % (worst at ff_125) and bw_prediction from 3.42 % to 6.33 % (worst at ss_125).
+Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the clean-clone CI run of commit 03454e7 (`doc/ci_time.md`), whose cell and prediction are those of 1760686, measured gm_prediction from 3.63 % to 9.22 % (worst at ff_125) and bw_prediction from 3.42 % to 6.33 % (worst at ss_125).
 
 The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and 2 % to 6 % low after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 60 % to 64 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
