@@ -328,6 +328,16 @@ test predict_refuses_missing_extraction {
   check {![file exists $out]} "$out was written"
 }
 
+test predict_refuses_device_table_as_fit {
+  global work wiring_case cases
+  set out [file join $work predict_fit_kind]
+  set table [file join $cases tables sg13_hv_nmos_tt_27.csv]
+  lassign [umami_gm predict --out $out --extracted $wiring_case --fit $table tt_27] status output
+  check {$status == 1} "status $status"
+  check {[string match "*$table: a device table, not a square-law table*" $output]} "reason is '$output'"
+  check {![file exists $out]} "$out was written"
+}
+
 test predict_install_needs_every_corner {
   global work wiring_case predicted_path
   set before [file mtime $predicted_path]

@@ -5,6 +5,7 @@ package require umami::table
 package require umami::netlist
 package require umami::jobs
 package require umami::bench
+package require umami::size
 package provide umami::predict 0.1
 
 namespace eval umami::predict {
@@ -25,9 +26,6 @@ namespace eval umami::predict {
 
   # Bias currents of the bias sweep, as multiples of I0, at the middle of the VC range
   variable bias_scales {0.5 1 2}
-
-  # Square-law window of M1 over the VC range
-  variable m1_window {0.5 1.4}
 }
 
 interp alias {} umami::predict::refuse {} umami::refuse
@@ -199,20 +197,6 @@ proc umami::predict::gm {k1 vth1 vc k35_root} {
   return [expr {4.0 * $k1 * ($vc - $vth1) * $k35_root}]
 }
 
-# Find the fit of M1's geometry at one corner
-proc umami::predict::m1_fit {path table corner length} {
-  variable m1_window
-  lassign $m1_window low high
-  foreach row [dict get $table rows] line [dict get $table row_lines] {
-    lassign $row device name l vsb from to kprime vth
-    if {$device eq "sg13_hv_nmos" && $name eq $corner && abs($l - $length) < 1e-9 && $vsb == 0
-        && abs($from - $low) < 1e-9 && abs($to - $high) < 1e-9} {
-      return [list $kprime $vth]
-    }
-  }
-  refuse $path "no fit of sg13_hv_nmos at $corner, L = $length um, Vsb = 0 V, window $low to $high V"
-}
-
 # Name of one printed figure
 proc umami::predict::figure {point device output} {
   return [string tolower "${point}_${device}_$output"]
@@ -276,16 +260,13 @@ proc umami::predict::inputs {options} {
     }
   }
   set conditions [conditions [dict get $options bench]]
-  set fit_path [dict get $options fit]
-  set fit [umami::table::read $fit_path [dict keys [umami::limits::corners $limits]]]
-  if {[dict get $fit kind] ne "squarelaw"} {
-    refuse $fit_path "a [dict get $fit kind] table, not a square-law table"
-  }
+  set table [umami::size::read_fit [dict get $options fit] [dict keys [umami::limits::corners $limits]]]
   set m1 [dict get $devices M1]
   set fits [dict create]
   dict for {name corner} $corners {
-    lassign [m1_fit $fit_path $fit $name [dict get $m1 l]] kprime vth
-    dict set fits $name [list [expr {$kprime / 2.0 * [dict get $m1 w] / [dict get $m1 l]}] $vth]
+    set fit [umami::size::m1_fit $table $name [dict get $m1 l]]
+    dict set fits $name [list [expr {[dict get $fit kprime] / 2.0 * [dict get $m1 w] / [dict get $m1 l]}] \
+      [dict get $fit vth]]
   }
   set wires [wiring [dict get $options extracted]]
   return [dict create corners $corners spiceinit $spiceinit cell $cell m1 $m1 conditions $conditions \

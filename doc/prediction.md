@@ -178,7 +178,7 @@ Each fault entry was run with `signoff sim signoff/transconductor.toml tune` at 
 |---|---|
 | `predict_wiring_hand` | the sum of each pole net and of all nets over `tests/cases/extracted_pieces.spice`, eleven capacitors of the real extraction, against hand sums |
 | `predict_wiring_any_case`, `predict_wiring_same_net` | names in either case find the same sums; a capacitor between two pieces of X counts only in the total |
-| `predict_wiring_missing_net`, `predict_wiring_garbled_value`, `predict_wiring_missing_file` | refusals with the file, line and net |
+| `predict_wiring_missing_net`, `predict_wiring_garbled_value`, `predict_wiring_negative_value`, `predict_wiring_missing_file` | refusals with the file, line and net |
 | `predict_wiring_total_signoff` | the sum over every capacitor of the extraction against the 138.2059 fF that signoff reported |
 | `predict_poles_hand` | eq. 5, X and output capacitances, the three poles and the bandwidth of literal values against a hand calculation |
 | `predict_poles_node_weights` | 1 fF more on each capacitance and each net moves only its own node, by its weight |
@@ -186,9 +186,10 @@ Each fault entry was run with `signoff sim signoff/transconductor.toml tune` at 
 | `predict_gm_hand`, `predict_committed_gm_fit` | Gm of literal values by hand, and k1, Vth1 and Gm of the committed rows against the fit |
 | `predict_weights_simulated` | the weights of X, S1 and the outputs against ngspice with 10 fF added |
 | `predict_run_two_corners` | a fresh run at tt_27 and ff_125 agrees with the committed rows, runs one thread per corner, and the bias sweep rises |
-| `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_install_needs_every_corner`, `predict_conditions_refused` | refused inputs, with nothing written |
-| `predict_reader_sweep`, `predict_compare_tolerance` | the reader refuses an unknown sweep; compare passes a change in the fifth digit and fails one of 2e-3 |
+| `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_refuses_device_table_as_fit`, `predict_install_needs_every_corner`, `predict_conditions_refused`, `predict_conditions_upper_case` | refused inputs, with nothing written, and `.PARAM` read in either case |
+| `predict_reader_sweep`, `predict_reader_corner`, `predict_compare_tolerance`, `predict_compare_every_column` | the reader refuses an unknown sweep or corner; compare passes a change in the fifth digit and fails one of 2e-3 in any column |
 | `predict_study_saved_runs` | the study's signed errors from saved runs of known figures |
-| `post_largest_first_order`, `post_largest_second_order` | errors of 5 % and 10 % at two points in both orders read 10 %, and the error is taken relative to the simulated figure |
+| `post_largest_first_order`, `post_largest_second_order`, `post_last_point` | errors of 5 % and 10 % at two points in both orders read 10 %, the error is taken relative to the simulated figure, and the fifth point counts |
 | `post_reads_own_corner`, `post_dead_cell` | each corner reads its own rows; a dead cell reads as a bad figure |
 | `post_missing_corner`, `post_missing_point`, `post_garbled_prediction`, `post_missing_gm`, `post_missing_log`, `post_no_corner` | each stops the script with its reason |
+| `jobs_limit_held`, `jobs_failed_run` | the runner keeps to its limit of runs at once and reports a failed ngspice run as failed |
