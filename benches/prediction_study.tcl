@@ -4,6 +4,7 @@ set root [file normalize [file join [file dirname [info script]] ..]]
 lappend auto_path [file join $root lib umami]
 package require umami::limits
 package require umami::table
+package require umami::predict
 
 set usage "usage: tclsh benches/prediction_study.tcl ?-out FOLDER? ?-from FOLDER? ?CORNER ...?"
 
@@ -12,21 +13,12 @@ proc refuse {message} {
   exit 1
 }
 
+# Read a file, refusing a missing one
 proc slurp {path} {
-  if {![file isfile $path]} {
-    refuse "$path: no such file"
+  if {[catch {umami::predict::slurp $path} text]} {
+    refuse $text
   }
-  set handle [open $path]
-  set text [read $handle]
-  close $handle
   return $text
-}
-
-proc spit {path text} {
-  file mkdir [file dirname $path]
-  set handle [open $path w]
-  puts -nonewline $handle $text
-  close $handle
 }
 
 # Read the figures that signoff sim prints for the tune bench at one corner
@@ -122,7 +114,7 @@ foreach corner $corners {
       # prediction has no wiring; its figures still come first
       catch {exec {*}$command 2>@1} text
       regsub {\nchild process exited abnormally$} $text {} text
-      spit $saved $text
+      umami::table::write $saved $text
     }
     dict set runs $corner $view [sim_figures $saved $corner]
   }
@@ -174,6 +166,6 @@ foreach corner $corners {
   append summary " |\n"
 }
 append report "$summary\n$tables"
-spit [file join $out prediction.md] $report
+umami::table::write [file join $out prediction.md] $report
 puts -nonewline $report
 puts "prediction_study: wrote [file join $out prediction.md]"
