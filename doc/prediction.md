@@ -112,7 +112,7 @@ Two planted faults are caught by gm_prediction. `link_gm` opens the link of net 
 
 `make prediction-study` runs `signoff sim signoff/transconductor.toml tune` at every corner after extraction and on the schematic (`--schematic`), compares the figures with the committed prediction and writes `build/prediction_study/prediction.md`. Errors below are signed, (predicted - simulated) / simulated. On the schematic the bandwidth is compared with `bw_unwired_mhz`, after extraction with `bw_mhz`. The eq. 5 column compares the bare pole with the extracted bandwidth.
 
-The tables below come from `make prediction-study` on the sources of commit 1760686 (the committed prediction of that commit).
+The tables below come from `make prediction-study` on the sources of commit 1760686 (the committed prediction of that commit). A second run on commit df81698 gave the same figures.
 
 | Corner | Gm error, schematic (%) | Gm error, extracted (%) | Bandwidth error, schematic (%) | Bandwidth error, extracted (%) | Eq. 5 pole error, extracted (%) |
 |---|---|---|---|---|---|
