@@ -10,13 +10,13 @@ KIT := $(PDK_ROOT)/$(PDK)/libs.tech
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 TCLSH := tclsh
-PYTHON := python3
+PYTHON := $(or $(PYTHON_EXE),python3)
 UMAMI := $(TCLSH) bin/umami-gm
 
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout extract signoff margins size install-size predict compare-prediction install-prediction \
+.PHONY: all netlists layout check-layout layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
   prediction-study tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
@@ -36,7 +36,8 @@ build/netlist/%.spice: xschem/%.sch xschem/transconductor.sym xschem/xschemrc
 
 layout: build/layout/transconductor.gds
 
-build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layout/route.tcl layout/thick_oxide.py \
+build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layout/route.tcl layout/groups.tcl \
+  layout/thick_oxide.py \
   lib/umami/netlist.tcl lib/umami/pkgIndex.tcl build/netlist/transconductor.spice
 	@mkdir -p $(@D)
 	@# Remove the old GDS first, because Magic exits with status 0 after an error outside a catch
@@ -44,6 +45,14 @@ build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layou
 	cd $(@D) && $(MAGIC) $(CURDIR)/layout/transconductor.tcl > magic.log 2>&1 || { tail -40 magic.log; exit 1; }
 	@test -s $@ || { tail -40 $(@D)/magic.log; echo "$@ was not written"; exit 1; }
 	$(PYTHON) layout/thick_oxide.py $@
+
+# centroids, dummies and mirrored rows of every matched group, from the GDS
+check-layout: build/layout/transconductor.gds
+	$(PYTHON) rules/layout_proof.py $<
+
+# picture of the layout for doc/layout.md
+layout-picture: build/layout/transconductor.gds
+	$(PYTHON) layout/picture.py $< doc/transconductor_layout.png
 
 signoff: netlists layout size compare-prediction
 	signoff run signoff/transconductor.toml
@@ -106,7 +115,7 @@ store-tables: tables fit
 	cp build/tables/sg13_hv_*.csv tests/cases/tables/
 	cp build/tables/squarelaw.csv tests/cases/squarelaw.csv
 
-test: netlists
+test: netlists layout
 	$(TCLSH) tests/run.tcl
 
 clean:

@@ -161,6 +161,26 @@ The clock and step-ratio rules of ``doc/interpolator.md`` add to the design, so 
 
 The search also tried cases that held up and are not listed (wrap-around of the phase past 360 degrees, counting of rising crossings, a pole common to both cells, an input offset). The step-ratio goal catches the square case with a ratio of 13.6 (test ``interp_square_caught_by_step_ratio``).
 
+Review of the finished layout
+-----------------------------
+
+The matched placement, the rings, the shield and the layout proof were read against the sizes that the sizer writes before they were drawn. Its cases are below. A case whose part is not drawn yet stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The sizer gives M1 and M2 2 fingers each, M3 and M4 6, M9 and M10 12 and M11 and M12 6. A one-row ABBA is its own mirror image, so in M3 and M4 X gets four drain strips and Y three, and in M1 and M2 OUTP gets both end drains and OUTN the middle one. A row M9 M0 M10 maps S1 onto S2 but puts the centroids of M9 and M10 about 25 um apart, and M9 M10 M0 M10 M9 centres them but maps S1 onto itself. Either the centroid proof or the matching of X with Y and OUTP with OUTN fails on the clean cell.
+     - high
+     - Every matched group is drawn in two rows, the upper the mirror image of the lower about x = 0, with half of each device's fingers in each (M1 M2 over M2 M1 beside the quad, M5 M6 M7 M8 over M8 M7 M6 M5, M3 M4 over M4 M3, M9 M0 M10 over M10 M0 M9, M11 M12 over M12 M11 beside the input pair). Within the lower row the right-hand device of each pair is a flipped copy of its twin. INP and INN, and OUTP and OUTN, sit at mirror positions.
+     - ``make check-layout`` in CI (every centroid within 0.01 um, every row mirrored on the eleven drawn layers below Metal4, a dummy at both ends of every row); tests ``proof_built_cell``, ``proof_centroid_past_tolerance``, ``proof_mirror_every_layer`` and ``proof_dummy_missing``
+
 Slips that passed the first checks
 ----------------------------------
 
@@ -215,6 +235,11 @@ Each case below is a single slip planted in a copy of the sources that passed ``
      - medium
      - A test for each, and a comparison test that moves every number of a row by 2e-3 in turn.
      - tests ``predict_wiring_negative_value``, ``predict_conditions_upper_case``, ``post_last_point``, ``jobs_limit_held``, ``jobs_failed_run``, ``predict_reader_corner``, ``predict_compare_every_column`` and ``netlist_spice_value``; each fails with its slip
+   * - D8
+     - In the layout script the Metal3 gate strap started at ``$column0 + 0.1`` instead of ``$column0 - 0.1``. DRC, LVS and ``rebuilt`` passed, 13 strap shapes changed and the extracted wiring moved from 138.21 to 138.05 fF, and no test noticed, because no test read the drawn layout.
+     - medium
+     - The layout proof compares the rows of every group shape by shape, and the slip shortens each strap on its left end in both rows, which a mirror image cannot do.
+     - test ``proof_gate_strap_slip``, which plants the slip in a copy of the present script and finds the quad's Metal3 rows unmirrored
 
 Other findings
 --------------

@@ -13,34 +13,41 @@ proc paint_rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# Generate one device with the kit generator
-proc make_device {name device slot} {
+# Generate one instance with the kit generator
+proc make_device {name shape slot} {
   global column_via_cover grid
-  set model [dict get $device model]
-  set fingers [dict get $device ng]
-  set finger_width [expr {[dict get $device w] / $fingers}]
+  set model [dict get $shape model]
+  set finger_width [dict get $shape finger_width]
   if {abs($finger_width - [on_grid $finger_width]) > 1e-6} {
     report "warning: $name finger width $finger_width um is off the $grid um grid"
   }
   set via_cover(drain) +$column_via_cover
   set via_cover(source) +$column_via_cover
   foreach terminal {drain source} {
-    if {[dict get $device tie_$terminal]} {
+    if {[dict get $shape tie_$terminal]} {
       set via_cover($terminal) 0
     }
   }
 
-  # Keep the gate contact on top only, as tied columns leave through the bottom
+  # Keep the gate contact on top only, as tied columns leave through the
+  # bottom; a dummy's gate is tied on Metal1 and needs no Via1
+  set gate_via [expr {[dict get $shape dummy] ? 0 : 100}]
   set params [dict merge [sg13g2::${model}_defaults] [dict create \
-    w [on_grid $finger_width] l [on_grid [dict get $device l]] nf $fingers \
-    guard 0 topc 1 botc 0 conn_gates 1 viagate 100 \
+    w [on_grid $finger_width] l [on_grid [dict get $shape l]] nf [dict get $shape fingers] \
+    guard 0 topc 1 botc 0 conn_gates 1 viagate $gate_via \
     viadrn $via_cover(drain) viasrc $via_cover(source)]]
 
   # Stage each new instance apart, because Magic refuses one placed on its twin
   set stage [on_grid [expr {-100.0 - 50.0 * $slot}]]
   box values ${stage}um ${stage}um ${stage}um ${stage}um
   magic::gencell sg13g2::$model $name {*}$params
-  return [dict create w [on_grid $finger_width] l [on_grid [dict get $device l]] nf $fingers]
+}
+
+# Flip an instance left to right within its own box
+proc flip_instance {name} {
+  select cell $name
+  sideways
+  select clear
 }
 
 # Move an instance so that its bounding box starts at x y

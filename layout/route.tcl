@@ -46,28 +46,20 @@ proc route::require {record keys what} {
   }
 }
 
-# Give every terminal its group, splitting the linked net in two
-proc route::group_terminals {terminals link_net link_groups} {
+# Give every terminal the group of its net in its row
+proc route::group_terminals {terminals} {
   if {![llength $terminals]} {
     error "route: no terminals to group"
   }
   set members_of [dict create]
   foreach terminal $terminals {
     require $terminal {y x1 x2} "terminal '$terminal'"
-    foreach key {device net} {
+    foreach key {device net row} {
       if {![dict exists $terminal $key]} {
         error "route: terminal '$terminal' has no $key"
       }
     }
-    set net [dict get $terminal net]
-    set group $net
-    if {$net eq $link_net} {
-      foreach members $link_groups index {0 1} {
-        if {[dict get $terminal device] in $members} {
-          set group $net.$index
-        }
-      }
-    }
+    set group [dict get $terminal net].[dict get $terminal row]
     dict set terminal group $group
     dict lappend members_of $group $terminal
   }
@@ -89,7 +81,7 @@ proc route::describe_groups {terminals edges left right} {
     set x1 [tcl::mathfunc::min {*}[lmap t $members {dict get $t x1}]]
     set x2 [tcl::mathfunc::max {*}[lmap t $members {dict get $t x2}]]
     set ys [lmap t $members {dict get $t y}]
-    set edge [expr {[dict exists $edges $net] ? [dict get $edges $net] : ""}]
+    set edge [expr {[dict exists $edges $group] ? [dict get $edges $group] : ""}]
     if {$edge eq "left"} {
       set x1 $left
     }
@@ -103,8 +95,55 @@ proc route::describe_groups {terminals edges left right} {
   return $groups
 }
 
+# Chain the groups of each net in order of height, pin groups aside
+proc route::chain_links {groups} {
+  set nets [dict create]
+  dict for {name group} $groups {
+    require $group {want} "group $name"
+    if {[dict exists $group pin]} {
+      continue
+    }
+    dict lappend nets [dict get $group net] [list $name [dict get $group want]]
+  }
+  set links {}
+  dict for {net members} $nets {
+    set order [lmap member [lsort -real -index 1 $members] {lindex $member 0}]
+    foreach a [lrange $order 0 end-1] b [lrange $order 1 end] {
+      lappend links [list $a $b]
+    }
+  }
+  return $links
+}
+
+# Grow the hulls of each linked pair to their union and by a reach on
+# each side, so that the link can take a free column under both trunks
+proc route::plan_links {groups links {reach 0.0}} {
+  if {![string is double -strict $reach] || $reach < 0} {
+    error "route: reach is '$reach', not a number of at least 0"
+  }
+  foreach link $links {
+    if {[llength $link] != 2} {
+      error "route: link '$link' is not two groups"
+    }
+    foreach name $link {
+      if {![dict exists $groups $name]} {
+        error "route: link '$link' names no group $name"
+      }
+    }
+    lassign [dict get $groups [lindex $link 0] hull] ax1 ax2
+    lassign [dict get $groups [lindex $link 1] hull] bx1 bx2
+    set x1 [expr {min($ax1, $bx1) - $reach}]
+    set x2 [expr {max($ax2, $bx2) + $reach}]
+    foreach name $link {
+      dict set groups $name hull [list $x1 $x2]
+      dict set groups $name span [expr {$x2 - $x1}]
+    }
+  }
+  return $groups
+}
+
 # Choose a trunk height for each group, nearest its terminals, widest group first
-proc route::assign_trunks {groups y_low y_high} {
+proc route::assign_trunks {groups y_low y_high {pairs {}}} {
   variable pitch
   if {[catch {dict size $groups} count] || $count == 0} {
     error "route: no groups to give trunks"
@@ -123,30 +162,60 @@ proc route::assign_trunks {groups y_low y_high} {
     }
   }
 
+  # Find the partner of each paired group
+  set partner [dict create]
+  foreach pair $pairs {
+    if {[llength $pair] != 2} {
+      error "route: pair '$pair' is not two groups"
+    }
+    foreach name $pair other [lreverse $pair] {
+      if {![dict exists $groups $name]} {
+        error "route: pair '$pair' names no group $name"
+      }
+      dict set partner $name $other
+    }
+  }
+
   # Sort by span; equal spans keep their order
   set placed {}
   set order [lsort -command {apply {{a b} {
     expr {[dict get $b span] - [dict get $a span] > 0 ? 1 : -1}
   }}} [dict values $groups]]
 
-  # Take the free height nearest the wanted one, the lower on a tie. Heights
-  # are compared by track number, because k * pitch in floating point can
-  # put a neighbour one track away just under one pitch.
+  # Take the free height nearest the wanted one, the lower on a tie, with
+  # both groups of a pair on one height. Heights are compared by track
+  # number, because k * pitch in floating point can put a neighbour one
+  # track away just under one pitch.
   set result [dict create]
   foreach group $order {
-    set want [dict get $group want]
-    lassign [dict get $group hull] x1 x2
+    set name [dict get $group name]
+    if {[dict exists $result $name]} {
+      continue
+    }
+    set members [list $group]
+    if {[dict exists $partner $name]} {
+      lappend members [dict get $groups [dict get $partner $name]]
+      lassign [dict get [lindex $members 0] hull] ax1 ax2
+      lassign [dict get [lindex $members 1] hull] bx1 bx2
+      if {[ranges_meet $ax1 $ax2 $bx1 $bx2 $pitch]} {
+        error "route: the paired groups $name and [dict get $partner $name] overlap"
+      }
+    }
+    set want [expr {[tcl::mathop::+ {*}[lmap m $members {dict get $m want}]] / [llength $members]}]
     set best ""
     set best_track ""
     set steps [expr {int(($y_high - $y_low) / $pitch + 1e-9)}]
     for {set k 0} {$k <= $steps} {incr k} {
       set y [expr {$y_low + $k * $pitch}]
       set clash 0
-      foreach other $placed {
-        lassign $other track ox1 ox2
-        if {$k == $track && [ranges_meet $x1 $x2 $ox1 $ox2 $pitch]} {
-          set clash 1
-          break
+      foreach member $members {
+        lassign [dict get $member hull] x1 x2
+        foreach other $placed {
+          lassign $other track ox1 ox2
+          if {$k == $track && [ranges_meet $x1 $x2 $ox1 $ox2 $pitch]} {
+            set clash 1
+            break
+          }
         }
       }
       if {!$clash && ($best eq "" || abs($y - $want) < abs($best - $want))} {
@@ -155,10 +224,13 @@ proc route::assign_trunks {groups y_low y_high} {
       }
     }
     if {$best eq ""} {
-      error "route: no room for the trunk of [dict get $group name]"
+      error "route: no room for the trunk of $name"
     }
-    lappend placed [list $best_track $x1 $x2]
-    dict set result [dict get $group name] [on_grid $best]
+    foreach member $members {
+      lassign [dict get $member hull] x1 x2
+      lappend placed [list $best_track $x1 $x2]
+      dict set result [dict get $member name] [on_grid $best]
+    }
   }
   return $result
 }
@@ -181,20 +253,21 @@ proc route::terminal_verticals {terminals trunk_y} {
   return $verticals
 }
 
-# Describe the wire that joins the two trunks of the linked net
-proc route::link_vertical {groups trunk_y net} {
-  foreach index {0 1} {
-    if {![dict exists $groups $net.$index] || ![dict exists $trunk_y $net.$index]} {
-      error "route: net $net has no group $net.$index to link"
+# Describe the wire that joins the trunks of two groups of one net
+proc route::link_vertical {groups trunk_y from to} {
+  foreach name [list $from $to] {
+    if {![dict exists $groups $name] || ![dict exists $trunk_y $name]} {
+      error "route: no group $name to link"
     }
   }
-  lassign [dict get $groups $net.0 hull] ax1 ax2
-  lassign [dict get $groups $net.1 hull] bx1 bx2
-  set low [dict get $trunk_y $net.0]
-  set high [dict get $trunk_y $net.1]
-  return [dict create name "$net link" group link \
+  lassign [dict get $groups $from hull] ax1 ax2
+  lassign [dict get $groups $to hull] bx1 bx2
+  set low [expr {min([dict get $trunk_y $from], [dict get $trunk_y $to])}]
+  set high [expr {max([dict get $trunk_y $from], [dict get $trunk_y $to])}]
+  return [dict create name "$from to $to" group link net [dict get $groups $from net] \
+    from $from to $to low $low high $high \
     x1 [expr {max($ax1, $bx1)}] x2 [expr {min($ax2, $bx2)}] \
-    y1 [expr {min($low, $high) - 0.3}] y2 [expr {max($low, $high) + 0.3}]]
+    y1 [expr {$low - 0.3}] y2 [expr {$high + 0.3}]]
 }
 
 # Choose a column for each vertical wire, narrowest window first

@@ -11,6 +11,7 @@ if {[catch {
   package require umami::netlist
   source [file join $script_dir draw.tcl]
   source [file join $script_dir route.tcl]
+  source [file join $script_dir groups.tcl]
 } message]} {
   puts stderr "transconductor: $message"
   exit 1
@@ -27,19 +28,29 @@ if {[info exists ::env(LAYOUT_GDS)]} {
 }
 set top_cell transconductor
 
-# Floorplan rows, bottom to top
-set rows {
-  {name nmos_low  type sg13_hv_nmos devices {M1 M9 M0 M10 M2}}
-  {name nmos_high type sg13_hv_nmos devices {M5 M6 M7 M8}}
-  {name pmos      type sg13_hv_pmos devices {M3 M12 M11 M4}}
+# Floorplan bands, bottom to top, each a lower row and its mirror image
+set bands {
+  {name tail type sg13_hv_nmos groups {tail}}
+  {name quad type sg13_hv_nmos groups {output quad}}
+  {name pmos type sg13_hv_pmos groups {mirror input}}
 }
 
-# Pins in port order, with the cell edge each one reaches
-set pins {INP left INN left OUTP right OUTN right VC left V0 left VDD ring VSS ring}
+# Pins in port order, each on the trunk of one row's group; pairs share a height
+set pins {
+  INP {group INP.pmos_lower edge left}
+  INN {group INN.pmos_lower edge right}
+  OUTP {group OUTP.quad_lower edge left}
+  OUTN {group OUTN.quad_lower edge right}
+  VC {group VC.quad_lower edge left}
+  V0 {group V0.tail_lower edge left}
+  VDD ring
+  VSS ring
+}
+set pin_pairs {INP INN OUTP OUTN}
 
-# Net D is routed as two groups joined by one link wire
-set link_net D
-set link_groups {{M6 M7} {M11 M12}}
+# Net D joins the quad to the tail mirror through one bridge wire
+set bridge_net D
+set bridge_bands {quad pmos}
 
 # Drawing values in um, each with the kit rule it meets
 set grid 0.005               ;# OffGrid, 5 nm
@@ -48,7 +59,9 @@ set tap_contact 0.16         ;# Cnt.a 0.16
 set tap_metal 0.26           ;# M1.a 0.16, M1.c1 0.05
 set corner_setback 0.56      ;# Cnt.b 0.18 to the cuts of a crossing bar
 set ring_gap 0.5             ;# Act.b 0.21, TGO.b 0.27
-set device_gap 0.8           ;# Act.b 0.21
+set dummy_gap 0.21           ;# Act.b 0.21
+set cluster_gap 0.21         ;# Act.b 0.21
+set device_gap 1.1           ;# one Metal4 column at the 0.6 pitch between the end columns of neighbours
 set pmos_well_margin 0.62    ;# NW.c1 0.62
 set well_ring_overlap 0.62   ;# NW.e1 0.62
 set well_to_ptap 1.0         ;# NW.f1 0.62
@@ -56,7 +69,9 @@ set strap_height 0.4         ;# M3.a 0.2
 set via_size 0.2             ;# V2.a to V4.a 0.19
 set wire_width 0.3           ;# M3.a to M5.a 0.2
 set wire_pitch 0.6           ;# M4.b and M5.b 0.21, V3.b and V4.b 0.22
+set tie_width 0.2            ;# M1.a 0.16
 set column_via_cover 80
+set link_reach 3.0          ;# past a quad row, whose columns are all taken
 
 # The kit's pmos carries its own n-well 0.62 beyond its Activ, so a pmos row
 # is packed by the Activ and the wells of neighbours overlap.
@@ -67,7 +82,7 @@ set column_via_cover 80
 
 # Read device sizes and check them against the floorplan
 proc read_sizes {} {
-  global netlist_path rows
+  global netlist_path bands
   set devices [umami::netlist::read_cell $netlist_path]
   report "read [dict size $devices] devices from $netlist_path"
 
@@ -80,13 +95,17 @@ proc read_sizes {} {
 
   # Check the floorplan against the netlist
   set planned {}
-  foreach row $rows {
-    foreach name [dict get $row devices] {
+  foreach band $bands {
+    foreach slot [band_slots [dict get $band groups]] {
+      set name [dict get $slot device]
+      if {[dict get $slot kind] ne "device" || $name in $planned} {
+        continue
+      }
       if {![dict exists $devices $name]} {
         error "$name is not in the netlist"
       }
-      if {[dict get $devices $name model] ne [dict get $row type]} {
-        error "$name is not a [dict get $row type]"
+      if {[dict get $devices $name model] ne [dict get $band type]} {
+        error "$name is not a [dict get $band type]"
       }
       lappend planned $name
     }
@@ -103,10 +122,21 @@ proc read_sizes {} {
     error "matched devices differ: [join $faults {; }]"
   }
 
+  # Split every device over the two rows of its band
+  foreach name $planned {
+    set fingers [dict get $devices $name ng]
+    if {$fingers % 2} {
+      error "$name has $fingers fingers, which two rows cannot share"
+    }
+    dict set devices $name row_fingers [expr {$fingers / 2}]
+    dict set devices $name finger_width [expr {[dict get $devices $name w] / $fingers}]
+  }
+
   # Mark columns tied straight to the row supply
-  foreach row $rows {
-    set supply [expr {[dict get $row type] eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
-    foreach name [dict get $row devices] {
+  foreach band $bands {
+    set supply [expr {[dict get $band type] eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
+    foreach slot [band_slots [dict get $band groups]] {
+      set name [dict get $slot device]
       set device [dict get $devices $name]
       if {[dict get $device bulk] ne $supply} {
         error "$name bulk is [dict get $device bulk], not $supply"
@@ -126,26 +156,57 @@ proc start_cell {} {
   drc off
 }
 
-# Generate every device in floorplan order
-proc generate_devices {devices} {
-  global rows
-  set slot 0
-  foreach row $rows {
-    foreach name [dict get $row devices] {
-      set device [dict get $devices $name]
-      set shape [make_device $name $device $slot]
-      report "generated $name: [dict get $device model] w=[dict get $shape w] l=[dict get $shape l] nf=[dict get $shape nf]"
-      dict set devices $name shape $shape
-      incr slot
+# Generate every instance of every row, the lower row first
+proc generate_rows {devices} {
+  global bands
+  set rows {}
+  set stage 0
+  foreach band $bands {
+    set band_name [dict get $band name]
+    set type [dict get $band type]
+    set supply [expr {$type eq "sg13_hv_pmos" ? "VDD" : "VSS"}]
+    set slots [band_slots [dict get $band groups]]
+    foreach row {lower upper} {
+      set instances {}
+      set index 0
+      foreach slot $slots {
+        incr index
+        set name [dict get $slot device]
+        set device [dict get $devices $name]
+        if {[dict get $slot kind] eq "dummy"} {
+          set instance dummy_${band_name}_${row}_$index
+          set shape [dict create model $type fingers 1 finger_width [dict get $device finger_width] \
+            l [dict get $device l] tie_drain 1 tie_source 1 dummy 1]
+          dict set shape drain $supply
+          dict set shape source $supply
+          dict set shape gate $supply
+        } else {
+          set instance ${name}_$row
+          set shape [dict create model $type fingers [dict get $device row_fingers] \
+            finger_width [dict get $device finger_width] l [dict get $device l] \
+            tie_drain [dict get $device tie_drain] tie_source [dict get $device tie_source] dummy 0]
+          foreach terminal {drain source gate} {
+            dict set shape $terminal [dict get $device $terminal]
+          }
+        }
+        make_device $instance $shape $stage
+        incr stage
+        lappend instances [dict merge $shape [dict create instance $instance device $name \
+          gap [dict get $slot gap]]]
+      }
+      lappend rows [dict create name ${band_name}_$row band $band_name row $row type $type \
+        supply $supply instances $instances]
     }
   }
-  return $devices
+  report "generated $stage instances in [llength $rows] rows"
+  return $rows
 }
 
-# Place rows from the bottom, sharing tap bars between the nmos rows
-proc place_rows {} {
-  global rows tap_width ring_gap device_gap pmos_well_margin well_ring_overlap well_to_ptap
-  set row_boxes {}
+# Place each lower row centred on x = 0 and its upper row as its mirror image
+proc place_rows {rows} {
+  global tap_width ring_gap dummy_gap cluster_gap device_gap pmos_well_margin \
+    well_ring_overlap well_to_ptap
+  set placed {}
   set y [expr {$tap_width + $ring_gap}]
   set previous_type ""
   foreach row $rows {
@@ -157,73 +218,105 @@ proc place_rows {} {
       set y [expr {$y + $well_to_ptap + $well_ring_overlap + $tap_width}]
     }
 
-    # Centre the row on x = 0
-    set width [expr {-$device_gap}]
+    # Measure the slots by their Activ
+    set width 0.0
     set height 0.0
-    foreach name [dict get $row devices] {
-      lassign [instance_bbox $name] x1 y1 x2 y2
-      set width [expr {$width + ($x2 - $x1) - 2 * $margin + $device_gap}]
+    set instances {}
+    foreach instance [dict get $row instances] {
+      lassign [instance_bbox [dict get $instance instance]] x1 y1 x2 y2
+      set gap [dict get $instance gap]
+      if {$gap ne ""} {
+        set width [expr {$width + [set ${gap}_gap]}]
+      }
+      dict set instance left $width
+      set width [expr {$width + ($x2 - $x1) - 2 * $margin}]
+      dict set instance right $width
       set height [expr {max($height, ($y2 - $y1) - 2 * $margin)}]
+      lappend instances $instance
     }
-    set x [expr {-$width / 2.0}]
-    foreach name [dict get $row devices] {
-      lassign [instance_bbox $name] x1 y1 x2 y2
-      place_instance $name [expr {$x - $margin}] [expr {$y - $margin}]
-      set x [expr {$x + ($x2 - $x1) - 2 * $margin + $device_gap}]
+
+    # Centre the lower row; mirror the upper one, flipping every instance
+    set half [expr {$width / 2.0}]
+    set result {}
+    foreach instance $instances {
+      set left [expr {[dict get $instance left] - $half}]
+      set right [expr {[dict get $instance right] - $half}]
+      if {[dict get $row row] eq "lower"} {
+        set flip [expr {$left + $right > 1e-6}]
+      } else {
+        lassign [list [expr {-$right}] [expr {-$left}]] left right
+        set flip [expr {!($left + $right < -1e-6)}]
+      }
+      set name [dict get $instance instance]
+      if {$flip} {
+        flip_instance $name
+      }
+      place_instance $name [expr {$left - $margin}] [expr {$y - $margin}]
+      lappend result [dict merge $instance [dict create x1 $left x2 $right flip $flip]]
     }
-    lappend row_boxes [list [expr {-$width / 2.0}] $y [expr {$width / 2.0}] [expr {$y + $height}]]
+    lappend placed [dict merge $row [dict create instances $result \
+      box [list [expr {-$half}] $y $half [expr {$y + $height}]]]]
     report "placed row [dict get $row name] at y=[on_grid $y], [on_grid $width] um wide"
     set y [expr {$y + $height + $ring_gap + $tap_width + $ring_gap}]
     set previous_type $type
   }
-  return $row_boxes
+  return $placed
 }
 
-# Draw substrate ties around and between the nmos rows (LU.b 20)
-proc draw_ties {row_boxes} {
-  global rows tap_width ring_gap corner_setback
+# Draw substrate ties below, between and above the nmos rows (LU.b 20)
+proc draw_ties {rows} {
+  global tap_width ring_gap corner_setback
   set half_width 0.0
-  foreach row_box $row_boxes {
-    set half_width [expr {max($half_width, [lindex $row_box 2])}]
+  foreach row $rows {
+    set half_width [expr {max($half_width, [lindex [dict get $row box] 2])}]
   }
   set ring_inner [expr {$half_width + $ring_gap}]
   set ring_outer [expr {$ring_inner + $tap_width}]
 
-  set nmos_bars {}
-  foreach row $rows row_box $row_boxes {
+  set bars {}
+  foreach row $rows {
     if {[dict get $row type] ne "sg13_hv_nmos"} {
       continue
     }
-    lassign $row_box x1 y1 x2 y2
-    lappend nmos_bars [expr {$y1 - $ring_gap - $tap_width}] [expr {$y2 + $ring_gap}]
+    lassign [dict get $row box] x1 y1 x2 y2
+    lappend bars [expr {$y1 - $ring_gap - $tap_width}] [expr {$y2 + $ring_gap}]
   }
-  set nmos_bottom [lindex $nmos_bars 0]
-  set nmos_top [expr {[lindex $nmos_bars end] + $tap_width}]
-  foreach bar_y [lsort -real -unique $nmos_bars] {
+  set bars [lsort -real -unique $bars]
+  set nmos_bottom [lindex $bars 0]
+  set nmos_top [expr {[lindex $bars end] + $tap_width}]
+  foreach bar_y $bars {
     tap_bar hvpsd hvpsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
   }
   tap_bar hvpsd hvpsc [expr {-$ring_outer}] $nmos_bottom [expr {-$ring_inner}] $nmos_top
   tap_bar hvpsd hvpsc $ring_inner $nmos_bottom $ring_outer $nmos_top
-  report "drew substrate ties"
+  report "drew [llength $bars] substrate tie bars"
   return [dict create ring_inner $ring_inner ring_outer $ring_outer nmos_bottom $nmos_bottom]
 }
 
-# Draw the n-well and its tie ring around the pmos row
-proc draw_well {row_boxes frame} {
-  global rows tap_width ring_gap well_ring_overlap corner_setback
+# Draw the n-well and its tie ring, with a bar between the pmos rows
+proc draw_well {rows frame} {
+  global tap_width ring_gap well_ring_overlap corner_setback
   set ring_inner [dict get $frame ring_inner]
   set ring_outer [dict get $frame ring_outer]
-  set pmos_index [lsearch -index 3 $rows sg13_hv_pmos]
-  lassign [lindex $row_boxes $pmos_index] x1 py1 x2 py2
-  set ring_bottom [expr {$py1 - $ring_gap - $tap_width}]
-  set ring_top [expr {$py2 + $ring_gap + $tap_width}]
-  tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom $ring_outer [expr {$ring_bottom + $tap_width}] $corner_setback
-  tap_bar hvnsd hvnsc [expr {-$ring_outer}] [expr {$ring_top - $tap_width}] $ring_outer $ring_top $corner_setback
+  set bars {}
+  foreach row $rows {
+    if {[dict get $row type] ne "sg13_hv_pmos"} {
+      continue
+    }
+    lassign [dict get $row box] x1 y1 x2 y2
+    lappend bars [expr {$y1 - $ring_gap - $tap_width}] [expr {$y2 + $ring_gap}]
+  }
+  set bars [lsort -real -unique $bars]
+  set ring_bottom [lindex $bars 0]
+  set ring_top [expr {[lindex $bars end] + $tap_width}]
+  foreach bar_y $bars {
+    tap_bar hvnsd hvnsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
+  }
   tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom [expr {-$ring_inner}] $ring_top
   tap_bar hvnsd hvnsc $ring_inner $ring_bottom $ring_outer $ring_top
   paint_rect nwell [expr {-$ring_outer - $well_ring_overlap}] [expr {$ring_bottom - $well_ring_overlap}] \
     [expr {$ring_outer + $well_ring_overlap}] [expr {$ring_top + $well_ring_overlap}]
-  report "drew the n-well and its ties"
+  report "drew the n-well and [llength $bars] well tie bars"
   return [dict merge $frame [dict create ring_bottom $ring_bottom \
     cell_bottom [dict get $frame nmos_bottom] \
     cell_top [expr {$ring_top + $well_ring_overlap}] \
@@ -231,23 +324,27 @@ proc draw_well {row_boxes frame} {
     cell_right [expr {$ring_outer + $well_ring_overlap}]]]
 }
 
-# Strap the terminals of every device on Metal3
-proc collect_terminals {devices row_boxes} {
-  global rows ring_gap tap_width strap_height via_size wire_width
+# Strap the terminals of every device on Metal3 and tie every dummy down
+proc collect_terminals {rows} {
+  global ring_gap tap_width tap_metal strap_height via_size wire_width tie_width
   set terminals {}
-  foreach row $rows row_box $row_boxes {
-    set ring_y [expr {[lindex $row_box 1] - $ring_gap - $tap_width / 2}]
-    foreach name [dict get $row devices] {
-      set device [dict get $devices $name]
-      set w [dict get $device shape w]
-      set l [dict get $device shape l]
-      set nf [dict get $device shape nf]
+  foreach row $rows {
+    lassign [dict get $row box] row_x1 row_y1 row_x2 row_y2
+    set tie_below [expr {$row_y1 - $ring_gap - $tap_width / 2 + $tap_metal / 2}]
+    set tie_above [expr {$row_y2 + $ring_gap + $tap_width / 2 - $tap_metal / 2}]
+    foreach instance [dict get $row instances] {
+      set name [dict get $instance instance]
+      set w [dict get $instance finger_width]
+      set l [dict get $instance l]
+      set nf [dict get $instance fingers]
 
-      # Find the columns from the gate contact label
+      # Find the columns from the Activ and the gate row from the gate label,
+      # counting columns from the left whichever way the instance faces
       findlabel $name/G
-      lassign [box values] gx gy
+      set gy [lindex [box values] 1]
       set pitch [expr {$l + 2 * [dict get $sg13g2::ruleset gate_to_diffcont]}]
-      set column0 [expr {$gx - $pitch / 2}]
+      set middle [expr {([dict get $instance x1] + [dict get $instance x2]) / 2.0}]
+      set column0 [expr {$middle - $nf * $pitch / 2.0}]
       set centre_y [expr {$gy - $w / 2 - [dict get $sg13g2::ruleset gate_to_polycont]}]
 
       # Find the Via1 span of a strapped column
@@ -256,23 +353,25 @@ proc collect_terminals {devices row_boxes} {
       set via_top [expr {$via_bottom + $via_length * 0.8}]
 
       # Refuse fingers too short for a drain and a source strap
-      set both [expr {![dict get $device tie_drain] && ![dict get $device tie_source]}]
+      set both [expr {![dict get $instance tie_drain] && ![dict get $instance tie_source]}]
       if {$both && $via_top - $via_bottom < 2 * ($strap_height - 0.1) + 0.21 + 0.01} {
         error "$name fingers are too short for two straps"
       }
 
       foreach terminal {drain source} parity {0 1} {
-        set net [dict get $device $terminal]
+        set net [dict get $instance $terminal]
         set columns {}
-        for {set k $parity} {$k <= $nf} {incr k 2} {
-          lappend columns [expr {$column0 + $k * $pitch}]
+        for {set k 0} {$k <= $nf} {incr k} {
+          set own [expr {[dict get $instance flip] ? $nf - $k : $k}]
+          if {$own % 2 == $parity} {
+            lappend columns [expr {$column0 + $k * $pitch}]
+          }
         }
 
-        # Tie supply columns down to the top edge of the bar's Metal1
-        if {[dict get $device tie_$terminal]} {
+        # Tie supply columns down to the bar's Metal1
+        if {[dict get $instance tie_$terminal]} {
           foreach cx $columns {
-            paint_rect m1 [expr {$cx - 0.1}] [expr {$ring_y + 0.13}] \
-              [expr {$cx + 0.1}] $centre_y
+            paint_rect m1 [expr {$cx - $tie_width / 2}] $tie_below [expr {$cx + $tie_width / 2}] $centre_y
           }
           continue
         }
@@ -297,12 +396,19 @@ proc collect_terminals {devices row_boxes} {
           paint_rect via2 [expr {$cx - $via_size / 2}] [expr {$strap_y - $via_size / 2}] \
             [expr {$cx + $via_size / 2}] [expr {$strap_y + $via_size / 2}]
         }
-        lappend terminals [dict create device $name net $net y $strap_y \
+        lappend terminals [dict create device $name net $net row [dict get $row name] y $strap_y \
           x1 [expr {$sx1 + 0.15}] x2 [expr {$sx2 - 0.15}]]
       }
 
-      # Strap the gate row on Metal3 over the kit's Metal2 gate bar
+      # Tie a dummy's gate up to the bar above on Metal1
       set last_column [expr {$column0 + $nf * $pitch}]
+      if {[dict get $instance dummy]} {
+        set gx [expr {$column0 + $pitch / 2}]
+        paint_rect m1 [expr {$gx - $tie_width / 2}] $gy [expr {$gx + $tie_width / 2}] $tie_above
+        continue
+      }
+
+      # Strap the gate row on Metal3 over the kit's Metal2 gate bar
       paint_rect m3 [expr {$column0 - 0.1}] [expr {$gy - $wire_width / 2}] \
         [expr {$last_column + 0.1}] [expr {$gy + $wire_width / 2}]
       for {set k 0} {$k < $nf} {incr k} {
@@ -310,49 +416,93 @@ proc collect_terminals {devices row_boxes} {
         paint_rect via2 [expr {$fx - $via_size / 2}] [expr {$gy - $via_size / 2}] \
           [expr {$fx + $via_size / 2}] [expr {$gy + $via_size / 2}]
       }
-      lappend terminals [dict create device $name net [dict get $device gate] y $gy \
-        x1 [expr {$column0 + 0.05}] x2 [expr {$last_column - 0.05}]]
+      lappend terminals [dict create device $name net [dict get $instance gate] row [dict get $row name] \
+        y $gy x1 [expr {$column0 + 0.05}] x2 [expr {$last_column - 0.05}]]
     }
   }
   report "strapped [llength $terminals] device terminals"
   return $terminals
 }
 
-# Route every net on Metal4 columns and Metal5 trunks
+# Route every net on Metal4 columns and Metal5 trunks, one trunk for each
+# net in each row, joined row to row by Metal4 links
 proc route_nets {terminals frame} {
-  global pins link_net link_groups wire_width
+  global pins pin_pairs wire_width link_reach
   set cell_left [dict get $frame cell_left]
   set cell_right [dict get $frame cell_right]
 
-  # Group terminals by net, splitting the linked net in two
-  set terminals [route::group_terminals $terminals $link_net $link_groups]
-  set groups [route::describe_groups $terminals $pins $cell_left $cell_right]
+  # Group terminals by net and row
+  set terminals [route::group_terminals $terminals]
+  set groups [route::describe_groups $terminals {} $cell_left $cell_right]
+  set links [route::chain_links $groups]
+  set groups [route::plan_links $groups $links $link_reach]
+  dict for {name group} $groups {
+    lassign [dict get $group hull] x1 x2
+    set x1 [expr {max($x1, $cell_left)}]
+    set x2 [expr {min($x2, $cell_right)}]
+    dict set groups $name hull [list $x1 $x2]
+    dict set groups $name span [expr {$x2 - $x1}]
+  }
+
+  # Give each pin a trunk of its own from the cell edge into its row's
+  # group, so that the pins of a pair can share a height
+  foreach {net pin} $pins {
+    if {$pin eq "ring"} {
+      continue
+    }
+    set anchor [dict get $pin group]
+    if {![dict exists $groups $anchor]} {
+      error "pin $net has no group $anchor"
+    }
+    lassign [dict get $groups $anchor hull] x1 x2
+    set edge [dict get $pin edge]
+    if {$edge eq "left"} {
+      set hull [list $cell_left [expr {$x1 + 1.2}]]
+    } else {
+      set hull [list [expr {$x2 - 1.2}] $cell_right]
+    }
+    dict set groups $net.pin [dict create name $net.pin net $net pin 1 hull $hull \
+      span [expr {[lindex $hull 1] - [lindex $hull 0]}] edge $edge \
+      want [dict get $groups $anchor want]]
+    dict set pins $net group $net.pin
+    lappend links [list $anchor $net.pin]
+  }
+  set pairs [lmap {a b} $pin_pairs {
+    list $a.pin $b.pin
+  }]
 
   # Place trunks 1 um inside the cell, then the columns down to the terminals
   set trunk_y [route::assign_trunks $groups \
-    [expr {[dict get $frame cell_bottom] + 1.0}] [expr {[dict get $frame cell_top] - 1.0}]]
+    [expr {[dict get $frame cell_bottom] + 1.0}] [expr {[dict get $frame cell_top] - 1.0}] $pairs]
   set verticals [route::terminal_verticals $terminals $trunk_y]
-  lappend verticals [route::link_vertical $groups $trunk_y $link_net]
+  foreach link $links {
+    lappend verticals [route::link_vertical $groups $trunk_y {*}$link]
+  }
   set verticals [route::assign_columns $verticals]
 
-  # Draw the verticals on Metal4, leaving the link to its own step
-  set link_x ""
+  # Draw the verticals on Metal4, leaving the bridge of net D to its own step
+  set bridge ""
   foreach vertical $verticals {
-    if {[dict get $vertical group] eq "link"} {
-      set link_x [dict get $vertical x]
-      continue
+    if {[dict get $vertical group] ne "link"} {
+      draw_vertical [dict get $vertical x] [dict get $vertical terminal_y] [dict get $vertical trunk_y]
+    } elseif {[is_bridge $vertical]} {
+      set bridge $vertical
+    } else {
+      draw_link $vertical
     }
-    draw_vertical [dict get $vertical x] [dict get $vertical terminal_y] [dict get $vertical trunk_y]
+  }
+  if {$bridge eq ""} {
+    error "net D has no bridge between its rows"
   }
 
   # Draw the trunks on Metal5, out to the cell edge for pins
-  foreach {group ty} $trunk_y {
-    set xs [lmap v $verticals {
-      if {[dict get $v group] ne $group} continue
-      dict get $v x
-    }]
-    if {[string match $link_net.* $group]} {
-      lappend xs $link_x
+  dict for {group ty} $trunk_y {
+    set xs {}
+    foreach vertical $verticals {
+      if {[dict get $vertical group] eq $group
+          || ([dict get $vertical group] eq "link" && $group in [list [dict get $vertical from] [dict get $vertical to]])} {
+        lappend xs [dict get $vertical x]
+      }
     }
     set x1 [expr {[tcl::mathfunc::min {*}$xs] - $wire_width / 2}]
     set x2 [expr {[tcl::mathfunc::max {*}$xs] + $wire_width / 2}]
@@ -366,32 +516,50 @@ proc route_nets {terminals frame} {
     paint_rect m5 $x1 [expr {$ty - $wire_width / 2}] $x2 [expr {$ty + $wire_width / 2}]
     dict set groups $group trunk [list $x1 $x2 $ty]
   }
-  report "routed [expr {[llength $verticals] - 1}] terminals on [dict size $trunk_y] trunks"
-  return [dict create groups $groups link_x $link_x \
-    link_low [dict get $trunk_y $link_net.0] link_high [dict get $trunk_y $link_net.1]]
+  report "routed [llength $verticals] columns on [dict size $trunk_y] trunks, [llength $links] of them links"
+  return [dict create groups $groups bridge $bridge pins $pins]
+}
+
+# Tell the link that joins net D across bands
+proc is_bridge {vertical} {
+  global bridge_net bridge_bands
+  if {[dict get $vertical net] ne $bridge_net} {
+    return 0
+  }
+  set bands [lmap group [list [dict get $vertical from] [dict get $vertical to]] {
+    lindex [split [lindex [split $group .] 1] _] 0
+  }]
+  return [expr {[lsort $bands] eq [lsort $bridge_bands]}]
+}
+
+# Draw one link between two trunks of a net
+proc draw_link {vertical} {
+  global wire_width
+  set x [dict get $vertical x]
+  set low [dict get $vertical low]
+  set high [dict get $vertical high]
+  paint_rect m4 [expr {$x - $wire_width / 2}] [expr {$low - $wire_width / 2}] \
+    [expr {$x + $wire_width / 2}] [expr {$high + $wire_width / 2}]
+  via_stack $x $low 4 5
+  via_stack $x $high 4 5
 }
 
 # Link the M6/M7 drains to the M11 diode
 proc link_net_d {routes} {
-  global link_net wire_width
-  set link_x [dict get $routes link_x]
-  set link_low [dict get $routes link_low]
-  set link_high [dict get $routes link_high]
-  paint_rect m4 [expr {$link_x - $wire_width / 2}] [expr {min($link_low, $link_high) - $wire_width / 2}] \
-    [expr {$link_x + $wire_width / 2}] [expr {max($link_low, $link_high) + $wire_width / 2}]
-  via_stack $link_x $link_low 4 5
-  via_stack $link_x $link_high 4 5
-  report "linked net $link_net at x=$link_x"
+  global bridge_net
+  set bridge [dict get $routes bridge]
+  draw_link $bridge
+  report "linked net $bridge_net at x=[dict get $bridge x]"
 }
 
 # Label the pins in port order, VDD and VSS on their tie bars
 proc label_pins {routes frame} {
-  global pins tap_width
+  global tap_width
   set ring_outer [dict get $frame ring_outer]
   set index 0
-  foreach {net edge} $pins {
+  foreach {net pin} [dict get $routes pins] {
     incr index
-    if {$edge eq "ring"} {
+    if {$pin eq "ring"} {
       if {$net eq "VDD"} {
         set ly [expr {[dict get $frame ring_bottom] + $tap_width / 2}]
       } else {
@@ -401,8 +569,8 @@ proc label_pins {routes frame} {
         [on_grid [expr {-$ring_outer + 0.3}]]um [on_grid [expr {$ly + 0.1}]]um
       label $net c m1
     } else {
-      lassign [dict get $routes groups $net trunk] x1 x2 ty
-      set lx [expr {$edge eq "right" ? $x2 - 0.3 : $x1 + 0.1}]
+      lassign [dict get $routes groups [dict get $pin group] trunk] x1 x2 ty
+      set lx [expr {[dict get $pin edge] eq "right" ? $x2 - 0.3 : $x1 + 0.1}]
       box values [on_grid $lx]um [on_grid [expr {$ty - 0.1}]]um \
         [on_grid [expr {$lx + 0.2}]]um [on_grid [expr {$ty + 0.1}]]um
       label $net c m5
@@ -411,7 +579,7 @@ proc label_pins {routes frame} {
     port make $index
     select clear
   }
-  report "labelled [expr {[llength $pins] / 2}] pins"
+  report "labelled [expr {[dict size [dict get $routes pins]]}] pins"
 }
 
 # Write the layout
@@ -430,11 +598,11 @@ proc main {} {
   route::setup $grid $wire_pitch
   set devices [read_sizes]
   start_cell
-  set devices [generate_devices $devices]
-  set row_boxes [place_rows]
-  set frame [draw_ties $row_boxes]
-  set frame [draw_well $row_boxes $frame]
-  set terminals [collect_terminals $devices $row_boxes]
+  set rows [generate_rows $devices]
+  set rows [place_rows $rows]
+  set frame [draw_ties $rows]
+  set frame [draw_well $rows $frame]
+  set terminals [collect_terminals $rows]
   set routes [route_nets $terminals $frame]
   link_net_d $routes
   label_pins $routes $frame

@@ -57,7 +57,7 @@ test make_failed_layout_leaves_no_gds {
   check {$status == 0} "make failed on the clean copy: $output"
   set script [file join $dir layout transconductor.tcl]
   set text [slurp $script]
-  check {[regsub -line {^# Floorplan rows} $text "no_such_command\n&" text]} "the layout script has no floorplan block"
+  check {[regsub -line {^# Floorplan bands} $text "no_such_command\n&" text]} "the layout script has no floorplan block"
   spit $script $text
   lassign [make_run $dir build/layout/transconductor.gds] status output
   check {$status != 0} "make passed with a broken layout script"

@@ -286,12 +286,16 @@ test predict_run_two_corners {
     set init [slurp [file join $out predict $corner .spiceinit]]
     check {[string match "*set num_threads=1*" $init]} ".spiceinit of $corner sets no single thread"
   }
+  # The case holds the wiring of an older layout, so only the columns that
+  # no wiring enters are held to the committed prediction
   foreach row $fresh {
     set stored [prediction_row $predicted_path [dict get $row corner] [dict get $row sweep] [dict get $row point]]
-    foreach column {v0_v gm_us gm5_us cgs5_ff cdb9_ff bare_pole_mhz bw_mhz} {
+    foreach column {v0_v gm_us gm5_us cgs5_ff cdb9_ff bare_pole_mhz bw_unwired_mhz} {
       set value [dict get $row $column]
       near $value [dict get $stored $column] [expr {2e-3 * abs($value)}] "$column of [dict get $row sweep] [dict get $row point]"
     }
+    check {[dict get $row bw_mhz] < [dict get $row bw_unwired_mhz]} \
+      "the wiring does not lower the bandwidth of [dict get $row sweep] [dict get $row point]"
   }
 
   # Bias sweep at mid VC: half, whole and twice the bias, the pole rising with it

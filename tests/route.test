@@ -134,34 +134,80 @@ test route_column_clearance {
 
 test route_groups {
   set terminals [list \
-    [dict create device M6 net D y 9.0 x1 -3 x2 -1] \
-    [dict create device M5 net X y 9.0 x1 -6 x2 -4] \
-    [dict create device M11 net D y 18.0 x1 -1 x2 1] \
-    [dict create device M7 net D y 10.0 x1 1 x2 3] \
-    [dict create device M12 net D y 20.0 x1 2 x2 4] \
-    [dict create device M3 net INP y 17.0 x1 -8 x2 -6]]
-  set grouped [route::group_terminals $terminals D {{M6 M7} {M11 M12}}]
+    [dict create device M6_lower net D row quad_lower y 9.0 x1 -3 x2 -1] \
+    [dict create device M5_lower net X row quad_lower y 9.0 x1 -6 x2 -4] \
+    [dict create device M11_lower net D row pmos_lower y 18.0 x1 -1 x2 1] \
+    [dict create device M7_lower net D row quad_lower y 10.0 x1 1 x2 3] \
+    [dict create device M12_lower net D row pmos_lower y 20.0 x1 2 x2 4] \
+    [dict create device M3_lower net INP row pmos_lower y 17.0 x1 -8 x2 -6]]
+  set grouped [route::group_terminals $terminals]
   set by_device [dict create]
   foreach t $grouped {
     dict set by_device [dict get $t device] [dict get $t group]
   }
   puts "  groups: $by_device"
-  check {[dict get $by_device M6] eq "D.0" && [dict get $by_device M7] eq "D.0"} "M6 and M7 are not in D.0"
-  check {[dict get $by_device M11] eq "D.1" && [dict get $by_device M12] eq "D.1"} "M11 and M12 are not in D.1"
-  check {[dict get $by_device M5] eq "X"} "M5 is in [dict get $by_device M5], not X"
+  check {[dict get $by_device M6_lower] eq "D.quad_lower" && [dict get $by_device M7_lower] eq "D.quad_lower"} \
+    "M6 and M7 are not in D.quad_lower"
+  check {[dict get $by_device M11_lower] eq "D.pmos_lower" && [dict get $by_device M12_lower] eq "D.pmos_lower"} \
+    "M11 and M12 are not in D.pmos_lower"
+  check {[dict get $by_device M5_lower] eq "X.quad_lower"} "M5 is in [dict get $by_device M5_lower], not X.quad_lower"
 
-  set groups [route::describe_groups $grouped {INP left OUTP right} -15 15]
-  check {[dict get $groups D.0 hull] eq {-3 3}} "hull of D.0 is [dict get $groups D.0 hull]"
-  near [dict get $groups D.0 want] 9.5 1e-9 "wanted height of D.0"
-  near [dict get $groups D.1 want] 19.0 1e-9 "wanted height of D.1"
-  check {[dict get $groups INP hull] eq {-15 -6}} "pin INP does not reach the left edge: [dict get $groups INP hull]"
-  check {[dict get $groups X edge] eq ""} "X has edge '[dict get $groups X edge]'"
+  set groups [route::describe_groups $grouped {INP.pmos_lower left} -15 15]
+  check {[dict get $groups D.quad_lower hull] eq {-3 3}} "hull of D.quad_lower is [dict get $groups D.quad_lower hull]"
+  near [dict get $groups D.quad_lower want] 9.5 1e-9 "wanted height of D.quad_lower"
+  near [dict get $groups D.pmos_lower want] 19.0 1e-9 "wanted height of D.pmos_lower"
+  check {[dict get $groups INP.pmos_lower hull] eq {-15 -6}} \
+    "pin group INP.pmos_lower does not reach the left edge: [dict get $groups INP.pmos_lower hull]"
+  check {[dict get $groups X.quad_lower edge] eq ""} "X has edge '[dict get $groups X.quad_lower edge]'"
 
-  set link [route::link_vertical $groups {D.0 9.600 D.1 19.200 X 9.000 INP 17.400} D]
-  near [dict get $link x1] -1 1e-9 "left end of the link window"
-  near [dict get $link x2] 3 1e-9 "right end of the link window"
+  # Chain the groups of D from the lower height up, and grow both hulls to their union and the reach
+  set links [route::chain_links $groups]
+  check {$links eq {{D.quad_lower D.pmos_lower}}} "links are '$links', not D.quad_lower to D.pmos_lower"
+  set grown [route::plan_links $groups $links 0.5]
+  foreach name {D.quad_lower D.pmos_lower} {
+    check {[dict get $grown $name hull] eq {-3.5 4.5}} "hull of $name is [dict get $grown $name hull], not -3.5 4.5"
+    near [dict get $grown $name span] 8.0 1e-9 "span of $name"
+  }
+  check {[dict get $grown X.quad_lower hull] eq {-6 -4}} "X grew without a link: [dict get $grown X.quad_lower hull]"
+
+  set link [route::link_vertical $grown {D.quad_lower 9.600 D.pmos_lower 19.200 X.quad_lower 9.000} \
+    D.quad_lower D.pmos_lower]
+  near [dict get $link x1] -3.5 1e-9 "left end of the link window"
+  near [dict get $link x2] 4.5 1e-9 "right end of the link window"
   near [dict get $link y1] 9.3 1e-9 "bottom of the link"
   near [dict get $link y2] 19.5 1e-9 "top of the link"
+  check {[dict get $link net] eq "D" && [dict get $link group] eq "link"} "the link is not of net D: $link"
+}
+
+# Chain by height, whichever order the groups come in, and leave pin groups out
+test route_chain_order {
+  set low [dict create name S1.tail_lower net S1 hull {0 1} span 1 want 2.0]
+  set middle [dict create name S1.tail_upper net S1 hull {0 1} span 1 want 8.0]
+  set high [dict create name S1.quad_lower net S1 hull {0 1} span 1 want 15.0]
+  set pin [dict create name S1.pin net S1 pin 1 hull {-5 0} span 5 want 8.0]
+  set forward [route::chain_links [dict create S1.tail_lower $low S1.tail_upper $middle S1.quad_lower $high S1.pin $pin]]
+  set backward [route::chain_links [dict create S1.pin $pin S1.quad_lower $high S1.tail_upper $middle S1.tail_lower $low]]
+  puts "  forward $forward, backward $backward"
+  set want {{S1.tail_lower S1.tail_upper} {S1.tail_upper S1.quad_lower}}
+  check {$forward eq $want} "links are '$forward', not '$want'"
+  check {$backward eq $want} "links move with the input order: '$backward'"
+}
+
+# A pair takes one height that is free for both, and the pair's order does not matter
+test route_trunk_pairs {
+  set groups [dict create \
+    A [trunk_group A -10 -6 3.0] B [trunk_group B 6 10 3.0] C [trunk_group C 5 11 3.0]]
+  set forward [route::assign_trunks $groups 0 6 {{A B}}]
+  set backward [route::assign_trunks $groups 0 6 {{B A}}]
+  puts "  pair over a blocked height: $forward"
+  check {[dict get $forward A] eq [dict get $forward B]} "the pair A, B is split: $forward"
+  check {[dict get $forward A] ne [dict get $forward C]} "the pair shares a height with C: $forward"
+  check {$forward eq $backward} "the pair moves with its order: $forward against $backward"
+  set alone [route::assign_trunks $groups 0 6]
+  check {[dict get $alone A] eq "3.000"} "A without its pair is at [dict get $alone A], not 3.000"
+  route_fails {route::assign_trunks $groups 0 6 {{B C}}} "*paired groups*overlap*"
+  route_fails {route::assign_trunks $groups 0 6 {{A}}} "*pair 'A' is not two groups*"
+  route_fails {route::assign_trunks $groups 0 6 {{A Q}}} "*names no group Q*"
 }
 
 test route_garbled_input {
@@ -173,12 +219,17 @@ test route_garbled_input {
   route_fails {route::assign_columns {}} "*no vertical wires*"
   route_fails {route::assign_columns [list [column_wire a q 1 0 1]]} "*x1 'q', not a number*"
   route_fails {route::assign_columns [list {name a x1 0 x2}]} "*not a dict*"
-  route_fails {route::group_terminals {} D {}} "*no terminals*"
-  route_fails {route::group_terminals [list {device M1 y 1 x1 0 x2 1}] D {}} "*has no net*"
+  route_fails {route::group_terminals {}} "*no terminals*"
+  route_fails {route::group_terminals [list {device M1 row quad_lower y 1 x1 0 x2 1}]} "*has no net*"
+  route_fails {route::group_terminals [list {device M1 net X y 1 x1 0 x2 1}]} "*has no row*"
   route_fails {route::describe_groups [list {device M1 net X y 1 x1 0 x2 1}] {} 0 1} "*has no group*"
   route_fails {route::terminal_verticals [list {device M1 net X group X y 1 x1 0 x2 1}] {Y 1.0}} \
     "*group X has no trunk*"
-  route_fails {route::link_vertical [dict create D.0 {hull {0 1}}] {D.0 1.0} D} "*no group D.1*"
+  route_fails {route::link_vertical [dict create D.a {hull {0 1}}] {D.a 1.0} D.a D.b} "*no group D.b to link*"
+  route_fails {route::plan_links [dict create D.a {hull {0 1}}] {{D.a D.b}}} "*names no group D.b*"
+  route_fails {route::plan_links [dict create D.a {hull {0 1}}] {{D.a}}} "*is not two groups*"
+  route_fails {route::plan_links [dict create D.a {hull {0 1}}] {} far} "*reach is 'far'*"
+  route_fails {route::chain_links [dict create D.a {net D hull {0 1}}]} "*group D.a has no want*"
   route_fails {route::setup 0.005 0} "*pitch is '0'*"
   route_fails {route::setup grid 0.6} "*grid is 'grid'*"
   route::setup 0.005 0.6

@@ -1,6 +1,6 @@
 # umami-gm
 
-umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are written by `umami-gm size` from the stored device tables, and sign-off fails when they differ from the sizer's. `umami-gm predict` predicts Gm and the bandwidth of the sized cell with the wiring of its layout, and sign-off holds both to the tune bench at every corner. `doc/transconductor.md` describes the cell and how to run its benches, `doc/tables.md` describes the device tables and the square-law fit, `doc/sizing.md` describes the sizer, and `doc/prediction.md` the prediction.
+umami-gm sizes square-law transconductor cells on the IHP SG13G2 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos). Its first cell is the constant-bandwidth transconductor of Klumperink, van der Zwan and Seevinck ("CMOS variable transconductance circuit with constant bandwidth"), drawn in xschem, laid out in Magic and judged by `signoff`. The sizes in the schematic are written by `umami-gm size` from the stored device tables, and sign-off fails when they differ from the sizer's. `umami-gm predict` predicts Gm and the bandwidth of the sized cell with the wiring of its layout, and sign-off holds both to the tune bench at every corner. `doc/transconductor.md` describes the cell and how to run its benches, `doc/tables.md` describes the device tables and the square-law fit, `doc/sizing.md` describes the sizer, `doc/prediction.md` the prediction, and `doc/layout.md` the layout.
 
 ## Set-up
 
@@ -20,8 +20,8 @@ On a fresh machine, run these two commands from the root of the project:
 | Magic 8.3 | layout, with the device generators of the PDK | http://opencircuitdesign.com/magic (Debian package `magic`) |
 | Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
 | ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
-| KLayout with its Python module | the thick-oxide marker, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI) |
-| tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl` and `tcllib` |
+| KLayout with its Python module | the thick-oxide marker, the layout proof, the layout picture, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI). The Makefile and the tests run the Python in `$PYTHON_EXE` when it is set, else `python3` |
+| tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl`, `tcllib` and `tcllib-critcl`. The last gives `sha256` its compiled part, without which the table topics of `make test` run several times slower |
 | IHP SG13G2 PDK | devices, models, DRC and LVS decks | https://github.com/IHP-GmbH/IHP-Open-PDK, installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) with its ngspice models compiled to OSDI |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which holds every row, bench, fault and view that is not built or not met yet, each with its reason.
@@ -31,7 +31,8 @@ On a fresh machine, run these two commands from the root of the project:
 | Folder | Contents |
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
-| `layout/` | Magic layout script with its drawing helpers and its router (plain Tcl), and the KLayout script that draws the one thick-oxide marker |
+| `layout/` | Magic layout script with its matched groups, drawing helpers and router (plain Tcl), and the KLayout scripts that draw the one thick-oxide marker and the layout picture |
+| `rules/` | `layout_proof.py`, the proof of the placement from the GDS (centroids, dummies, mirrored rows) |
 | `benches/` | the post script of the tune bench, and scripts that run benches and studies outside `signoff` |
 | `bin/` | the `umami-gm` command |
 | `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, `size.tcl` with `cell.tcl` and `design.tcl`, the schematic writer `schematic.tcl`, `predict.tcl`, and the ngspice runner `jobs.tcl`) |
@@ -46,7 +47,7 @@ Later steps add these folders:
 |---|---|
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
-| `rules/` | layout checks of the project (guard ring, shield, latch-up spacing, wide metal) |
+| `rules/` | more layout checks of the project (guard ring and shield proofs, latch-up spacing, wide metal) |
 | `tests/fixtures/` | test inputs that come from elsewhere |
 
 ## Targets
@@ -55,6 +56,8 @@ Later steps add these folders:
 |---|---|
 | `make netlists` | writes `build/netlist/` (the cell as a subcircuit, the benches as top-level decks) |
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
+| `make check-layout` | runs `rules/layout_proof.py` on the GDS, which proves the centroids, dummies and mirrored rows of every matched group (`doc/layout.md`) |
+| `make layout-picture` | renders the GDS to `doc/transconductor_layout.png` with KLayout |
 | `make size` | runs `umami-gm size design/transconductor.tcl`, which writes the sized schematic, the benches' conditions, the sizes and the report to `build/design/` |
 | `make install-size` | runs `umami-gm size --install`, which also copies them over `xschem/` and `design/` (never run in CI) |
 | `make extract` | runs `signoff extract signoff/transconductor.toml`, which writes the flat netlist of the layout with its wiring to `build/extracted/transconductor.spice` |
@@ -69,7 +72,7 @@ Later steps add these folders:
 | `make compare-tables` | rebuilds the tables and the fit and compares them with the stored copies in `tests/cases/` |
 | `make tables-study` | prints the fits of M1 and of the input pair and the tuning ratio of M1 at each corner, as in `doc/tables.md` |
 | `make store-tables` | copies the rebuilt tables and fit over the stored copies (never run in CI) |
-| `make test` | runs `tests/run.tcl` (`tclsh tests/run.tcl op tune` runs the topics `tests/op.test` and `tests/tune.test` alone) |
+| `make test` | builds the netlists and the layout, then runs `tests/run.tcl` (`tclsh tests/run.tcl op tune` runs the topics `tests/op.test` and `tests/tune.test` alone) |
 | `make clean` | removes `build/` |
 
 A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so that a later step never reads a stale file.
@@ -80,4 +83,4 @@ A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so tha
 
 The stored tables in `tests/cases/` and the committed prediction are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
 
-CI runs `.ci/run`, which installs tcllib, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.
+CI runs `.ci/run`, which installs tcllib and tcllib-critcl, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the layout proof (`make check-layout`), runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.
