@@ -265,7 +265,7 @@ proc place_rows {rows} {
 
 # Draw substrate ties below, between and above the nmos rows (LU.b 20)
 proc draw_ties {rows} {
-  global tap_width ring_gap corner_setback
+  global tap_width ring_gap
   set half_width 0.0
   foreach row $rows {
     set half_width [expr {max($half_width, [lindex [dict get $row box] 2])}]
@@ -273,50 +273,43 @@ proc draw_ties {rows} {
   set ring_inner [expr {$half_width + $ring_gap}]
   set ring_outer [expr {$ring_inner + $tap_width}]
 
+  lassign [tie_frame $rows sg13_hv_nmos hvpsd hvpsc $ring_inner $ring_outer] nmos_bottom nmos_top count
+  report "drew $count substrate tie bars"
+  return [dict create ring_inner $ring_inner ring_outer $ring_outer nmos_bottom $nmos_bottom]
+}
+
+# Draw a tie bar below and above every row of one type, and side bars
+# joining them; return the bottom and top of the frame and the bar count
+proc tie_frame {rows type diffusion contact ring_inner ring_outer} {
+  global tap_width ring_gap corner_setback
   set bars {}
   foreach row $rows {
-    if {[dict get $row type] ne "sg13_hv_nmos"} {
+    if {[dict get $row type] ne $type} {
       continue
     }
     lassign [dict get $row box] x1 y1 x2 y2
     lappend bars [expr {$y1 - $ring_gap - $tap_width}] [expr {$y2 + $ring_gap}]
   }
   set bars [lsort -real -unique $bars]
-  set nmos_bottom [lindex $bars 0]
-  set nmos_top [expr {[lindex $bars end] + $tap_width}]
+  set bottom [lindex $bars 0]
+  set top [expr {[lindex $bars end] + $tap_width}]
   foreach bar_y $bars {
-    tap_bar hvpsd hvpsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
+    tap_bar $diffusion $contact [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
   }
-  tap_bar hvpsd hvpsc [expr {-$ring_outer}] $nmos_bottom [expr {-$ring_inner}] $nmos_top
-  tap_bar hvpsd hvpsc $ring_inner $nmos_bottom $ring_outer $nmos_top
-  report "drew [llength $bars] substrate tie bars"
-  return [dict create ring_inner $ring_inner ring_outer $ring_outer nmos_bottom $nmos_bottom]
+  tap_bar $diffusion $contact [expr {-$ring_outer}] $bottom [expr {-$ring_inner}] $top
+  tap_bar $diffusion $contact $ring_inner $bottom $ring_outer $top
+  return [list $bottom $top [llength $bars]]
 }
 
 # Draw the n-well and its tie ring, with a bar between the pmos rows
 proc draw_well {rows frame} {
-  global tap_width ring_gap well_ring_overlap corner_setback
+  global well_ring_overlap
   set ring_inner [dict get $frame ring_inner]
   set ring_outer [dict get $frame ring_outer]
-  set bars {}
-  foreach row $rows {
-    if {[dict get $row type] ne "sg13_hv_pmos"} {
-      continue
-    }
-    lassign [dict get $row box] x1 y1 x2 y2
-    lappend bars [expr {$y1 - $ring_gap - $tap_width}] [expr {$y2 + $ring_gap}]
-  }
-  set bars [lsort -real -unique $bars]
-  set ring_bottom [lindex $bars 0]
-  set ring_top [expr {[lindex $bars end] + $tap_width}]
-  foreach bar_y $bars {
-    tap_bar hvnsd hvnsc [expr {-$ring_outer}] $bar_y $ring_outer [expr {$bar_y + $tap_width}] $corner_setback
-  }
-  tap_bar hvnsd hvnsc [expr {-$ring_outer}] $ring_bottom [expr {-$ring_inner}] $ring_top
-  tap_bar hvnsd hvnsc $ring_inner $ring_bottom $ring_outer $ring_top
+  lassign [tie_frame $rows sg13_hv_pmos hvnsd hvnsc $ring_inner $ring_outer] ring_bottom ring_top count
   paint_rect nwell [expr {-$ring_outer - $well_ring_overlap}] [expr {$ring_bottom - $well_ring_overlap}] \
     [expr {$ring_outer + $well_ring_overlap}] [expr {$ring_top + $well_ring_overlap}]
-  report "drew the n-well and [llength $bars] well tie bars"
+  report "drew the n-well and $count well tie bars"
   return [dict merge $frame [dict create ring_bottom $ring_bottom \
     cell_bottom [dict get $frame nmos_bottom] \
     cell_top [expr {$ring_top + $well_ring_overlap}] \

@@ -34,6 +34,11 @@ MIRRORED = {
 }
 NAME_PROPERTY = 61
 
+# Pins that stand at mirror positions about the axis, and the text layer of
+# their Metal5 labels
+PIN_PAIRS = [("INP", "INN"), ("OUTP", "OUTN")]
+PIN_TEXT = (67, 25)
+
 
 class ProofError(Exception):
     pass
@@ -254,6 +259,39 @@ def prove_mirror(layout, top, rows, axis, dbu):
     return failures
 
 
+def pin_places(layout, top):
+    index = layout.find_layer(*PIN_TEXT)
+    if index is None:
+        raise ProofError(f"the pin text layer {PIN_TEXT[0]}/{PIN_TEXT[1]} is missing")
+    places = {}
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            places.setdefault(shape.text_string, []).append(shape.text_pos)
+    return places
+
+
+def prove_pins(layout, top, axis, dbu):
+    failures = []
+    places = pin_places(layout, top)
+    for first, second in PIN_PAIRS:
+        missing = [name for name in (first, second) if len(places.get(name, [])) != 1]
+        if missing:
+            line = f"FAIL pins {first} {second}: {', '.join(missing)} not labelled exactly once on Metal5"
+        else:
+            a = places[first][0]
+            b = places[second][0]
+            if a.x + b.x == 2 * axis and a.y == b.y:
+                line = (f"ok pins {first} at ({um(a.x, dbu)}, {um(a.y, dbu)}) and {second} at "
+                        f"({um(b.x, dbu)}, {um(b.y, dbu)}), mirrored about x = {um(axis, dbu)}")
+            else:
+                line = (f"FAIL pins {first} at ({um(a.x, dbu)}, {um(a.y, dbu)}) and {second} at "
+                        f"({um(b.x, dbu)}, {um(b.y, dbu)}) are not mirrored about x = {um(axis, dbu)}")
+        print(line)
+        if line.startswith("FAIL"):
+            failures.append(line)
+    return failures
+
+
 def main(path):
     layout, top = read_layout(path)
     dbu = layout.dbu
@@ -273,6 +311,7 @@ def main(path):
     dummy_failures, rows = prove_dummies(found, halves, dbu)
     failures += dummy_failures
     failures += prove_mirror(layout, top, rows, axis, dbu)
+    failures += prove_pins(layout, top, axis, dbu)
     if failures:
         print(f"layout proof: {len(failures)} proofs failed")
         return 1

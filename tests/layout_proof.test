@@ -44,7 +44,7 @@ test proof_built_cell {
   check {[file exists $built_gds]} "$built_gds is missing; run make layout"
   lassign [proof_run $built_gds] status output
   check {$status == 0} "the proof failed the built cell:\n$output"
-  foreach {kind count} {centroids 5 dummies 10 mirror 5} {
+  foreach {kind count} {centroids 5 dummies 10 mirror 5 pins 2} {
     set found [llength [regexp -all -inline -line "^ok $kind .*" $output]]
     check {$found == $count} "$found '$kind' proofs passed, not $count:\n$output"
   }
@@ -92,6 +92,13 @@ test proof_dummy_missing {
     {^FAIL dummies group quad upper: M1_upper, not a dummy, stands right of M5_upper}
   proof_refuses [proof_edit no_outer_dummy delete dummy_pmos_upper_8] \
     {^FAIL dummies group mirror upper: no dummy left of M12_upper}
+}
+
+# A pin label moved by one grid step, either way or up, leaves its pair unmirrored
+test proof_pins_mirrored {
+  proof_refuses [proof_edit inp_right label INP 0.005 0] {^FAIL pins INP at \(-15\.065, 34\.000\) and INN}
+  proof_refuses [proof_edit inn_right label INN 0.005 0] {^FAIL pins INP .* and INN at \(15\.075, 34\.000\)}
+  proof_refuses [proof_edit outn_up label OUTN 0 0.005] {^FAIL pins OUTP .* and OUTN at \(15\.070, 16\.005\)}
 }
 
 test proof_device_missing {

@@ -71,6 +71,17 @@ def main(source, target, edit, args):
             index, region = flatten_layer(layout, top, layer, datatype)
             top.shapes(index).insert(region - db.Region(box))
         print(f"layout_edit: {edit} {spec} at {box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}")
+    # Move the label of one pin by dx dy um
+    elif edit == "label":
+        name, dx, dy = args
+        index = layout.find_layer(67, 25)
+        moved = 0
+        for shape in top.shapes(index).each():
+            if shape.is_text() and shape.text_string == name:
+                shape.text_pos = shape.text_pos + db.Vector(int(round(float(dx) / dbu)), int(round(float(dy) / dbu)))
+                moved += 1
+        if moved != 1:
+            sys.exit(f"layout_edit: {moved} labels {name}")
     elif edit == "droplayer":
         layer, datatype = (int(part) for part in args[0].split("/"))
         index = layout.find_layer(layer, datatype)

@@ -133,34 +133,25 @@ The hand-sized cell, with VC from 1.3 V to 1.9 V, read a least ratio of 1.607 at
 
 ## Layout
 
-`make layout` runs `layout/transconductor.tcl` in batch Magic and writes `build/layout/transconductor.gds`. The script reads the sizes from `build/netlist/transconductor.spice` and draws every device with the PDK generator (`magic::gencell sg13g2::sg13_hv_nmos` and `sg13_hv_pmos`, one instance per device, with the fingers of the schematic as `nf`). The devices are placed in three rows:
-
-| Row | Devices, left to right |
-|---|---|
-| bottom, NMOS | M1 M9 M0 M10 M2 |
-| middle, NMOS | M5 M6 M7 M8 |
-| top, PMOS in one n-well | M3 M12 M11 M4 |
-
-Substrate ties (p+ bars with contacts) run below, between and above the NMOS rows and down both sides. Where a horizontal bar meets a side bar, its contacts stop 0.56 um short of its end, clear of the side bar's cuts (Cnt.b). An n+ tie ring in the n-well surrounds the PMOS row. Columns on a supply go straight down to the tie bar of their row on Metal1. Every other drain, source and gate is strapped on Metal3 and taken on Metal4 to a Metal5 trunk of its net. Trunks of pins run to the cell edge, where the pin is labelled on Metal5 (VDD and VSS on the Metal1 tie bars). Net D is drawn as two trunks, one for M6 and M7 and one for M11 and M12, joined by a single Metal4 link wire in a step of its own, so that the fault `link_ratio` can leave it out.
+`make layout` runs `layout/transconductor.tcl` in batch Magic and writes `build/layout/transconductor.gds`. The script reads the sizes from `build/netlist/transconductor.spice` and draws every device with the PDK generator. Each matched group is drawn in two rows, the upper the mirror image of the lower about the cell's vertical axis, with dummies at the ends of every row. `doc/layout.md` describes the rows, the dummies, the routing and the proof that `make check-layout` runs on the GDS.
 
 The script is split by job:
 
 | File | Contents |
 |---|---|
 | `layout/transconductor.tcl` | the main, a list of named steps |
+| `layout/groups.tcl` | one procedure for each matched group, giving its lower row |
 | `layout/draw.tcl` | Magic drawing helpers (devices, tie bars, via stacks, wires) |
 | `layout/route.tcl` | the router, which picks trunk heights and wire columns in plain Tcl and is tested without Magic (`tests/route.test`) |
 | `lib/umami/netlist.tcl` | the netlist reader and matched-group check, shared with the tool |
 
-The script refuses a netlist that it cannot draw as planned and stops with the reason before any GDS is written. It refuses a device with `m` other than 1 (fingers are drawn as `nf`), a device of the floorplan that the netlist lacks, a device that has no place in the floorplan, and a matched group whose members differ.
+The script refuses a netlist that it cannot draw as planned and stops with the reason before any GDS is written. It refuses a device with `m` other than 1 (fingers are drawn as `nf`), a device with an odd finger count, a device of the floorplan that the netlist lacks, a device that has no place in the floorplan, and a matched group whose members differ.
 
 After Magic writes the GDS, `layout/thick_oxide.py` (KLayout Python) adds one ThickGateOx rectangle in the top cell over the markers of the devices. It fails unless the merged marker is one polygon. If any step of `make layout` fails, make deletes the GDS (`.DELETE_ON_ERROR`), so that a later sign-off run cannot judge a stale file (test `make_failed_layout_leaves_no_gds`).
 
-Matched placement (common centroid, dummies), the closed guard ring and the shielded VC line are not drawn yet (pending `umami:common_centroid`).
-
 ## Sign-off
 
-`make signoff` runs `make size` and then `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout, runs the tune bench at every corner on the extracted netlist, and holds the committed schematics, sizes and sizing report equal to the ones that `make size` builds (`[[rebuilt]]`). The `signoff run` of the sources of commit 941ec52 on 25 December 2026 found no violation in the DRC deck of the PDK, matched 13 devices and 8 ports in LVS, and extracted 138.2 fF of wiring capacitance and 783 wire resistors. The cell is 58.58 um by 24.41 um, 1429.9 um2 by its bounding box, against the 20000 um2 of the area row. The tails of 72 um make the bottom row 55.6 um wide. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+`make signoff` runs `make size` and then `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout, runs the tune bench at every corner on the extracted netlist, and holds the committed schematics, sizes and sizing report equal to the ones that `make size` builds (`[[rebuilt]]`). The `signoff run` of the clean-clone CI run of commit 7deae81 found no violation in the DRC deck of the PDK, matched the 13 devices and 8 ports of the schematic in LVS with the dummies dropped, and extracted 167.0 fF of wiring capacitance. The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
 ## Tuning after extraction
 
@@ -168,14 +159,14 @@ The same run gave these tune figures on the extracted netlist (`build/signoff/tr
 
 | Corner | gm_ratio | bw_change_pct | bw_min_mhz | gm_linearity_pct | gm_sign |
 |---|---|---|---|---|---|
-| tt_27 | 1.907 | 2.10 | 297.2 | 1.62 | 1 |
-| tt_m40 | 2.067 | 2.60 | 325.4 | 1.76 | 1 |
-| tt_125 | 1.758 | 1.77 | 253.6 | 1.36 | 1 |
-| ss_m40 | 2.174 | 2.05 | 318.9 | 1.99 | 1 |
-| ss_125 | 1.816 | 1.52 | 247.8 | 1.64 | 1 |
-| ff_m40 | 1.977 | 2.87 | 332.8 | 1.56 | 1 |
-| ff_125 | 1.712 | 2.31 | 259.2 | 1.16 | 1 |
+| tt_27 | 1.908 | 3.09 | 222.1 | 1.62 | 1 |
+| tt_m40 | 2.068 | 3.58 | 245.1 | 1.75 | 1 |
+| tt_125 | 1.759 | 2.64 | 188.0 | 1.36 | 1 |
+| ss_m40 | 2.175 | 3.17 | 239.2 | 1.98 | 1 |
+| ss_125 | 1.816 | 2.15 | 183.7 | 1.64 | 1 |
+| ff_m40 | 1.978 | 3.77 | 251.8 | 1.56 | 1 |
+| ff_125 | 1.712 | 3.17 | 192.7 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 25 to 27 %. The wiring adds 12.6 fF to node X and 12.1 fF to node Y, where the pole of the cell lies, and 13.7 fF and 13.5 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). `umami-gm predict` includes this wiring in its bandwidth, and the rows gm_prediction and bw_prediction hold the prediction within 20 % of these runs at every corner (`doc/prediction.md`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 247.8 MHz against 50 MHz, and the largest spread 2.87 % against 10 %.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 43 to 46 %. The wiring adds 22.5 fF to node X and 20.3 fF to node Y, where the pole of the cell lies, and 21.5 fF and 22.2 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). `umami-gm predict` includes this wiring in its bandwidth, and the rows gm_prediction and bw_prediction hold the prediction within 20 % of these runs at every corner (`doc/prediction.md`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 183.7 MHz against 50 MHz, and the largest spread 3.77 % against 10 %. The routing of the matched placement loads the pole nets more than the single-row layout before it did (12.6 fF on X and 247.8 MHz at ss_125), and `doc/layout.md` gives the figures of both.
 
-With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails. The faults `link_gm` (the same open link) and `k3k5_gm` (the input pair widened four times) are caught by the gm_prediction row, as `doc/prediction.md` describes.
+With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails. The faults `link_gm` (the same open link) and `k3k5_gm` (the input pair widened four times) are caught by the gm_prediction row, as `doc/prediction.md` describes, and the fault `diffusion` (a dummy 0.19 um from M9) by the Act.b rule of DRC, as `doc/layout.md` describes.

@@ -1,0 +1,129 @@
+# Transconductor layout
+
+The layout is drawn whole by `layout/transconductor.tcl` in batch Magic from the sizes in `build/netlist/transconductor.spice`. Every device is made by the PDK generator (`magic::gencell sg13g2::sg13_hv_nmos` and `sg13_hv_pmos`). Each matched group stands in two rows, and the upper row is the mirror image of the lower about the cell's vertical axis (x = 0), with half of each device's fingers in each row. The two rows give every group coincident centroids, and the mirror maps each device onto its twin, so X onto Y, S1 onto S2 and OUTP onto OUTN.
+
+![Layout of the transconductor](transconductor_layout.png)
+
+The picture is written by `make layout-picture` (`layout/picture.py`, KLayout) from the GDS of the present sources.
+
+## Rows
+
+The cell holds three bands, bottom to top. Each band is a lower row and its mirror image. A group named beside another in a band has one device on each side of the centred group, so that the two still mirror onto each other.
+
+| Band | Group | Lower row | Upper row |
+|---|---|---|---|
+| tail | M9, M10, M0 | M9 M0 M10 | M10 M0 M9 |
+| quad | M1, M2 (beside the quad) | M1 ... M2 | M2 ... M1 |
+| quad | M5, M6, M7, M8 | M5 M6 M7 M8 | M8 M7 M6 M5 |
+| pmos, in one n-well | M11, M12 (beside the input pair) | M11 ... M12 | M12 ... M11 |
+| pmos, in one n-well | M3, M4 | M3 M4 | M4 M3 |
+
+Read left to right, the lower rows are therefore:
+
+| Band | Lower row, with the dummies (D) |
+|---|---|
+| tail | D M9 M0 M10 D |
+| quad | D M1, D M5 M6 M7 M8 D, M2 D |
+| pmos | D M11, D M3 M4 D, M12 D |
+
+Each device keeps the finger count of the sizer, split evenly over its two rows:
+
+| Device | Fingers | Per row | Finger W/L (um) |
+|---|---|---|---|
+| M1, M2 | 2 | 1 | 1/2 |
+| M5 to M8 | 2 | 1 | 4/1 |
+| M3, M4 | 6 | 3 | 2/1 |
+| M9, M10 | 12 | 6 | 6/1 |
+| M0 | 6 | 3 | 6/1 |
+| M11, M12 | 6 | 3 | 6/1 |
+
+The script refuses a device with an odd finger count, because two rows cannot share it. Within a lower row, the device right of the axis is a flipped copy of its twin on the left, so that the row maps X onto Y on its own. M0 sits on the axis with three fingers per row, which no single row can mirror onto itself, so its upper half is its lower half flipped.
+
+## Dummies
+
+A dummy stands at both ends of every cluster of a row, 24 in all. Each is one finger of its neighbour's width and length, with gate, source and drain on the rail of its row (VSS for NMOS, VDD for PMOS). The source and drain columns go down to the tie bar below on Metal1, and the gate goes up to the tie bar above. LVS drops each as a shorted dummy.
+
+## Spacings
+
+| Value | um | Set by |
+|---|---|---|
+| dummy to its device, cluster to cluster | 0.21 | Act.b 0.21 |
+| device to device | 1.1 | one Metal4 column at the 0.6 um pitch between the end columns of the two |
+| row to tie bar | 0.5 | Act.b 0.21, TGO.b 0.27 |
+| tie bar | 0.36 | Act.a 0.15, Cnt.c 0.07 |
+| p+ bar to n-well | 1.0 | NW.f1 0.62 |
+| n-well past the n+ ring | 0.62 | NW.e1 0.62 |
+| contacts of a horizontal bar short of its ends | 0.56 | Cnt.b 0.18 to the cuts of a crossing side bar |
+
+Every value is written in the script with the rule that sets it. The device gap leaves a free Metal4 column between neighbours, because the one-finger devices of the quad fill every column over their width.
+
+## Ties and wells
+
+Substrate ties (p+ bars with contacts) run below, between and above the four NMOS rows and down both sides. An n+ tie ring surrounds the two PMOS rows, with one more n+ bar between them. Every row therefore has a tie bar directly below and above it, which takes the supply columns and the dummies' gates.
+
+## Routing
+
+Every drain, source and gate that is not on a supply is strapped on Metal3 and taken on a Metal4 column to a Metal5 trunk. Each net has one trunk in each row where it has terminals, and the trunks of one net are joined row to row by Metal4 links. The link of net D between the quad and the PMOS band is drawn in a step of its own, so that the faults `link_ratio` and `link_gm` can leave it out.
+
+Each pin has a Metal5 trunk of its own from the cell edge into the trunk of one row, and the pins of a pair share a height:
+
+| Pin | Edge | Row of its trunk |
+|---|---|---|
+| INP, INN | left, right | pmos lower |
+| OUTP, OUTN | left, right | quad lower |
+| VC | left | quad lower |
+| V0 | left | tail lower |
+| VDD, VSS | Metal1 tie bars | |
+
+The routing is legal and connected, but it is not yet drawn as mirror images, and its long trunks load the pole nets (see below).
+
+## Layout proof
+
+`make check-layout` runs `rules/layout_proof.py` (KLayout Python) on `build/layout/transconductor.gds`, and CI runs it after `make layout`. It reads the instances by the names that Magic writes into the GDS (`M9_lower`, `M9_upper`, `dummy_tail_lower_1`) and proves, printing one line per proof:
+
+| Proof | Holds when |
+|---|---|
+| centroids | the area-weighted centroids of the gates of every device of a group lie within 0.01 um of each other |
+| dummies | the instance beside each end of every group row is a dummy of one finger with its neighbour's finger width and length |
+| mirror | the upper row of every group, reflected about the axis of the cell's Activ and moved down onto the lower row, equals the lower row shape by shape on Activ, GatPoly, Cont, pSD, Metal1, Via1, Metal2, Via2, Metal3, NWell and ThickGateOx |
+| pins | the Metal5 labels of INP and INN, and of OUTP and OUTN, stand at mirror positions about the same axis, to the database unit |
+
+The comparison is a region XOR of the merged layers, so a difference of any size fails. The Metal4 and Metal5 routing is not compared. The proof fails on a missing or unreadable GDS, a missing layer and a missing device instance.
+
+Its tests (`tests/layout_proof.test`) edit copies of the built GDS with `tests/cases/layout_edit.py`. Half of M5 or M8 moved by 0.03 um puts their centroids 0.015 um apart and fails, and a move of 0.02 um stands on the tolerance and passes that proof. A 0.2 um square added to any one of the eleven layers in the lower tail row alone fails the mirror proof on that layer, and one on Metal4 does not. A pin label moved by one grid step (5 nm) sideways or up fails the pin proof. A deleted end dummy, a deleted device half, a truncated GDS, a missing GDS and a GDS without Metal2 fail. The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
+
+## Faults
+
+The fault `diffusion` (`tests/faults/dummy_spacing.patch`) moves the dummy at the left end of the lower tail row 0.02 um towards M9, so that the two Activ areas stand 0.19 um apart. The kit's DRC deck finds exactly one violation, Act.b at (-11.995, 4.04), and the fault entry expects `drc:transconductor/Act.b` to fail. The clean cell has no violation.
+
+## Area and wiring
+
+The figures below come from the clean-clone CI run of commit 7deae81 on two cores (`.ci/run`, whose `signoff run` wrote `build/signoff/transconductor/spec/values.csv`) and from `make prediction-study` on the same commit.
+
+The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box (`transconductor.area_um2`), against the 20000 um2 of the area row. The tail rows set the width (27.58 um of devices and dummies). The p+ ring around the whole cell and the shielded VC line, which are not drawn yet, must fit in the 107.7 um2 left under the 1500 um2 that the finished cell aims at.
+
+`umami-gm predict` summed this wiring from the extracted netlist of that run (fF, every piece of each net):
+
+| X | Y | S1 | S2 | OUTP | OUTN | all nets |
+|---|---|---|---|---|---|---|
+| 22.511 | 20.343 | 21.525 | 22.195 | 5.732 | 5.970 | 167.026 |
+
+The least bandwidth over the VC range of the tune bench, on the schematic and after extraction:
+
+| Corner | Schematic (MHz) | Extracted (MHz) | Change (%) |
+|---|---|---|---|
+| tt_27 | 400.9 | 222.1 | -44.6 |
+| tt_m40 | 436.0 | 245.1 | -43.8 |
+| tt_125 | 344.2 | 188.0 | -45.4 |
+| ss_m40 | 428.7 | 239.2 | -44.2 |
+| ss_125 | 338.0 | 183.7 | -45.7 |
+| ff_m40 | 443.5 | 251.8 | -43.2 |
+| ff_125 | 350.8 | 192.7 | -45.1 |
+
+Every tune row holds after extraction at all seven corners (least bandwidth 183.7 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.77 % against 10 %), DRC is clean, LVS matches the 13 devices of the schematic with the dummies dropped, and the faults `link_ratio`, `link_gm`, `k3k5_gm`, `hand_width` and `diffusion` are caught.
+
+The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (4 % apart, against 130 % before), and X and Y are 10 % apart. The routing is the next step: it shortens the pole nets to a budget of 3.5 fF each on X and Y and 4 fF each on S1 and S2, with X against Y and OUTP against OUTN within 5 %.
+
+## What is not drawn yet
+
+The p+ substrate ties enclose the NMOS rows only. The p+ ring around the whole cell, the shielded VC line from its pin to the gates of M6 and M7, and their proofs are the pending rows `umami:common_centroid` and `umami:layout_proof`.
