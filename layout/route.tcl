@@ -291,7 +291,9 @@ proc route::assign_columns {verticals} {
     list $v [expr {[dict get $v x2] - [dict get $v x1]}]
   }]]
 
-  # Take the free column nearest the middle of the window, the left one on a tie
+  # Take the free column nearest the middle of the window, the left one on
+  # a tie. A column exactly one pitch away is free on either side, although
+  # the difference in floating point can fall just under the pitch.
   set result {}
   foreach item $order {
     set vertical [lindex $item 0]
@@ -307,7 +309,7 @@ proc route::assign_columns {verticals} {
       set clash 0
       foreach other $placed {
         lassign $other ox oy1 oy2
-        if {abs($x - $ox) < $pitch && [ranges_meet $y1 $y2 $oy1 $oy2 $column_clearance]} {
+        if {abs($x - $ox) < $pitch - 1e-9 && [ranges_meet $y1 $y2 $oy1 $oy2 $column_clearance]} {
           set clash 1
           break
         }

@@ -35,9 +35,14 @@ MIRRORED = {
 NAME_PROPERTY = 61
 
 # Pins that stand at mirror positions about the axis, and the text layer of
-# their Metal5 labels
+# their Metal5 labels, which lie at the cell's side edges
 PIN_PAIRS = [("INP", "INN"), ("OUTP", "OUTN")]
 PIN_TEXT = (67, 25)
+PIN_EDGE_REACH = 0.5
+
+# Routing columns stand inside the tie frame, one tie bar in from its Activ
+ROUTING = (50, 0)
+TIE_WIDTH = 0.36
 
 
 class ProofError(Exception):
@@ -273,6 +278,16 @@ def pin_places(layout, top):
 def prove_pins(layout, top, axis, dbu):
     failures = []
     places = pin_places(layout, top)
+    cell = top.bbox()
+    reach = int(round(PIN_EDGE_REACH / dbu))
+    for name, spots in sorted(places.items()):
+        for spot in spots:
+            edge = min(spot.x - cell.left, cell.right - spot.x)
+            if edge > reach:
+                line = (f"FAIL pins {name} at ({um(spot.x, dbu)}, {um(spot.y, dbu)}) stands {um(edge, dbu)} um "
+                        f"from the nearer side edge of the cell, over {PIN_EDGE_REACH} um")
+                print(line)
+                failures.append(line)
     for first, second in PIN_PAIRS:
         missing = [name for name in (first, second) if len(places.get(name, [])) != 1]
         if missing:
@@ -292,6 +307,22 @@ def prove_pins(layout, top, axis, dbu):
     return failures
 
 
+def prove_routing(layout, top, frame, dbu):
+    index = layout.find_layer(*ROUTING)
+    if index is None:
+        raise ProofError(f"the routing layer {ROUTING[0]}/{ROUTING[1]} is missing")
+    columns = db.Region(top.begin_shapes_rec(index))
+    inside = frame.enlarged(-int(round(TIE_WIDTH / dbu)), -int(round(TIE_WIDTH / dbu)))
+    outside = columns - db.Region(inside)
+    if outside.is_empty():
+        print(f"ok routing Metal4 within {inside} dbu, one tie bar inside the tie frame")
+        return []
+    line = (f"FAIL routing Metal4 reaches over the tie frame, {outside.area() * dbu * dbu:.4f} um2 "
+            f"near {place(outside.bbox(), dbu)}")
+    print(line)
+    return [line]
+
+
 def main(path):
     layout, top = read_layout(path)
     dbu = layout.dbu
@@ -303,7 +334,8 @@ def main(path):
     if axis2 % 2:
         raise ProofError(f"the Activ frame {frame} has its axis off the database grid")
     axis = axis2 // 2
-    print(f"proof of {path}: cell {top.name}, axis x = {um(axis, dbu)} um")
+    print(f"proof of {path}: cell {top.name}, Activ frame {um(frame.width(), dbu)} um by "
+          f"{um(frame.height(), dbu)} um, axis x = {um(axis, dbu)} um")
 
     found = instances(layout, top)
     halves = device_instances(found)
@@ -312,6 +344,7 @@ def main(path):
     failures += dummy_failures
     failures += prove_mirror(layout, top, rows, axis, dbu)
     failures += prove_pins(layout, top, axis, dbu)
+    failures += prove_routing(layout, top, frame, dbu)
     if failures:
         print(f"layout proof: {len(failures)} proofs failed")
         return 1

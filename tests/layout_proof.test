@@ -44,7 +44,7 @@ test proof_built_cell {
   check {[file exists $built_gds]} "$built_gds is missing; run make layout"
   lassign [proof_run $built_gds] status output
   check {$status == 0} "the proof failed the built cell:\n$output"
-  foreach {kind count} {centroids 5 dummies 10 mirror 5 pins 2} {
+  foreach {kind count} {centroids 5 dummies 10 mirror 5 pins 2 routing 1} {
     set found [llength [regexp -all -inline -line "^ok $kind .*" $output]]
     check {$found == $count} "$found '$kind' proofs passed, not $count:\n$output"
   }
@@ -99,6 +99,60 @@ test proof_pins_mirrored {
   proof_refuses [proof_edit inp_right label INP 0.005 0] {^FAIL pins INP at \(-15\.065, 34\.000\) and INN}
   proof_refuses [proof_edit inn_right label INN 0.005 0] {^FAIL pins INP .* and INN at \(15\.075, 34\.000\)}
   proof_refuses [proof_edit outn_up label OUTN 0 0.005] {^FAIL pins OUTP .* and OUTN at \(15\.070, 16\.005\)}
+}
+
+# VC is labelled 0.2 um from the left edge; 0.3 um further in it stands on
+# the 0.5 um reach, and 1 um further in it fails
+test proof_pin_at_edge {
+  lassign [proof_run [proof_edit vc_inside label VC 0.3 0]] status output
+  check {$status == 0} "VC 0.5 um from the edge failed:\n$output"
+  proof_refuses [proof_edit vc_in label VC 1.0 0] {^FAIL pins VC at \(-14\.070, 20\.800\) stands 1\.200 um}
+}
+
+# The inner edge of the tie frame is at x = -14.29 um
+test proof_routing_inside_frame {
+  lassign [proof_run [proof_edit metal4_inside box 50/0 -14.29 5 -14.09 5.6]] status output
+  check {$status == 0} "Metal4 on the inner edge of the frame failed:\n$output"
+  proof_refuses [proof_edit metal4_over box 50/0 -14.295 5 -14.09 5.6] \
+    {^FAIL routing Metal4 reaches over the tie frame, 0\.0030 um2 near \(-14\.293, 5\.300\)}
+}
+
+# The tail's left dummy given the quad dummy's cell has a finger of 4 um, not 6 um
+test proof_dummy_wrong_size {
+  proof_refuses [proof_edit dummy_narrow recell dummy_tail_lower_1 dummy_quad_lower_3] \
+    {^FAIL dummies group tail lower: dummy dummy_tail_lower_1 left of M9_lower has 1 fingers of \(1000, 4000\), not one of \(1000, 6000\)}
+}
+
+# The end dummies belong to the rows that the mirror proof compares
+test proof_mirror_takes_dummies {
+  proof_refuses [proof_edit dummy_metal1 add 8/0 dummy_tail_lower_1 dummy_tail_lower_1] \
+    {^FAIL mirror tail: Metal1 differs by 0\.0400 um2}
+}
+
+# Hand sum of the Activ frame. Width: the tail row (two dummies of
+# 0.34 + 1 + 0.34 um, two halves of M9 and M10 of 0.68 + 6 x 1 + 5 x 0.38 um,
+# half of M0 of 0.68 + 3 x 1 + 2 x 0.38 um, two dummy gaps of 0.21 um and two
+# device gaps of 1.1 um) and on each side a 0.5 um gap and a 0.36 um bar.
+# Height: a bar, four nmos rows (W + 0.18 um of poly below, 0.37 um of gate
+# contact above) each with two 0.5 um gaps and a bar, 1.0 um to the n-well,
+# 0.62 um of well and the n+ bar, then two pmos rows of W (their gate
+# contact lies in the well margin) each with two gaps and a bar.
+test proof_frame_hand_sum {
+  global built_gds
+  set dummy [expr {0.34 + 1 + 0.34}]
+  set m9 [expr {0.68 + 6 * 1 + 5 * 0.38}]
+  set m0 [expr {0.68 + 3 * 1 + 2 * 0.38}]
+  set tail [expr {2 * $dummy + 2 * $m9 + $m0 + 2 * 0.21 + 2 * 1.1}]
+  set width [expr {$tail + 2 * (0.5 + 0.36)}]
+  set row_step [expr {0.5 + 0.5 + 0.36}]
+  set height [expr {0.36 + 2 * (6 + 0.55 + $row_step) + 2 * (4 + 0.55 + $row_step) \
+    + 1.0 + 0.62 + 0.36 + 2 * (6 + $row_step)}]
+  lassign [proof_run $built_gds] status output
+  check {[regexp {Activ frame ([0-9.]+) um by ([0-9.]+) um} $output -> found_width found_height]} \
+    "the proof printed no frame:\n$output"
+  puts "  frame $found_width by $found_height um, hand sum [format %.3f $width] by [format %.3f $height] um"
+  near $found_width $width 0.001 "frame width"
+  near $found_height $height 0.001 "frame height"
 }
 
 test proof_device_missing {

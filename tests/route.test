@@ -132,6 +132,35 @@ test route_column_clearance {
     "*no column for b*"
 }
 
+# A column one pitch from a placed one is free on both sides, and the left one wins the tie
+test route_column_tie_left {
+  set placed [route::assign_columns [list [column_wire fixed 2.0 2.0 0 1] [column_wire free 1.0 3.0 0 1]]]
+  set x [dict create]
+  foreach v $placed {
+    dict set x [dict get $v name] [dict get $v x]
+  }
+  puts "  columns: $x"
+  check {[dict get $x fixed] eq "2.000"} "the fixed column moved to [dict get $x fixed]"
+  check {[dict get $x free] eq "1.400"} "the tied column is at [dict get $x free], not 1.400 on the left"
+}
+
+# Halfway between two heights the lower one wins
+test route_trunk_tie_lower {
+  set trunks [route::assign_trunks [dict create A [trunk_group A 0 10 0.3]] 0 6]
+  check {[dict get $trunks A] eq "0.000"} "A halfway between 0 and 0.6 is at [dict get $trunks A], not 0.000"
+}
+
+# A link stands only where both trunks run
+test route_link_window_overlap {
+  set groups [dict create A {net N hull {0 2}} B {net N hull {1 5}}]
+  set link [route::link_vertical $groups {A 1.0 B 4.0} A B]
+  near [dict get $link x1] 1 1e-9 "left end of the window over hulls 0..2 and 1..5"
+  near [dict get $link x2] 2 1e-9 "right end of the window over hulls 0..2 and 1..5"
+  set link [route::link_vertical $groups {A 1.0 B 4.0} B A]
+  near [dict get $link x1] 1 1e-9 "left end of the window, hulls in the other order"
+  near [dict get $link x2] 2 1e-9 "right end of the window, hulls in the other order"
+}
+
 test route_groups {
   set terminals [list \
     [dict create device M6_lower net D row quad_lower y 9.0 x1 -3 x2 -1] \

@@ -56,6 +56,11 @@ def main(source, target, edit, args):
         instance = find_instance(top, name)
         shift = db.Trans(db.Vector(int(round(float(dx) / dbu)), int(round(float(dy) / dbu))))
         instance.transform(shift)
+    # Give one instance the cell of another, in place
+    elif edit == "recell":
+        name, other = args
+        instance = find_instance(top, name)
+        instance.cell_index = find_instance(top, other).cell_index
     elif edit == "delete":
         find_instance(top, args[0]).delete()
 
@@ -71,6 +76,13 @@ def main(source, target, edit, args):
             index, region = flatten_layer(layout, top, layer, datatype)
             top.shapes(index).insert(region - db.Region(box))
         print(f"layout_edit: {edit} {spec} at {box.center().x * dbu:.3f}, {box.center().y * dbu:.3f}")
+    # Draw a box on a layer in the top cell, in um
+    elif edit == "box":
+        spec, x1, y1, x2, y2 = args
+        layer, datatype = (int(part) for part in spec.split("/"))
+        corners = [int(round(float(value) / dbu)) for value in (x1, y1, x2, y2)]
+        top.shapes(layout.layer(layer, datatype)).insert(db.Box(*corners))
+
     # Move the label of one pin by dx dy um
     elif edit == "label":
         name, dx, dy = args

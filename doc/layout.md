@@ -86,11 +86,12 @@ The routing is legal and connected, but it is not yet drawn as mirror images, an
 | centroids | the area-weighted centroids of the gates of every device of a group lie within 0.01 um of each other |
 | dummies | the instance beside each end of every group row is a dummy of one finger with its neighbour's finger width and length |
 | mirror | the upper row of every group, reflected about the axis of the cell's Activ and moved down onto the lower row, equals the lower row shape by shape on Activ, GatPoly, Cont, pSD, Metal1, Via1, Metal2, Via2, Metal3, NWell and ThickGateOx |
-| pins | the Metal5 labels of INP and INN, and of OUTP and OUTN, stand at mirror positions about the same axis, to the database unit |
+| pins | every signal pin is labelled within 0.5 um of a side edge of the cell, and the Metal5 labels of INP and INN, and of OUTP and OUTN, stand at mirror positions about the same axis, to the database unit |
+| routing | Metal4 stays one tie bar (0.36 um) inside the Activ frame of the ties |
 
 The comparison is a region XOR of the merged layers, so a difference of any size fails. The Metal4 and Metal5 routing is not compared. The proof fails on a missing or unreadable GDS, a missing layer and a missing device instance.
 
-Its tests (`tests/layout_proof.test`) edit copies of the built GDS with `tests/cases/layout_edit.py`. Half of M5 or M8 moved by 0.03 um puts their centroids 0.015 um apart and fails, and a move of 0.02 um stands on the tolerance and passes that proof. A 0.2 um square added to any one of the eleven layers in the lower tail row alone fails the mirror proof on that layer, and one on Metal4 does not. A pin label moved by one grid step (5 nm) sideways or up fails the pin proof. A deleted end dummy, a deleted device half, a truncated GDS, a missing GDS and a GDS without Metal2 fail. The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
+Its tests (`tests/layout_proof.test`) edit copies of the built GDS with `tests/cases/layout_edit.py`. Half of M5 or M8 moved by 0.03 um puts their centroids 0.015 um apart and fails, and a move of 0.02 um stands on the tolerance and passes that proof. A 0.2 um square added to any one of the eleven layers in the lower tail row alone fails the mirror proof on that layer, and one on Metal4 does not. A pin label moved by one grid step (5 nm) sideways or up fails the pin proof, and so does VC moved 1 um in from the edge. A Metal4 box 5 nm over the inner edge of the tie frame fails the routing proof, and one on the edge passes. A dummy given the cell of a 4 um dummy beside M9 fails the dummy proof. The test `proof_frame_hand_sum` holds the Activ frame that the proof prints (29.30 um by 44.70 um) to a sum of the rows, gaps and bars worked out by hand. A deleted end dummy, a deleted device half, a truncated GDS, a missing GDS and a GDS without Metal2 fail. The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
 
 ## Faults
 
