@@ -243,7 +243,7 @@ Each case below is a single slip planted in a copy of the sources that passed ``
    * - D9
      - 35 single slips planted in copies of the layout script, the groups, the router and the layout proof of commit 7deae81 left 13 survivors in ``make layout``, ``make check-layout``, the layout, route and proof tests, and DRC and LVS: the PMOS rows drawn 0.62 um taller, pin labels at the inner ends of their trunks, OUTN taken from the upper quad row, every trunk hull stretched to the left cell edge, a band with no centred group taken, the right-hand clusters of a band in the wrong order, the left-on-a-tie rule of the columns and the lower-on-a-tie rule of the trunks, a link window taken over the union of its hulls, the dummy size check passing a dummy of the wrong width (two ways), and the mirror proof leaving out the end dummies. The thirteenth, a trunk end drawn 0.3 um shorter, lies under its via pad and leaves the GDS unchanged, so it needs no test. The same review found that the column router refused a column exactly one pitch to the left in floating point and took it to the right.
      - medium
-     - A test for each. The proof also checks that each signal pin lies within 0.5 um of a side edge and that Metal4 stays one tie bar inside the tie frame, and prints the Activ frame, which a test holds to a hand sum of the rows. The column router compares with a margin of 1e-9 um, which left the layout of 7deae81 unchanged.
+     - A test for each. The proof also checks that each signal pin lies within 0.5 um of a side edge and that Metal4 stays one tie bar inside the tie frame, and prints the Activ frame, which a test holds to a hand sum of the rows. The column router compares with a margin of 1e-9 um. Several Metal4 columns moved with it, and the wiring of X fell from 22.5 fF to 21.6 fF.
      - tests ``proof_frame_hand_sum``, ``proof_pin_at_edge``, ``layout_pin_pairs``, ``proof_routing_inside_frame``, ``layout_band_slots``, ``route_column_tie_left``, ``route_trunk_tie_lower``, ``route_link_window_overlap``, ``proof_dummy_wrong_size`` and ``proof_mirror_takes_dummies``; each fails with its slip
 
 Other findings
