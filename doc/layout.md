@@ -99,7 +99,7 @@ The fault `diffusion` (`tests/faults/dummy_spacing.patch`) moves the dummy at th
 
 ## Area and wiring
 
-The figures below come from the clean-clone CI run of commit 7deae81 on two cores (`.ci/run`, whose `signoff run` wrote `build/signoff/transconductor/spec/values.csv`) and from `make prediction-study` on the same commit.
+The figures below come from the clean-clone CI run of commit f8443ba on two cores (`.ci/run`, whose `signoff run` wrote `build/signoff/transconductor/spec/values.csv`) and from `make prediction-study` on the same commit.
 
 The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box (`transconductor.area_um2`), against the 20000 um2 of the area row. The tail rows set the width (27.58 um of devices and dummies). The p+ ring around the whole cell and the shielded VC line, which are not drawn yet, must fit in the 107.7 um2 left under the 1500 um2 that the finished cell aims at.
 
@@ -107,23 +107,23 @@ The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box (`transconducto
 
 | X | Y | S1 | S2 | OUTP | OUTN | all nets |
 |---|---|---|---|---|---|---|
-| 22.511 | 20.343 | 21.525 | 22.195 | 5.732 | 5.970 | 167.026 |
+| 21.561 | 19.870 | 21.519 | 22.333 | 5.667 | 5.970 | 166.767 |
 
 The least bandwidth over the VC range of the tune bench, on the schematic and after extraction:
 
 | Corner | Schematic (MHz) | Extracted (MHz) | Change (%) |
 |---|---|---|---|
-| tt_27 | 400.9 | 222.1 | -44.6 |
-| tt_m40 | 436.0 | 245.1 | -43.8 |
-| tt_125 | 344.2 | 188.0 | -45.4 |
-| ss_m40 | 428.7 | 239.2 | -44.2 |
-| ss_125 | 338.0 | 183.7 | -45.7 |
-| ff_m40 | 443.5 | 251.8 | -43.2 |
-| ff_125 | 350.8 | 192.7 | -45.1 |
+| tt_27 | 400.9 | 228.1 | -43.1 |
+| tt_m40 | 436.0 | 251.7 | -42.3 |
+| tt_125 | 344.2 | 193.3 | -43.8 |
+| ss_m40 | 428.7 | 245.6 | -42.7 |
+| ss_125 | 338.0 | 188.8 | -44.1 |
+| ff_m40 | 443.5 | 258.3 | -41.8 |
+| ff_125 | 350.8 | 198.1 | -43.5 |
 
-Every tune row holds after extraction at all seven corners (least bandwidth 183.7 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.77 % against 10 %), DRC is clean, LVS matches the 13 devices of the schematic with the dummies dropped, and the faults `link_ratio`, `link_gm`, `k3k5_gm`, `hand_width` and `diffusion` are caught.
+Every tune row holds after extraction at all seven corners (least bandwidth 188.8 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.69 % against 10 %), DRC is clean, LVS matches the 13 devices of the schematic with the dummies dropped, and the faults `link_ratio`, `link_gm`, `k3k5_gm`, `hand_width` and `diffusion` are caught.
 
-The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (4 % apart, against 130 % before), and X and Y are 10 % apart. The routing is the next step: it shortens the pole nets to a budget of 3.5 fF each on X and Y and 4 fF each on S1 and S2, with X against Y and OUTP against OUTN within 5 %.
+The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (5 % apart, against 130 % before), and X and Y are 9 % apart. The routing is the next step: it shortens the pole nets to a budget of 3.5 fF each on X and Y and 4 fF each on S1 and S2, with X against Y and OUTP against OUTN within 5 %.
 
 ## What is not drawn yet
 
