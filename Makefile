@@ -17,7 +17,7 @@ BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout check-layout layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
-  prediction-study tables fit compare-tables tables-study store-tables test clean
+  prediction-study wiring-floor tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
 
@@ -87,6 +87,10 @@ install-prediction: netlists extract
 # tune bench on the schematic and after extraction against the committed prediction, for doc/prediction.md
 prediction-study: netlists layout
 	$(TCLSH) benches/prediction_study.tcl
+
+# capacitance of each pole net with the devices and straps alone, for doc/layout.md
+wiring-floor: netlists
+	$(TCLSH) benches/wiring_floor.tcl
 
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists

@@ -180,6 +180,11 @@ The matched placement, the rings, the shield and the layout proof were read agai
      - high
      - Every matched group is drawn in two rows, the upper the mirror image of the lower about x = 0, with half of each device's fingers in each (M1 M2 over M2 M1 beside the quad, M5 M6 M7 M8 over M8 M7 M6 M5, M3 M4 over M4 M3, M9 M0 M10 over M10 M0 M9, M11 M12 over M12 M11 beside the input pair). Within the lower row the right-hand device of each pair is a flipped copy of its twin. INP and INN, and OUTP and OUTN, sit at mirror positions.
      - ``make check-layout`` in CI (every centroid within 0.01 um, every row mirrored on the eleven drawn layers below Metal4, a dummy at both ends of every row); tests ``proof_built_cell``, ``proof_centroid_past_tolerance``, ``proof_mirror_every_layer`` and ``proof_dummy_missing``
+   * - L2
+     - A two-pole fit of the sized cell's extraction puts 46 to 50 fF on X. With exactly 5 fF of wiring on X and on S1, and 2.4 to 5.4 fF on the outputs, the fit gives 295 to 300 MHz at ss and 125 C against 338 MHz on the schematic, an 11 to 13 % loss, so a 10 % target fails while every per-net target holds, and the 50 MHz row would pass a 25 % loss.
+     - high
+     - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 183.4 fF, the present wiring plus 10 %, and predict prints the wiring of each net.
+     - pending row ``umami:wiring_budget`` with the best figures; the goal of ``signoff run``; tests ``floor_hand_sum``, ``floor_bad_input`` and ``floor_built_mirror``
 
 Slips that passed the first checks
 ----------------------------------

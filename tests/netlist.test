@@ -138,7 +138,7 @@ test netlist_conditions_once {
 # SPICE numbers in either case, with every suffix
 test netlist_spice_value {
   package require umami::netlist
-  foreach {text value} {1E-15 1e-15 25U 25e-6 25u 25e-6 2.2meg 2.2e6 2.2MEG 2.2e6 50f 50e-15 3k 3e3 1.5 1.5 -2m -2e-3} {
+  foreach {text value} {1E-15 1e-15 25U 25e-6 25u 25e-6 2.2meg 2.2e6 2.2MEG 2.2e6 50f 50e-15 250a 250e-18 3k 3e3 1.5 1.5 -2m -2e-3} {
     set read [umami::netlist::spice_value $text]
     check {abs($read - $value) <= 1e-9 * abs($value)} "$text reads as $read, not $value"
   }

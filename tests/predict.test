@@ -9,6 +9,9 @@ set ::env(PDK) ihp-sg13g2
 set predicted_path [file join $root design transconductor.predicted.csv]
 set pieces_case [file join $cases extracted_pieces.spice]
 set wiring_case [file join $cases extracted_wiring.spice]
+set devices_case [file join $cases extracted_devices.spice]
+set fingers_case [file join $cases extracted_fingers.spice]
+set fingers_cell [file join $cases fingers_cell.spice]
 
 # Wiring of the whole sized cell that signoff reported for the layout of tests/cases/extracted_wiring.spice
 # (signoff run on the layout of commit 9b086ef, figure transconductor.wiring_fF = 138.20591)
@@ -140,6 +143,206 @@ test predict_wiring_total_signoff {
   }
 }
 
+# Drawn areas of M1, M5 and M9 summed by hand over the fingers of the case, in pF and um:
+#   M5: X18 (x, x, s1) and X21 (s1, x, x) give 1.36 + 1.36 = 2.72 on either side, pd 8.68 + 8.68 = 17.36
+#   M1: X8 (VSS, x, OUTP) runs the other way; 0.34 + 0.34 = 0.68, pd 2.68 + 2.68 = 5.36
+#   M9 at S1: X14 and X67 give their ad 2.04, X46 and X66 their as 2.04, the other eight 1.14;
+#   ad 4 x 2.04 + 8 x 1.14 = 17.28, pd 4 x 12.68 + 8 x 6.38 = 101.76; at VSS as 12 x 1.14 = 13.68, ps 12 x 6.38 = 76.56
+set fingers_hand {
+  M5 {as 2.72 ad 2.72 ps 17.36 pd 17.36}
+  M1 {as 0.68 ad 0.68 ps 5.36 pd 5.36}
+  M9 {as 13.68 ad 17.28 ps 76.56 pd 101.76}
+}
+
+# Hold drawn areas to the hand sums
+proc areas_match {areas hand} {
+  dict for {device values} $hand {
+    dict for {key value} $values {
+      set scale [expr {$key in {as ad} ? 1e12 : 1e6}]
+      near [expr {[dict get $areas $device $key] * $scale}] $value 1e-9 "$key of $device"
+    }
+  }
+}
+
+# Read the cell of the case
+proc fingers_devices {{text {}}} {
+  global fingers_cell work
+  set path $fingers_cell
+  if {$text ne {}} {
+    set path [file join $work fingers_cell [string range [sha2::sha256 -hex $text] 0 7].spice]
+    spit $path $text
+  }
+  return [umami::netlist::read_cell $path]
+}
+
+test predict_areas_hand {
+  global fingers_case fingers_hand
+  set areas [umami::predict::areas $fingers_case [fingers_devices]]
+  puts "  $areas"
+  areas_match $areas $fingers_hand
+  foreach device {M5 M1 M9} count {2 2 12} {
+    check {[dict get $areas $device fingers] == $count} "$device has [dict get $areas $device fingers] fingers"
+  }
+}
+
+# The fingers of M9 written the other way, drain for source with ad for as, give the same sums.
+# Four of them carry unequal ad and as, two written each way in the case.
+test predict_areas_swapped_both_orders {
+  global fingers_case fingers_hand work
+  set lines {}
+  set flipped 0
+  foreach line [split [slurp $fingers_case] \n] {
+    if {[regexp {^(X\d+) (\S+) (V0__\S+) (\S+) (\S+ \S+) ad=(\S+) pd=(\S+) as=(\S+) ps=(\S+) (.*)$} $line -> \
+        finger drain gate source rest ad pd as ps tail]} {
+      set line "$finger $source $gate $drain $rest ad=$as pd=$ps as=$ad ps=$pd $tail"
+      incr flipped
+    }
+    lappend lines $line
+  }
+  check {$flipped == 12} "$flipped fingers of M9 flipped"
+  set path [file join $work areas_flipped extracted.spice]
+  spit $path [join $lines \n]
+  set areas [umami::predict::areas $path [fingers_devices]]
+  areas_match $areas $fingers_hand
+
+  # Taking ad as the drain's whichever way a finger runs would miss by 1.8 pF on M9
+  set unswapped [expr {2 * 2.04 + 10 * 1.14}]
+  check {abs($unswapped - 17.28) > 1} "a finger left unswapped would pass"
+}
+
+test predict_areas_no_finger {
+  global fingers_case work
+  set lines [lsearch -all -inline -not -regexp [split [slurp $fingers_case] \n] {^X(18|21) }]
+  set path [file join $work areas_no_finger extracted.spice]
+  spit $path [join $lines \n]
+  set message [refusal {umami::predict::areas $path [fingers_devices]}]
+  check {$message eq "$path: device M5 of the cell has no finger"} "reason is '$message'"
+}
+
+test predict_areas_unmatched_finger {
+  global fingers_case work
+  set text [slurp $fingers_case]
+  check {[regsub -line {^(X18 \S+) x__a_n1890_3336t4 } $text {\1 VC__label6xt3 } text] == 1} "no finger X18"
+  set path [file join $work areas_unmatched extracted.spice]
+  spit $path $text
+  set message [refusal {umami::predict::areas $path [fingers_devices]}]
+  check {$message eq "$path:4: finger X18 (sg13_hv_nmos, drain x, gate vc, source s1) matches no device of the cell"} \
+    "reason is '$message'"
+}
+
+test predict_areas_garbled_value {
+  global fingers_case work
+  foreach {name value} {garbled 1.36q negative -1.36p} {
+    set text [slurp $fingers_case]
+    check {[regsub -line {^(X21 .* )ad=1.36p } $text "\\1ad=$value " text] == 1} "no finger X21"
+    set path [file join $work areas_$name extracted.spice]
+    spit $path $text
+    set message [refusal {umami::predict::areas $path [fingers_devices]}]
+    check {$message eq "$path:5: finger X21 has ad '$value'"} "$name: reason is '$message'"
+  }
+}
+
+test predict_areas_finger_count {
+  global fingers_case work
+  set lines [lsearch -all -inline -not -regexp [split [slurp $fingers_case] \n] {^X78 }]
+  set path [file join $work areas_count extracted.spice]
+  spit $path [join $lines \n]
+  set message [refusal {umami::predict::areas $path [fingers_devices]}]
+  check {$message eq "$path: device M9 has 11 fingers, but the cell gives it ng 12 and m 1"} "reason is '$message'"
+}
+
+# The two dummies of the case, every terminal on VSS or on VDD, belong to no device. The same
+# line with its gate on X is no dummy and is refused, so no finger is left out for its supply
+# nets alone.
+test predict_areas_dummy {
+  global fingers_case work
+  set areas [umami::predict::areas $fingers_case [fingers_devices]]
+  check {[dict keys $areas] eq {M5 M9 M1}} "areas of [dict keys $areas]"
+  check {[regexp -all -line {^X(1|11) } [slurp $fingers_case]] == 2} "the case lost its dummies"
+  set text [slurp $fingers_case]
+  check {[regsub -line {^(X1 \S+) VSS__label1xt76 } $text {\1 x__dummy } text] == 1} "no dummy X1"
+  set path [file join $work areas_dummy extracted.spice]
+  spit $path $text
+  set message [refusal {umami::predict::areas $path [fingers_devices]}]
+  check {[string match "$path:20: finger X1 (sg13_hv_nmos, drain vss, gate x, source vss) matches no device*" $message]} \
+    "reason is '$message'"
+}
+
+# A device of m = 2 takes half of its fingers' sums, because the model multiplies by m
+test predict_areas_multiplier {
+  global fingers_case fingers_cell
+  set text [string map {"w=8u l=1u ng=2 m=1" "w=4u l=1u ng=1 m=2"} [slurp $fingers_cell]]
+  set areas [umami::predict::areas $fingers_case [fingers_devices $text]]
+  near [expr {[dict get $areas M5 ad] * 1e12}] 1.36 1e-9 "ad of M5"
+  near [expr {[dict get $areas M5 pd] * 1e6}] 8.68 1e-9 "pd of M5"
+}
+
+# Pick the row of one VC point from the rows of a prediction
+proc vc_row {rows point} {
+  foreach row $rows {
+    if {[dict get $row sweep] eq "vc" && [dict get $row point] == $point} {
+      return $row
+    }
+  }
+  error "no row of VC point $point"
+}
+
+# One pF more of drawn AD on M5 raises Cdb5 by the bottom junction of the tt card, worked here
+# from the PSP juncap parameters of the kit (a hand calculation, not a second simulation):
+#   dC = dAD CJORBOT (1 + V(X) / VBIRBOT)^-PBOT
+# at V(X) of each VC point at tt_27, with X on the drain and the bulk at 0. The card gives its
+# junction figures at TRJ = 21 C and the run is at 27 C, which moves them by well under the
+# tolerance of 2 %; AD taken twice or half would miss by 50 % or more. Cdb3 at X and the other
+# capacitances of the formulas stay as they were.
+test predict_drawn_cdb5_hand {
+  global work devices_case
+  set models [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+  set parameters [slurp [file join $models sg13g2_moshv_parm.lib]]
+  set start [string first ".model sg13g2_hv_nmos_psp " $parameters]
+  check {$start >= 0} "the kit holds no card sg13g2_hv_nmos_psp"
+  set card [string range $parameters $start [string first "\n.model" $parameters [expr {$start + 1}]]]
+  set number {[0-9.]+(?:[eE][-+]?[0-9]+)?}
+  check {[regexp "\\mcjorbot\\s*=\\s*'($number)\\*sg13g2_hv_nmos_cjorbot'" $card -> cjorbot]} "no cjorbot in the card"
+  check {[regexp "\\mvbirbot\\s*=\\s*($number)" $card -> vbirbot]} "no vbirbot in the card"
+  check {[regexp "\\mpbot\\s*=\\s*($number)" $card -> pbot]} "no pbot in the card"
+  set corners [slurp [file join $models cornerMOShv.lib]]
+  check {[regexp {\n\.LIB mos_tt\n(.*?)\n\.ENDL mos_tt\n} $corners -> typical]} "no section mos_tt in cornerMOShv.lib"
+  check {[regexp "sg13g2_hv_nmos_cjorbot\\s*=\\s*($number)" $typical -> scale]} "mos_tt sets no cjorbot"
+  puts "  tt card: cjorbot $cjorbot x $scale F/m2, vbirbot $vbirbot V, pbot $pbot"
+
+  # Raise ad of X18, a finger of M5 with its drain on X, by 1 pF
+  set text [slurp $devices_case]
+  check {[regsub -line {^(X18 x__\S+ x__\S+ s1__\S+ \S+ sg13_hv_nmos ad=)1\.36p } $text {\12.36p } text] == 1} \
+    "no finger X18 of M5 in the case"
+  set wider [file join $work cdb5_wider extracted.spice]
+  spit $wider $text
+  set rows [dict create]
+  foreach {label path drawn} [list drawn $devices_case 2.72 wider $wider 3.72] {
+    set out [file join $work cdb5_$label]
+    lassign [umami_gm predict --jobs 1 --out $out --extracted $path tt_27] status output
+    check {$status == 0} "$label: status $status: $output"
+    check {[string match "*predict: M5 drawn as 2.72, ad $drawn um2, ps 17.36, pd 17.36 um; model as 2.72, ad 1.52 um2*" $output]} \
+      "$label: predict reports no drawn ad $drawn pF of M5: $output"
+    dict set rows $label [prediction_rows [file join $out transconductor.predicted.csv]]
+  }
+  set log [file join $work cdb5_drawn predict tt_27 ngspice.out]
+  foreach point {1 2 3 4 5} {
+    set x [dict get [umami::bench::figures [slurp $log] [list vc${point}_x_v] $log] vc${point}_x_v]
+    set hand [expr {1e-12 * $cjorbot * $scale * (1 + $x / $vbirbot) ** -$pbot * 1e15}]
+    set before [vc_row [dict get $rows drawn] $point]
+    set after [vc_row [dict get $rows wider] $point]
+    set moved [expr {[dict get $after cdb5_ff] - [dict get $before cdb5_ff]}]
+    puts [format "  VC point %d: V(X) %.4f V, Cdb5 %.4f to %.4f fF, moved %.4f fF, by hand %.4f fF" $point $x \
+      [dict get $before cdb5_ff] [dict get $after cdb5_ff] $moved $hand]
+    near $moved $hand [expr {0.02 * $hand}] "Cdb5 moved at VC point $point"
+    foreach column {cgs5_ff csb5_ff cdb9_ff cgs1_ff cdb3_ff cgd3_ff cgd1_ff cdb1_ff bw_unwired_mhz} {
+      set value [dict get $before $column]
+      near [dict get $after $column] $value [expr {1e-4 * abs($value)}] "$column at VC point $point"
+    }
+    check {[dict get $after bw_mhz] < [dict get $before bw_mhz]} "more Cdb5 does not lower bw_mhz at VC point $point"
+  }
+}
+
 # The poles of literal values, worked by hand:
 #   eq. 5: 20 + 0.5 (2 x 6 + 12) + 2 (10 + 1.5 + 1) = 57 fF
 #   X: 57 + 2 (2 + 0.5 (1 + 100 uS x 2 kohm) + (10 + 12) / 2) + 0.5 (8 + 6) / 2 = 87.7 fF
@@ -232,18 +435,27 @@ test predict_committed_gm_fit {
 # of the prediction: the bandwidth of the tune bench at the first VC point at tt_27 moves by the ratio
 # that the prediction gives, and a weight of 1 on X or on S1 would miss it
 test predict_weights_simulated {
-  global root work predicted_path
-  set row [prediction_row $predicted_path tt_27 vc 1]
-  set femto [dict create]
-  foreach name {cgs5 csb5 cdb9 cgs1 cdb3 cdb5 cgd3 cgd1 cdb1} {
-    dict set femto $name [dict get $row ${name}_ff]
+  global root work devices_case
+  # Take the capacitances of the schematic's own areas, as the bench simulates the schematic:
+  # the rows of a prediction take the drawn areas, and its schematic instance prints its own
+  set out [file join $work weights_predict]
+  lassign [umami_gm predict --jobs 1 --out $out --extracted $devices_case tt_27] status output
+  check {$status == 0} "predict: status $status: $output"
+  set log [file join $out predict tt_27 ngspice.out]
+  set names {}
+  dict for {device outputs} $umami::predict::outputs {
+    foreach output $outputs {
+      lappend names [umami::predict::figure vc1 $device $output schematic]
+    }
   }
-  set gm5 [expr {[dict get $row gm5_us] * 1e-6}]
-  set gm1 [expr {[dict get $row gm1_us] * 1e-6}]
+  set op [umami::predict::operating_point [umami::bench::figures [slurp $log] $names $log] vc1 schematic]
+  set femto [umami::predict::capacitances $op]
+  set gm5 [dict get $op M5 gm]
+  set gm1 [dict get $op M1 gm]
   set bare {X 0 Y 0 S1 0 S2 0 OUTP 0 OUTN 0}
   set base_pole [dict get [umami::predict::poles $gm5 $gm1 $femto $bare 2000 50] bandwidth]
   set deck [slurp [file join $root build netlist tune_tb.spice]]
-  check {[regexp -line {vc_bottom=1.2 } $deck]} "tune_tb.spice does not start VC at 1.2 V as the row does"
+  check {[regexp -line {vc_bottom=1.2 } $deck]} "tune_tb.spice does not start VC at 1.2 V as the first point of the prediction does"
   set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
   set simulated [dict create]
   foreach {name nets} {none {} x {X Y} s {S1 S2} out {OUTP OUTN}} {
@@ -275,9 +487,11 @@ test predict_weights_simulated {
 # A fresh run at tt_27 and ff_125 on the stored wiring case agrees with the committed rows.
 # ngspice writes notes on stderr at ff_125, which must not fail the run.
 test predict_run_two_corners {
-  global work predicted_path wiring_case
+  global root work predicted_path devices_case
   set out [file join $work predict_two_corners]
-  lassign [umami_gm predict --jobs 2 --out $out --extracted $wiring_case tt_27 ff_125] status output
+  set schematic [file join $root build netlist transconductor.spice]
+  set schematic_sum [sha2::sha256 -hex [slurp $schematic]]
+  lassign [umami_gm predict --jobs 2 --out $out --extracted $devices_case tt_27 ff_125] status output
   puts [join [lmap line [split $output \n] {string cat "  " $line}] \n]
   check {$status == 0} "status $status"
   set fresh [prediction_rows [file join $out transconductor.predicted.csv]]
@@ -286,11 +500,31 @@ test predict_run_two_corners {
     set init [slurp [file join $out predict $corner .spiceinit]]
     check {[string match "*set num_threads=1*" $init]} ".spiceinit of $corner sets no single thread"
   }
-  # The case holds the wiring of an older layout, so only the columns that
-  # no wiring enters are held to the committed prediction
+
+  # The wiring of every net of the case on one line, and the drawn areas of the four devices
+  check {[regexp -line {^predict: wiring of every net \(fF\): (.*)$} $output -> every]} "no wiring of every net"
+  set listed [lsort [lmap pair [split $every ,] {lindex [string trim $pair] 0}]]
+  check {$listed eq [lsort {VSS V0 d VDD s2 x s1 y t INN INP VC OUTN OUTP}]} "wiring of the nets $listed"
+  foreach device {M1 M3 M5 M9} {
+    check {[regexp -line "^predict: $device drawn as \\S+, ad \\S+ um2, ps \\S+, pd \\S+ um; model as " $output]} \
+      "no drawn areas of $device"
+  }
+
+  # Every device line of the run's own cell carries its drawn areas, and the schematic's netlist is as it was
+  foreach corner {tt_27 ff_125} {
+    set lines [regexp -all -inline -line {^XM\S+ .*$} [slurp [file join $out predict $corner drawn.spice]]]
+    check {[llength $lines] == 13} "$corner: [llength $lines] device lines in drawn.spice"
+    foreach line $lines {
+      check {[regexp { as=\S+ ad=\S+ ps=\S+ pd=\S+$} $line]} "$corner: no drawn areas on '$line'"
+    }
+  }
+  check {[sha2::sha256 -hex [slurp $schematic]] eq $schematic_sum} "predict changed $schematic"
+
+  # The wiring and the drawn areas of the case belong to a layout that the committed prediction
+  # may no longer hold, so only the columns that neither enters are held to it
   foreach row $fresh {
     set stored [prediction_row $predicted_path [dict get $row corner] [dict get $row sweep] [dict get $row point]]
-    foreach column {v0_v gm_us gm5_us cgs5_ff cdb9_ff bare_pole_mhz bw_unwired_mhz} {
+    foreach column {v0_v gm_us gm5_us cgs5_ff cgs1_ff cgd3_ff cgd1_ff bw_unwired_mhz} {
       set value [dict get $row $column]
       near $value [dict get $stored $column] [expr {2e-3 * abs($value)}] "$column of [dict get $row sweep] [dict get $row point]"
     }

@@ -9,7 +9,7 @@ package require umami::size
 package provide umami::predict 0.1
 
 namespace eval umami::predict {
-  namespace export run wiring capacitances poles gm two_pole conditions
+  namespace export run wiring net_sums areas capacitances poles gm two_pole conditions
 
   variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -18,11 +18,22 @@ namespace eval umami::predict {
 
   # Operating-point outputs read from each device
   variable outputs {
-    M1 {nmos {gm cgs cgsol cgd cgdol cjd cbd}}
-    M3 {pmos {gm cgd cgdol cjd cbd}}
-    M5 {nmos {gm cgs cgsol cjs cbs cjd cbd}}
-    M9 {nmos {cjd cbd}}
+    M1 {gm cgs cgsol cgd cgdol cjd cbd}
+    M3 {gm cgd cgdol cjd cbd}
+    M5 {gm cgs cgsol cjs cbs cjd cbd}
+    M9 {cjd cbd}
   }
+
+  # Junction areas and perimeters of a device line
+  variable area_keys {as ad ps pd}
+
+  # Nets of the dummies, and the devices whose areas are printed
+  variable supplies {vss vdd}
+  variable shown_devices {M1 M3 M5 M9}
+
+  # Name of the cell with the drawn areas, and the two instances of the deck
+  variable drawn_name transconductor_drawn
+  variable views {drawn x1 schematic x2}
 
   # Bias currents of the bias sweep, as multiples of I0, at the middle of the VC range
   variable bias_scales {0.5 1 2}
@@ -43,14 +54,12 @@ proc umami::predict::slurp {path} {
 # Sum the wiring capacitance of every net of an extracted netlist. Magic keeps the case of
 # ports and writes internal nets in lower case, split into pieces NET__*, so a net is matched
 # without regard to case over all of its pieces. A capacitor between two pieces of one net
-# loads no net and counts only in the total.
-proc umami::predict::wiring {path {nets {}}} {
-  variable pole_nets
-  if {$nets eq {}} {
-    set nets $pole_nets
-  }
+# loads no net and counts only in the total. Returns the total, and the sum and the first
+# spelling of each net by its lower-case name.
+proc umami::predict::net_sums {path} {
   set lines [split [slurp $path] \n]
   set sums [dict create]
+  set spellings [dict create]
   set total 0.0
   set count 0
   set inside 0
@@ -85,7 +94,11 @@ proc umami::predict::wiring {path {nets {}}} {
     set ends {}
     foreach net [list $first_net $second_net] {
       regsub {__.*$} $net {} base
-      lappend ends [string tolower $base]
+      set key [string tolower $base]
+      if {![dict exists $spellings $key]} {
+        dict set spellings $key $base
+      }
+      lappend ends $key
     }
     if {[lindex $ends 0] eq [lindex $ends 1]} {
       continue
@@ -97,9 +110,20 @@ proc umami::predict::wiring {path {nets {}}} {
   if {!$count} {
     refuse $path "no capacitor inside a .subckt"
   }
+  return [dict create total $total sums $sums spellings $spellings]
+}
+
+# Wiring in fF of the pole nets, or of the nets given, and of all nets together
+proc umami::predict::wiring {path {nets {}}} {
+  variable pole_nets
+  if {$nets eq {}} {
+    set nets $pole_nets
+  }
+  set found [net_sums $path]
+  set sums [dict get $found sums]
 
   # Every pole net must carry wiring
-  set result [dict create total $total]
+  set result [dict create total [dict get $found total]]
   foreach net $nets {
     set key [string tolower $net]
     if {![dict exists $sums $key]} {
@@ -108,6 +132,215 @@ proc umami::predict::wiring {path {nets {}}} {
     dict set result $net [dict get $sums $key]
   }
   return $result
+}
+
+# One line of the wiring of every net, largest first
+proc umami::predict::every_net {path} {
+  set found [net_sums $path]
+  set pairs {}
+  dict for {key femto} [dict get $found sums] {
+    lappend pairs [list [dict get $found spellings $key] $femto]
+  }
+  set pairs [lsort -real -decreasing -index 1 $pairs]
+  return [join [lmap pair $pairs {format "%s %.3f" {*}$pair}] ", "]
+}
+
+# Base of an extracted net name in lower case: the name before the first __
+proc umami::predict::net_base {net} {
+  regsub {__.*$} $net {} base
+  return [string tolower $base]
+}
+
+# Read the lines of a netlist with continuation lines joined, each with its first line number
+proc umami::predict::logical_lines {path} {
+  set lines {}
+  set number 0
+  foreach line [split [slurp $path] \n] {
+    incr number
+    if {[string match "+*" $line] && [llength $lines]} {
+      lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+    } else {
+      lappend lines [list $number $line]
+    }
+  }
+  return $lines
+}
+
+# Sum the drawn junction areas (m2) and perimeters (m) of each device of the cell over its
+# fingers in an extracted netlist. A finger belongs to the device whose model and gate net
+# match and whose drain and source nets match as a set; a finger with drain and source
+# swapped gives its ad and pd to the device's source. A dummy, with every terminal on a
+# supply, belongs to no device.
+proc umami::predict::areas {path devices} {
+  variable supplies
+  variable area_keys
+
+  # Index the cell's devices by model, gate and the pair of drain and source
+  set index [dict create]
+  set sums [dict create]
+  dict for {name device} $devices {
+    set pair [lsort [list [string tolower [dict get $device drain]] [string tolower [dict get $device source]]]]
+    dict lappend index [list [string tolower [dict get $device model]] [string tolower [dict get $device gate]] $pair] $name
+    dict set sums $name [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0 fingers 0]
+  }
+
+  set inside 0
+  foreach entry [logical_lines $path] {
+    lassign $entry number line
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+      set inside 1
+      continue
+    }
+    if {$first eq ".ends"} {
+      set inside 0
+      continue
+    }
+    if {!$inside || ![regexp {^[xm]} $first]} {
+      continue
+    }
+
+    # Split one finger
+    set where $path:$number
+    set finger [lindex $words 0]
+    if {[llength $words] < 6} {
+      refuse $where "device line $finger of [llength $words] fields, expected a name, four nets and a model"
+    }
+    lassign [lrange $words 1 5] drain gate source bulk model
+    set nets [lmap net [list $drain $gate $source $bulk] {net_base $net}]
+    lassign $nets drain_base gate_base source_base
+
+    # Leave a dummy out
+    set dummy 1
+    foreach net $nets {
+      if {$net ni $supplies} {
+        set dummy 0
+      }
+    }
+    if {$dummy} {
+      continue
+    }
+
+    # Read its areas and perimeters
+    set values [dict create]
+    foreach word [lrange $words 6 end] {
+      if {![regexp {^([A-Za-z_]\w*)=(\S+)$} $word -> key value]} {
+        refuse $where "finger $finger: cannot read parameter '$word'"
+      }
+      set key [string tolower $key]
+      if {$key in $area_keys} {
+        if {[catch {umami::netlist::spice_value $value} number_value] || $number_value < 0} {
+          refuse $where "finger $finger has $key '$value'"
+        }
+        dict set values $key $number_value
+      }
+    }
+    foreach key $area_keys {
+      if {![dict exists $values $key]} {
+        refuse $where "finger $finger has no $key"
+      }
+    }
+
+    # Find its device
+    set key [list [string tolower $model] $gate_base [lsort [list $drain_base $source_base]]]
+    if {![dict exists $index $key]} {
+      refuse $where "finger $finger ($model, drain $drain_base, gate $gate_base, source $source_base) matches no device of the cell"
+    }
+    set names [dict get $index $key]
+    if {[llength $names] > 1} {
+      refuse $where "finger $finger matches [join $names { and }] alike"
+    }
+    set name [lindex $names 0]
+
+    # Swap drain and source when the finger runs the other way
+    if {$drain_base ne [string tolower [dict get $devices $name drain]]} {
+      set values [dict create as [dict get $values ad] ad [dict get $values as] \
+        ps [dict get $values pd] pd [dict get $values ps]]
+    }
+    dict with sums $name {
+      set as [expr {$as + [dict get $values as]}]
+      set ad [expr {$ad + [dict get $values ad]}]
+      set ps [expr {$ps + [dict get $values ps]}]
+      set pd [expr {$pd + [dict get $values pd]}]
+      incr fingers
+    }
+  }
+
+  # Check the count of fingers and the areas of each device
+  dict for {name sum} $sums {
+    set device [dict get $devices $name]
+    set fingers [dict get $sum fingers]
+    if {!$fingers} {
+      refuse $path "device $name of the cell has no finger"
+    }
+    set expected [expr {[dict get $device ng] * [dict get $device m]}]
+    if {$fingers != $expected} {
+      refuse $path "device $name has $fingers fingers, but the cell gives it ng [dict get $device ng] and m [dict get $device m]"
+    }
+    foreach key {as ad} {
+      if {[dict get $sum $key] <= 0} {
+        refuse $path "device $name has no drawn $key, and with as or ad of 0 the model takes areas of its own"
+      }
+    }
+
+    # Give each of m devices its share, since the model multiplies by m
+    foreach key $area_keys {
+      dict set sums $name $key [expr {[dict get $sum $key] / [dict get $device m]}]
+    }
+  }
+  return $sums
+}
+
+# Write a copy of the cell under a new name with the drawn areas on every device line
+proc umami::predict::drawn_cell {cell devices areas path name} {
+  variable area_keys
+  set lines [split [slurp $cell] \n]
+  set starts [dict create]
+  dict for {device values} $devices {
+    dict set starts [dict get $values line] $device
+  }
+  set text {}
+  set inside 0
+  set device {}
+  set count 0
+  for {set index 0} {$index < [llength $lines]} {incr index} {
+    set line [lindex $lines $index]
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+
+    # Rename the cell
+    if {$first eq ".subckt" && [lindex $words 1] eq "transconductor"} {
+      set inside 1
+      set line [regsub {^(\S+\s+)transconductor} $line "\\1$name"]
+    } elseif {$inside && $first eq ".ends"} {
+      set inside 0
+      set line ".ends $name"
+    }
+
+    # Drop areas the line carries and add the drawn ones after its last continuation line
+    if {$inside && [dict exists $starts [expr {$index + 1}]]} {
+      set device [dict get $starts [expr {$index + 1}]]
+    }
+    if {$device ne {}} {
+      regsub -all -nocase {\s(as|ad|ps|pd)=\S+} $line {} line
+      if {![string match "+*" [lindex $lines [expr {$index + 1}]]]} {
+        foreach key $area_keys {
+          append line [format " %s=%.8g" $key [dict get $areas $device $key]]
+        }
+        set device {}
+        incr count
+      }
+    }
+    lappend text $line
+  }
+  if {$count != [dict size $devices]} {
+    refuse $cell "found $count of the [dict size $devices] device lines to give their drawn areas"
+  }
+  set handle [open $path w]
+  puts -nonewline $handle [join $text \n]
+  close $handle
+  return $path
 }
 
 # Read the .param line of the tune bench's netlist
@@ -197,35 +430,79 @@ proc umami::predict::gm {k1 vth1 vc k35_root} {
   return [expr {4.0 * $k1 * ($vc - $vth1) * $k35_root}]
 }
 
-# Name of one printed figure
-proc umami::predict::figure {point device output} {
+# Name of one printed figure; the schematic's instance marks its own
+proc umami::predict::figure {point device output {view drawn}} {
+  if {$view eq "schematic"} {
+    return [string tolower "${point}_schematic_${device}_$output"]
+  }
   return [string tolower "${point}_${device}_$output"]
 }
 
-# Write the deck of one corner: an operating point at each VC point and each bias
-proc umami::predict::deck {corner cell conditions points} {
+# Figures of the deck and the vectors they print, by point. Both instances print V0, X and
+# the outputs of each device at every point, and the first point also prints the areas
+# that the model took for every device of both.
+proc umami::predict::probes {points devices} {
   variable outputs
+  variable views
+  variable area_keys
+  set probes [dict create]
+  foreach point $points {
+    set name [lindex $point 0]
+    set entries {}
+    dict for {view instance} $views {
+      set suffix [expr {$view eq "schematic" ? "_schematic" : ""}]
+      lappend entries [list [figure $name v0 v $view] "v(v0$suffix)"]
+      lappend entries [list [figure $name x v $view] "v($instance.x)"]
+      dict for {device names} $outputs {
+        set model [string tolower [dict get $devices $device model]]
+        foreach output $names {
+          lappend entries [list [figure $name $device $output $view] \
+            "@n.$instance.x[string tolower $device].n$model\[$output\]"]
+        }
+      }
+    }
+    if {![dict size $probes]} {
+      dict for {view instance} $views {
+        set label [expr {$view eq "schematic" ? "model" : "drawn"}]
+        dict for {device values} $devices {
+          set model [string tolower [dict get $values model]]
+          foreach key $area_keys {
+            lappend entries [list [string tolower "${label}_${device}_$key"] \
+              "@n.$instance.x[string tolower $device].n$model\[$key\]"]
+          }
+        }
+      }
+    }
+    dict set probes $name $entries
+  }
+  return $probes
+}
+
+# Write the deck of one corner: the cell with the drawn areas and the schematic's cell on
+# benches of their own, with an operating point at each VC point and each bias
+proc umami::predict::deck {corner cell drawn conditions points probes} {
+  variable drawn_name
   set text "* umami-gm predict at [dict get $corner name]\n"
   append text ".lib cornerMOShv.lib mos_[dict get $corner process]\n"
   append text ".temp [dict get $corner temp]\n"
   append text ".param vdd=[dict get $corner vdd]\n"
   append text ".param vcm=[dict get $conditions vcm] rload=[dict get $conditions rload]\n"
   append text ".param vc=[dict get $conditions vc_bottom] ibias=[dict get $conditions ibias]\n"
-  append text ".include $cell\n\n"
-  append text "x1 INP INN OUTP OUTN VC V0 VDD 0 transconductor\n"
-  append text "VDD VDD 0 {vdd}\nVP INP 0 {vcm}\nVN INN 0 {vcm}\nVVC VC 0 {vc}\nIB VDD V0 {ibias}\n"
-  append text "RLP VDD OUTP {rload}\nRLN VDD OUTN {rload}\n\n"
+  append text ".include $cell\n.include $drawn\n\n"
+  append text "* Drawn areas\n"
+  append text "x1 INP INN OUTP OUTN VC V0 VDD 0 $drawn_name\n"
+  append text "IB VDD V0 {ibias}\nRLP VDD OUTP {rload}\nRLN VDD OUTN {rload}\n\n"
+  append text "* The schematic's own areas\n"
+  append text "x2 INP INN OUTP_SCHEMATIC OUTN_SCHEMATIC VC V0_SCHEMATIC VDD 0 transconductor\n"
+  append text "IBS VDD V0_SCHEMATIC {ibias}\nRLPS VDD OUTP_SCHEMATIC {rload}\nRLNS VDD OUTN_SCHEMATIC {rload}\n\n"
+  append text "VDD VDD 0 {vdd}\nVP INP 0 {vcm}\nVN INN 0 {vcm}\nVVC VC 0 {vc}\n\n"
   append text ".control\n"
   foreach point $points {
     lassign $point name vc ibias
     append text "alterparam vc = $vc\nalterparam ibias = $ibias\nreset\nop\n"
-    append text "let value = v(v0)\necho [figure $name v0 v] = \$&value\n"
-    dict for {device spec} $outputs {
-      lassign $spec type names
-      set instance "@n.x1.x[string tolower $device].nsg13_hv_$type"
-      foreach output $names {
-        append text "let value = $instance\[$output\]\necho [figure $name $device $output] = \$&value\n"
-      }
+    foreach probe [dict get $probes $name] {
+      lassign $probe figure vector
+      append text "let value = $vector\necho $figure = \$&value\n"
     }
   }
   append text ".endc\n.end\n"
@@ -268,9 +545,14 @@ proc umami::predict::inputs {options} {
     dict set fits $name [list [expr {[dict get $fit kprime] / 2.0 * [dict get $m1 w] / [dict get $m1 l]}] \
       [dict get $fit vth]]
   }
-  set wires [wiring [dict get $options extracted]]
-  return [dict create corners $corners spiceinit $spiceinit cell $cell m1 $m1 conditions $conditions \
-    fits $fits wires $wires]
+  set extracted [dict get $options extracted]
+  set wires [wiring $extracted]
+  set every [every_net $extracted]
+
+  # Read the drawn junction areas
+  set areas [areas $extracted $devices]
+  return [dict create corners $corners spiceinit $spiceinit cell $cell devices $devices m1 $m1 \
+    conditions $conditions fits $fits wires $wires every $every areas $areas]
 }
 
 # Points of one corner: the five VC points of the tune bench, then the bias sweep at mid VC
@@ -291,17 +573,24 @@ proc umami::predict::points {conditions} {
   return $points
 }
 
-# Turn one point's figures into a row of the prediction
-proc umami::predict::row {corner point figures fit wires conditions} {
+# Outputs of each device of one instance at one point, from the printed figures
+proc umami::predict::operating_point {figures point view} {
   variable outputs
-  lassign $point name vc ibias
-  lassign $fit k1 vth1
   set op [dict create]
-  dict for {device spec} $outputs {
-    foreach output [lindex $spec 1] {
-      dict set op $device $output [dict get $figures [figure $name $device $output]]
+  dict for {device names} $outputs {
+    foreach output $names {
+      dict set op $device $output [dict get $figures [figure $point $device $output $view]]
     }
   }
+  return $op
+}
+
+# Turn one point's figures into a row of the prediction. The wired figures take the drawn
+# areas, the unwired bandwidth the schematic's own.
+proc umami::predict::row {corner point figures fit wires conditions} {
+  lassign $point name vc ibias
+  lassign $fit k1 vth1
+  set op [operating_point $figures $name drawn]
   set femto [capacitances $op]
   set gm5 [dict get $op M5 gm]
   set gm1 [dict get $op M1 gm]
@@ -309,8 +598,12 @@ proc umami::predict::row {corner point figures fit wires conditions} {
   set rload [dict get $conditions rload]
   set cload [expr {[dict get $conditions cload] * 1e15}]
   set wired [poles $gm5 $gm1 $femto $wires $rload $cload]
+
+  # Take the schematic's own areas without wiring
   set bare_wires [dict create X 0 Y 0 S1 0 S2 0 OUTP 0 OUTN 0]
-  set unwired [poles $gm5 $gm1 $femto $bare_wires $rload $cload]
+  set schematic [operating_point $figures $name schematic]
+  set unwired [poles [dict get $schematic M5 gm] [dict get $schematic M1 gm] [capacitances $schematic] \
+    $bare_wires $rload $cload]
 
   regexp {^([a-z]+)([0-9]+)$} $name -> sweep index
   set values [list $corner $sweep $index [expr {$ibias * 1e6}] $vc [dict get $figures [figure $name v0 v]] \
@@ -327,6 +620,41 @@ proc umami::predict::row {corner point figures fit wires conditions} {
   }]
 }
 
+# Check that the model took the drawn areas of every device, and return the reason if not
+proc umami::predict::took_areas {figures areas} {
+  variable area_keys
+  dict for {device values} $areas {
+    foreach key $area_keys {
+      set taken [dict get $figures [string tolower "drawn_${device}_$key"]]
+      set drawn [dict get $values $key]
+      if {abs($taken - $drawn) > 1e-6 * $drawn} {
+        return "the model took $key [format %.6g $taken] of $device instead of the drawn [format %.6g $drawn]"
+      }
+    }
+  }
+  return {}
+}
+
+# One line of the drawn areas of a device against those the model computes
+proc umami::predict::area_line {device drawn figures} {
+  variable area_keys
+  set parts {}
+  foreach label {drawn model} {
+    set values {}
+    foreach key $area_keys {
+      if {$label eq "drawn"} {
+        set value [dict get $drawn $key]
+      } else {
+        set value [dict get $figures [string tolower "model_${device}_$key"]]
+      }
+      set scale [expr {$key in {as ad} ? 1e12 : 1e6}]
+      lappend values [format %.4g [expr {$value * $scale}]]
+    }
+    lappend parts [format "%s as %s, ad %s um2, ps %s, pd %s um" $label {*}$values]
+  }
+  return "predict: $device [join $parts {; }]"
+}
+
 # Relative path inside the project, or the path as given outside it
 proc umami::predict::shown {path} {
   variable root
@@ -340,7 +668,8 @@ proc umami::predict::shown {path} {
 # Predict Gm and bandwidth at every corner and write the prediction
 proc umami::predict::run {options} {
   variable root
-  variable outputs
+  variable drawn_name
+  variable shown_devices
   set options [dict merge [dict create \
     jobs 1 corners {} install 0 \
     out [file join $root build design] \
@@ -355,21 +684,26 @@ proc umami::predict::run {options} {
   set inputs [inputs $options]
   set conditions [dict get $inputs conditions]
   set wires [dict get $inputs wires]
+  set devices [dict get $inputs devices]
+  set areas [dict get $inputs areas]
   set out [file normalize [dict get $options out]]
   set init [slurp [dict get $inputs spiceinit]]
   set points [points $conditions]
+  set probes [probes $points $devices]
   puts [format "predict: wiring X %.3f, Y %.3f, S1 %.3f, S2 %.3f, OUTP %.3f, OUTN %.3f, all nets %.3f fF" \
     {*}[lmap net {X Y S1 S2 OUTP OUTN total} {dict get $wires $net}]]
+  puts "predict: wiring of every net (fF): [dict get $inputs every]"
 
-  # One folder, deck and spiceinit per corner
+  # One folder, cell with the drawn areas, deck and spiceinit per corner
   set jobs {}
   dict for {name corner} [dict get $inputs corners] {
     dict set corner name $name
     set folder [file join $out predict $name]
     file delete -force $folder
     file mkdir $folder
+    set drawn [drawn_cell [dict get $inputs cell] $devices $areas [file join $folder drawn.spice] $drawn_name]
     set handle [open [file join $folder deck.spice] w]
-    puts -nonewline $handle [deck $corner [dict get $inputs cell] $conditions $points]
+    puts -nonewline $handle [deck $corner [dict get $inputs cell] $drawn $conditions $points $probes]
     close $handle
     set handle [open [file join $folder .spiceinit] w]
     puts $handle $init
@@ -381,16 +715,14 @@ proc umami::predict::run {options} {
 
   # Build every row before anything is written
   set names {}
-  foreach point $points {
-    lappend names [figure [lindex $point 0] v0 v]
-    dict for {device spec} $outputs {
-      foreach output [lindex $spec 1] {
-        lappend names [figure [lindex $point 0] $device $output]
-      }
+  dict for {point entries} $probes {
+    foreach probe $entries {
+      lappend names [lindex $probe 0]
     }
   }
   set failures {}
   set rows {}
+  set first {}
   foreach job $jobs {
     set name [dict get $job name]
     set log [file join [dict get $job folder] ngspice.out]
@@ -402,6 +734,14 @@ proc umami::predict::run {options} {
       lappend failures "$name: $figures"
       continue
     }
+    set reason [took_areas $figures $areas]
+    if {$reason ne {}} {
+      lappend failures "$name: $reason, see $log"
+      continue
+    }
+    if {$first eq {}} {
+      set first $figures
+    }
     foreach point $points {
       lappend rows [row $name $point $figures [dict get $inputs fits $name] $wires $conditions]
     }
@@ -409,6 +749,11 @@ proc umami::predict::run {options} {
   if {[llength $failures]} {
     return -code error -errorcode {UMAMI RUN} \
       "predict: [llength $failures] of [llength $jobs] runs failed, nothing written\n[join $failures \n]"
+  }
+
+  # Print the drawn areas against the model's, the same at every corner
+  foreach device $shown_devices {
+    puts [area_line $device [dict get $areas $device] $first]
   }
 
   # Header and table

@@ -123,7 +123,51 @@ The least bandwidth over the VC range of the tune bench, on the schematic and af
 
 Every tune row holds after extraction at all seven corners (least bandwidth 188.8 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.69 % against 10 %), DRC is clean, LVS matches the 13 devices of the schematic with the dummies dropped, and the faults `link_ratio`, `link_gm`, `k3k5_gm`, `hand_width` and `diffusion` are caught.
 
-The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (5 % apart, against 130 % before), and X and Y are 9 % apart. The routing is the next step: it shortens the pole nets to a budget of 3.5 fF each on X and Y and 4 fF each on S1 and S2, with X against Y and OUTP against OUTN within 5 %.
+The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (5 % apart, against 130 % before), and X and Y are 9 % apart.
+
+The wiring of each pole net in the same extraction falls on these nets (fF, each capacitor counted on both of its nets):
+
+| Net | All | VSS | VDD | V0 | Other nets | Largest other |
+|---|---|---|---|---|---|---|
+| X | 21.561 | 5.528 | 1.192 | 0.189 | 14.651 | Y 3.37, D 2.20, INP 1.82, T 1.72 |
+| Y | 19.870 | 5.668 | 1.329 | 0.182 | 12.691 | X 3.37, T 2.68, INN 2.56, S2 0.96 |
+| S1 | 21.519 | 6.699 | 0.003 | 6.887 | 7.930 | S2 2.68, X 1.66, D 1.14, OUTP 0.98 |
+| S2 | 22.333 | 7.213 | 0.003 | 7.236 | 7.881 | S1 2.68, OUTP 1.26, D 1.10, OUTN 1.06 |
+| OUTP | 5.667 | 1.188 | 0.004 | 0.099 | 4.375 | S2 1.26, X 1.00, S1 0.98, Y 0.63 |
+| OUTN | 5.970 | 1.333 | 0.003 | 0.084 | 4.550 | VC 1.53, S2 1.06, Y 0.68, D 0.46 |
+
+VSS includes the substrate. S1 and S2 couple to V0 through the gates of M9 and M10, which lie under their own drain straps.
+
+## Wiring budget
+
+A two-pole fit of the extracted cell asks for at most 3.5 fF of wiring on each of X and Y and 4 fF on each of S1 and S2, with X against Y and OUTP against OUTN within 5 %, for a least extracted bandwidth within 10 % of the schematic's at every corner. The present layout does not meet it, and no route can: the devices and their Metal3 straps alone carry more than the budget before any Metal4 or Metal5 is drawn.
+
+`make wiring-floor` (`benches/wiring_floor.tcl`) draws a copy of the layout that stops after the straps, extracts it with Magic and sums the capacitance from the nodes of each pole net to every other node. On the layout of commit f8443ba it wrote `build/wiring_floor/floor.md`:
+
+| Net | Budget (fF) | Floor without routing (fF) | Present (fF) |
+|---|---|---|---|
+| X | 3.5 | 10.259 | 21.561 |
+| Y | 3.5 | 10.259 | 19.870 |
+| S1 | 4 | 13.857 | 21.519 |
+| S2 | 4 | 13.754 | 22.333 |
+| OUTP | | 0.848 | 5.667 |
+| OUTN | | 0.848 | 5.970 |
+
+The floor of X lies in the drain columns, gate contacts and gate bars that the kit's generator draws for the two halves of M5 and of M3 and for the gates of M1, in their Metal2 pads and Metal3 straps, and in their coupling to the neighbouring columns, the substrate and the n-well under M3. The floors of X and Y are equal, because the rows are mirror images. S1 and S2 differ by 0.1 fF, because M0 cannot be its own mirror image.
+
+Four changes of the routing were tried on copies of commit e4fae52, each measured with `make predict` after `make layout` and checked clean in DRC and LVS (`signoff run --only drc,lvs`):
+
+| Attempt | Change | X | Y | S1 | S2 | OUTP | OUTN | All nets |
+|---|---|---|---|---|---|---|---|---|
+| present | trunk in every row, links in order of height, 3 um reach | 21.561 | 19.870 | 21.519 | 22.333 | 5.667 | 5.970 | 166.767 |
+| 1 | M11 and M12 centred in the pmos band and M3, M4 beside them, so that each side of X lies in one column of rows | 24.541 | 23.538 | 21.513 | 22.341 | 5.671 | 5.968 | 172.987 |
+| 2 | links by the shortest tree of each net (gap between hulls plus height) | 25.636 | 22.053 | 21.192 | 21.412 | 6.227 | 6.640 | 171.978 |
+| 3 | attempts 1 and 2 together | 24.089 | 22.384 | 21.046 | 21.318 | 6.075 | 6.798 | 171.827 |
+| 4 | trunks at twice the pitch, to halve their coupling | not routed: no column for the X strap of M5_upper | | | | | | |
+
+None improved on the present routing, which stays. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
+
+`signoff run` bounds the cell's whole wiring with a goal on `transconductor.wiring_fF` at 183.4 fF, the 166.767 fF of the present layout plus 10 %, because the 50 MHz row would let a much longer route pass. The goal bounds the layout as it stands, not the budget.
 
 ## What is not drawn yet
 

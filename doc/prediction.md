@@ -14,11 +14,11 @@ make predict
 |---|---|---|
 | `--cell` | `build/netlist/transconductor.spice` | the sized cell, and W and L of M1 |
 | `--bench` | `build/netlist/tune_tb.spice` | vcm, ibias, the VC range, rload and cload from the `.param` line of the CONDITIONS block |
-| `--extracted` | `build/extracted/transconductor.spice` | the wiring of each net |
+| `--extracted` | `build/extracted/transconductor.spice` | the wiring of each net and the drawn junction areas of each device |
 | `--fit` | `tests/cases/squarelaw.csv` | k' and Vth of M1 |
 | corners | every corner of `signoff/transconductor.limits.toml` | which corners to run |
 
-Each corner runs as one ngspice process with one thread in its own folder, `build/design/predict/CORNER/` (deck, `.spiceinit` and `ngspice.out`), and `--jobs N` sets how many run at once. The seven corners take about a second in all. An input that is missing or unreadable stops the command with the file, line and reason, and nothing is written. For example a netlist whose X has no capacitor stops with `build/extracted/transconductor.spice: net X has no capacitor`.
+Each corner runs as one ngspice process with one thread in its own folder, `build/design/predict/CORNER/` (the cell with the drawn areas `drawn.spice`, deck, `.spiceinit` and `ngspice.out`), and `--jobs N` sets how many run at once. Each corner takes about half a second. An input that is missing or unreadable stops the command with the file, line and reason, and nothing is written. For example a netlist whose X has no capacitor stops with `build/extracted/transconductor.spice: net X has no capacitor`.
 
 When you accept a new prediction, type `make install-prediction` (`umami-gm predict --install`), which copies it over `design/transconductor.predicted.csv`, and commit it. CI never installs. It runs `make compare-prediction`, which rebuilds the prediction and holds the committed copy to it with `umami-gm compare` (relative 1e-3 per value, as for the tables in `doc/tables.md`). The prediction comes from ngspice, whose last digits can differ between machines, so it is compared within a tolerance instead of byte for byte. A stale prediction, after a resize or a new layout, fails CI here before sign-off runs.
 
@@ -43,7 +43,7 @@ Each capacitance is taken once from the PSP outputs of the operating point, as i
 | Csb | `cjs` + `cbs` (junction and intrinsic) |
 | Cdb | `cjd` + `cbd` (junction and intrinsic) |
 
-The junction areas are those that the kit's device subcircuit gives for the schematic's W and ng.
+The junction areas are those of the layout (see Drawn junction areas below), except for the bandwidth without wiring, which keeps those that the kit's device subcircuit gives for the schematic's W and ng.
 
 ### The pole of eq. 5
 
@@ -63,19 +63,38 @@ The predicted bandwidth is the -3 dB point of two real poles:
 
 WX is the mean wiring of X and Y, WS that of S1 and S2 and Wout that of OUTP and OUTN, because each pair stands for one half circuit. Cgd3 is the gate-drain capacitance of the input pair at X, and Cgd1 is taken at X with its Miller gain gm1 RL. The -3 dB point f of the two poles p1 and p2 solves (1 + f^2/p1^2)(1 + f^2/p2^2) = 2.
 
-The weights were checked against ngspice (test `predict_weights_simulated`). 10 fF added to both X and Y of the schematic at tt_27 and VC = 1.2 V lowered the bandwidth of the tune bench to 0.7870 of its value, against 0.7904 predicted. The same on S1 and S2 gave 0.9419 against 0.9383, and on both outputs 0.9727 against 0.9758. Halving the X weight or doubling the S1 weight would predict 0.8835 for those cases.
+The weights were checked against ngspice (test `predict_weights_simulated`), with the capacitances of the schematic's own areas because the bench simulates the schematic. 10 fF added to both X and Y of the schematic at tt_27 and VC = 1.2 V lowered the bandwidth of the tune bench to 0.7870 of its value, against 0.7904 predicted. The same on S1 and S2 gave 0.9419 against 0.9383, and on both outputs 0.9727 against 0.9758. Halving the X weight or doubling the S1 weight would predict 0.8835 for those cases.
 
 ### Wiring
 
 The wiring of each net is summed from the netlist that `signoff extract` writes. That netlist keeps the case of the ports (OUTP) and writes internal nets in lower case (x, s1), and with `parasitics = "rc"` it splits each net into pieces named NET__* (for example `x__a_n5494_172n3`). The sum therefore matches net names without regard to case, takes every piece, and counts each capacitor on both of its nets, whatever the other net is. A capacitor between two pieces of one net counts only in the total. The command stops with the file and the net when one of X, Y, S1, S2, OUTP and OUTN carries no capacitor, because a sum on the schematic's names (X in upper case) finds 0 fF on X where the layout carries 21.6 fF.
 
-The present layout carries this wiring (fF), which the command prints and writes in the header of the prediction:
+The present layout carries this wiring (fF), which the command prints and writes in the header of the prediction. The command also prints the wiring of every net of the extraction on one line, largest first.
 
 | X | Y | S1 | S2 | OUTP | OUTN | all nets |
 |---|---|---|---|---|---|---|
 | 21.561 | 19.870 | 21.519 | 22.333 | 5.667 | 5.970 | 166.767 |
 
 signoff reported 166.767 fF (`transconductor.wiring_fF`) for the same layout in the CI run of commit f8443ba. The test case `tests/cases/extracted_wiring.spice` keeps every capacitor of the extraction of the earlier single-row layout, for which signoff reported 138.2059 fF, and the test `predict_wiring_total_signoff` holds the sum over that case to it.
+
+### Drawn junction areas
+
+The schematic's devices carry no junction areas, so the kit's device subcircuit computes them from W and ng: for an even ng it gives the drain 0.19 um times W. The layout splits every device over two rows, so a one-finger half of M1, M2 or M5 to M8 ends its chain on both sides and is drawn with about 0.34 um times W on each side. The prediction therefore reads the areas and perimeters (`as`, `ad`, `ps`, `pd`) of every finger in the extracted netlist, the same file that the wiring comes from.
+
+Each finger line belongs to the device of the cell whose model and gate net match and whose drain and source nets match as a set. The nets are compared by their base, the name before the first `__`, in lower case, as for the wiring. A finger written with drain and source the other way round gives its `ad` and `pd` to the device's source and its `as` and `ps` to the drain. A dummy, with every terminal on VSS or VDD, belongs to no device. The areas and perimeters of each device are summed over its fingers and divided by m. The command stops with the file, the line and the reason for a device of the cell without a finger, a finger that matches no device or two, an area that is missing, garbled or negative, a device whose count of fingers is not ng times m, and a device with no drawn `as` or `ad`, for which the model would compute areas of its own.
+
+The deck of each corner holds two instances on benches of their own. The first is a copy of the cell, `transconductor_drawn` in `drawn.spice` of the corner's folder, with `as`, `ad`, `ps` and `pd` added to every device line. The model takes given areas as totals for the whole device, with no adjustment for ng, and the command stops if the model reports other areas for any device than those it was given. The second is the schematic's cell as it is, and the netlist of the schematic is never written. The rows take the capacitances, the poles and `bw_mhz` from the drawn instance, and `bw_unwired_mhz` from the schematic's instance without wiring, so that it stays the figure to compare with the tune bench on the schematic.
+
+The command prints the drawn areas of M1, M3, M5 and M9 against those the model computes. On the extraction of the matched placement (the layout of commit f8443ba, with the wiring of the table above) `umami-gm predict` printed:
+
+| Device | Drawn as (um2) | Drawn ad (um2) | Drawn ps (um) | Drawn pd (um) | Model as (um2) | Model ad (um2) | Model ps (um) | Model pd (um) |
+|---|---|---|---|---|---|---|---|---|
+| M1 | 0.68 | 0.68 | 5.36 | 5.36 | 0.68 | 0.38 | 5.36 | 2.76 |
+| M3 | 2.88 | 2.88 | 18.88 | 18.88 | 2.88 | 2.28 | 18.88 | 14.28 |
+| M5 | 2.72 | 2.72 | 17.36 | 17.36 | 2.72 | 1.52 | 17.36 | 8.76 |
+| M9 | 13.68 | 17.28 | 76.56 | 101.8 | 15.48 | 13.68 | 89.16 | 76.56 |
+
+In the same run the drawn areas raised Cdb5 at tt_27 and VC = 1.2 V from 1.142 fF (the committed prediction of commit f8443ba, with the schematic's areas) to 2.129 fF, and lowered `bw_mhz` there from 237.0 MHz to 228.6 MHz. The tune bench measured 228.1 MHz after extraction at that point in the study of commit f8443ba.
 
 ## The prediction file
 
@@ -89,11 +108,11 @@ signoff reported 166.767 fF (`transconductor.wiring_fF`) for the same layout in 
 | `k35_root` | | gm3/gm5 |
 | `gm_us` | uS | predicted Gm |
 | `gm5_us`, `gm1_us` | uS | gm of M5 and M1 |
-| `cgs5_ff` ... `cdb1_ff` | fF | the nine capacitances of the formulas |
-| `bare_pole_mhz` | MHz | pole of eq. 5 |
-| `x_pole_mhz`, `out_pole_mhz` | MHz | pole of X and output pole, with wiring |
-| `bw_mhz` | MHz | predicted bandwidth, with wiring |
-| `bw_unwired_mhz` | MHz | the same without wiring, for the schematic |
+| `cgs5_ff` ... `cdb1_ff` | fF | the nine capacitances of the formulas, with the drawn junction areas |
+| `bare_pole_mhz` | MHz | pole of eq. 5, with the drawn junction areas |
+| `x_pole_mhz`, `out_pole_mhz` | MHz | pole of X and output pole, with the drawn junction areas and wiring |
+| `bw_mhz` | MHz | predicted bandwidth, with the drawn junction areas and wiring |
+| `bw_unwired_mhz` | MHz | the bandwidth with the schematic's own junction areas and without wiring, for the schematic |
 
 ## The prediction rows
 
@@ -126,7 +145,7 @@ The tables below come from `make prediction-study` on the sources of commit f844
 
 Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the clean-clone CI run of commit f8443ba (`doc/ci_time.md`) measured gm_prediction from 3.53 % to 9.30 % (worst at ff_125) and bw_prediction from 5.02 % to 5.59 % (worst at ss_m40).
 
-The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and 2 % to 6 % high after extraction. The device capacitances of the prediction come from the schematic's operating point, where each device has the junction areas that its finger count gives. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the extracted X carries more drain capacitance than the prediction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 108 % to 111 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
+The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and 2 % to 6 % high after extraction. The device capacitances of that prediction came from the schematic's operating point, where each device has the junction areas that its finger count gives; the prediction now takes the drawn areas (section Drawn junction areas), and these tables hold until the prediction is installed anew and the study rerun. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the extracted X carried more drain capacitance than that prediction took. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 108 % to 111 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
 The single-row layout before the matched placement (commit 1760686) read a bandwidth error of -3.4 % to -6.3 % after extraction, with 12.6 fF of wiring on X.
 
@@ -182,12 +201,17 @@ The figures of this section come from the single-row layout of commit 1760686, e
 | `predict_wiring_any_case`, `predict_wiring_same_net` | names in either case find the same sums; a capacitor between two pieces of X counts only in the total |
 | `predict_wiring_missing_net`, `predict_wiring_garbled_value`, `predict_wiring_negative_value`, `predict_wiring_missing_file` | refusals with the file, line and net |
 | `predict_wiring_total_signoff` | the sum over every capacitor of the extraction against the 138.2059 fF that signoff reported |
+| `predict_areas_hand` | the drawn areas and perimeters of M1, M5 and M9 over the fingers of `tests/cases/extracted_fingers.spice` against hand sums, with fingers of M9 of unequal `ad` and `as` written each way |
+| `predict_areas_swapped_both_orders` | every finger of M9 written the other way round gives the same sums |
+| `predict_areas_no_finger`, `predict_areas_unmatched_finger`, `predict_areas_garbled_value`, `predict_areas_finger_count` | refusals with the file, line and reason |
+| `predict_areas_dummy`, `predict_areas_multiplier` | dummies belong to no device, and a line with one terminal off the supplies is refused; a device of m = 2 takes half the sums |
+| `predict_drawn_cdb5_hand` | 1 pF more drawn `ad` on M5 raises Cdb5 at tt_27 by the bottom junction of the tt card, worked from its juncap parameters at V(X) of each VC point, within 2 %, and moves no other capacitance |
 | `predict_poles_hand` | eq. 5, X and output capacitances, the three poles and the bandwidth of literal values against a hand calculation |
 | `predict_poles_node_weights` | 1 fF more on each capacitance and each net moves only its own node, by its weight |
 | `predict_committed_bandwidth_hand` | the committed bandwidth at tt_27 from its own capacitances and wiring, worked out apart from the tool |
 | `predict_gm_hand`, `predict_committed_gm_fit` | Gm of literal values by hand, and k1, Vth1 and Gm of the committed rows against the fit |
-| `predict_weights_simulated` | the weights of X, S1 and the outputs against ngspice with 10 fF added |
-| `predict_run_two_corners` | a fresh run at tt_27 and ff_125 agrees with the committed rows, runs one thread per corner, and the bias sweep rises |
+| `predict_weights_simulated` | the weights of X, S1 and the outputs against ngspice with 10 fF added, with the schematic's own capacitances |
+| `predict_run_two_corners` | a fresh run at tt_27 and ff_125 on `tests/cases/extracted_devices.spice` agrees with the committed rows in the columns that neither wiring nor drawn areas enter, runs one thread per corner, prints the wiring of every net and the drawn areas, writes the areas on every device line of its own cell and leaves the schematic's netlist as it was, and the bias sweep rises |
 | `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_refuses_device_table_as_fit`, `predict_install_needs_every_corner`, `predict_conditions_refused`, `predict_conditions_upper_case` | refused inputs, with nothing written, and `.PARAM` read in either case |
 | `predict_reader_sweep`, `predict_reader_corner`, `predict_compare_tolerance`, `predict_compare_every_column` | the reader refuses an unknown sweep or corner; compare passes a change in the fifth digit and fails one of 2e-3 in any column |
 | `predict_study_saved_runs` | the study's signed errors from saved runs of known figures |
