@@ -185,6 +185,11 @@ The matched placement, the rings, the shield and the layout proof were read agai
      - high
      - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 183.4 fF, the present wiring plus 10 %, and predict prints the wiring of each net.
      - pending row ``umami:wiring_budget`` with the best figures; the goal of ``signoff run``; tests ``floor_hand_sum``, ``floor_bad_input`` and ``floor_built_mirror``
+   * - L5
+     - The kit's model gives an even-finger device ad = 0.19 um times W, while a finger whose drain ends its chain is drawn with about 0.34 um times W. In the two-row quad AD5 goes from 1.52 to 2.72 um2, and the extracted X carries the difference, which predict, taking its device capacitances from the schematic's operating point, did not see. The bandwidth error after extraction read +5.0 % to +5.6 % in the ``signoff run`` of commit f8443ba.
+     - medium
+     - predict reads as, ad, ps and pd of every finger from the extracted netlist, sums them per device (a finger whose drain and source run the other way counted with its areas swapped, dummies left out) and gives the totals to the device lines of its own copy of the cell. The bandwidth without wiring keeps the schematic's areas.
+     - tests ``predict_areas_hand``, ``predict_areas_swapped_both_orders`` and ``predict_drawn_cdb5_hand`` (the move of Cdb5 with 1 pF more drain area against a hand calculation from the kit's junction parameters); the bw_prediction row of ``signoff run``
 
 Slips that passed the first checks
 ----------------------------------

@@ -165,7 +165,7 @@ Four changes of the routing were tried on copies of commit e4fae52, each measure
 | 3 | attempts 1 and 2 together | 24.089 | 22.384 | 21.046 | 21.318 | 6.075 | 6.798 | 171.827 |
 | 4 | trunks at twice the pitch, to halve their coupling | not routed: no column for the X strap of M5_upper | | | | | | |
 
-None improved on the present routing, which stays. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
+None improved on the present routing, which stays, so the layout, the wiring and the least bandwidths of the tables above are those of commit f8443ba both before and after this study. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
 
 `signoff run` bounds the cell's whole wiring with a goal on `transconductor.wiring_fF` at 183.4 fF, the 166.767 fF of the present layout plus 10 %, because the 50 MHz row would let a much longer route pass. The goal bounds the layout as it stands, not the budget.
 

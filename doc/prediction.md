@@ -131,21 +131,21 @@ Two planted faults are caught by gm_prediction. `link_gm` opens the link of net 
 
 `make prediction-study` runs `signoff sim signoff/transconductor.toml tune` at every corner after extraction and on the schematic (`--schematic`), compares the figures with the committed prediction and writes `build/prediction_study/prediction.md`. Errors below are signed, (predicted - simulated) / simulated. On the schematic the bandwidth is compared with `bw_unwired_mhz`, after extraction with `bw_mhz`. The eq. 5 column compares the bare pole with the extracted bandwidth.
 
-The tables below come from `make prediction-study` on the sources of commit f8443ba (the matched placement of `doc/layout.md` and the committed prediction of that commit).
+The tables below come from `make prediction-study` on the sources of commit 7c72a8b (the matched placement of `doc/layout.md`, with the drawn junction areas, and the committed prediction of that commit).
 
 | Corner | Gm error, schematic (%) | Gm error, extracted (%) | Bandwidth error, schematic (%) | Bandwidth error, extracted (%) | Eq. 5 pole error, extracted (%) |
 |---|---|---|---|---|---|
-| tt_27 | +7.2 | +7.2 | +3.2 | +5.4 | +110.0 |
-| tt_m40 | -3.5 | -3.5 | +3.3 | +5.4 | +110.4 |
-| tt_125 | +9.2 | +9.2 | +2.9 | +5.4 | +108.4 |
-| ss_m40 | -3.9 | -3.9 | +3.4 | +5.6 | +111.0 |
-| ss_125 | +9.2 | +9.1 | +2.9 | +5.6 | +108.9 |
-| ff_m40 | +3.9 | +3.9 | +3.1 | +5.0 | +109.4 |
-| ff_125 | +9.3 | +9.3 | +2.7 | +5.1 | +107.6 |
+| tt_27 | +7.2 | +7.2 | +3.2 | +1.9 | +96.1 |
+| tt_m40 | -3.5 | -3.5 | +3.3 | +1.9 | +96.8 |
+| tt_125 | +9.2 | +9.2 | +2.9 | +1.7 | +94.3 |
+| ss_m40 | -3.9 | -3.9 | +3.4 | +1.8 | +96.2 |
+| ss_125 | +9.2 | +9.1 | +2.9 | -1.7 | +93.6 |
+| ff_m40 | +3.9 | +3.9 | +3.1 | +1.9 | +97.1 |
+| ff_125 | +9.3 | +9.3 | +2.7 | +1.7 | +94.7 |
 
-Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the clean-clone CI run of commit f8443ba (`doc/ci_time.md`) measured gm_prediction from 3.53 % to 9.30 % (worst at ff_125) and bw_prediction from 5.02 % to 5.59 % (worst at ss_m40).
+Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the clean-clone CI run of commit 7c72a8b measured gm_prediction from 3.53 % to 9.30 % (worst at ff_125) and bw_prediction from 1.65 % to 1.92 % (worst at tt_m40). The CI run of commit f8443ba, whose prediction took the schematic's junction areas, measured bw_prediction from 5.02 % to 5.59 %.
 
-The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and 2 % to 6 % high after extraction. The device capacitances of that prediction came from the schematic's operating point, where each device has the junction areas that its finger count gives; the prediction now takes the drawn areas (section Drawn junction areas), and these tables hold until the prediction is installed anew and the study rerun. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the extracted X carried more drain capacitance than that prediction took. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 108 % to 111 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
+The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and within -1.7 % to +1.9 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 94 % to 97 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
 The single-row layout before the matched placement (commit 1760686) read a bandwidth error of -3.4 % to -6.3 % after extraction, with 12.6 fF of wiring on X.
 
@@ -153,41 +153,41 @@ The single-row layout before the matched placement (commit 1760686) read a bandw
 
 | Corner | VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Bandwidth extracted (MHz) | Predicted (MHz) | Eq. 5 pole (MHz) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.200 | 85.43 | 85.45 | 86.33 | 401.3 | 405.7 | 228.1 | 237.0 | 470.8 |
-| tt_27 | 1.350 | 106.87 | 106.92 | 108.57 | 400.9 | 411.1 | 229.2 | 240.5 | 478.3 |
-| tt_27 | 1.500 | 127.08 | 127.14 | 130.72 | 402.7 | 415.1 | 231.0 | 243.3 | 484.1 |
-| tt_27 | 1.650 | 145.85 | 145.91 | 152.79 | 405.4 | 418.3 | 232.9 | 245.6 | 489.0 |
-| tt_27 | 1.800 | 162.97 | 163.03 | 174.76 | 408.3 | 421.1 | 234.9 | 247.7 | 493.2 |
-| tt_m40 | 1.200 | 110.38 | 110.41 | 106.51 | 436.0 | 443.1 | 251.7 | 261.6 | 521.0 |
-| tt_m40 | 1.350 | 142.67 | 142.72 | 138.90 | 436.7 | 449.1 | 253.4 | 265.7 | 529.8 |
-| tt_m40 | 1.500 | 173.53 | 173.58 | 171.20 | 439.3 | 453.6 | 255.6 | 268.9 | 536.6 |
-| tt_m40 | 1.650 | 202.26 | 202.31 | 203.38 | 442.6 | 457.4 | 257.9 | 271.7 | 542.4 |
-| tt_m40 | 1.800 | 228.31 | 228.35 | 235.45 | 446.1 | 460.5 | 260.2 | 274.1 | 547.5 |
-| tt_125 | 1.200 | 63.60 | 63.61 | 66.50 | 345.4 | 346.0 | 193.3 | 199.8 | 394.2 |
-| tt_125 | 1.350 | 76.95 | 76.99 | 80.52 | 344.2 | 351.0 | 193.8 | 202.9 | 400.8 |
-| tt_125 | 1.500 | 89.45 | 89.49 | 94.46 | 345.5 | 354.6 | 195.1 | 205.2 | 405.6 |
-| tt_125 | 1.650 | 101.10 | 101.15 | 108.34 | 347.5 | 357.5 | 196.6 | 207.1 | 409.6 |
-| tt_125 | 1.800 | 111.83 | 111.87 | 122.13 | 350.0 | 359.8 | 198.2 | 208.8 | 413.0 |
-| ss_m40 | 1.200 | 94.55 | 94.55 | 90.90 | 429.6 | 432.8 | 245.6 | 254.0 | 505.7 |
-| ss_m40 | 1.350 | 125.04 | 125.07 | 120.90 | 428.7 | 439.8 | 246.6 | 258.6 | 515.7 |
-| ss_m40 | 1.500 | 154.11 | 154.16 | 150.82 | 430.7 | 444.6 | 248.7 | 262.0 | 522.8 |
-| ss_m40 | 1.650 | 181.15 | 181.20 | 180.66 | 433.5 | 448.5 | 250.9 | 264.8 | 528.7 |
-| ss_m40 | 1.800 | 205.59 | 205.64 | 210.40 | 436.7 | 451.7 | 253.0 | 267.2 | 533.8 |
-| ss_125 | 1.200 | 56.05 | 56.04 | 58.87 | 341.3 | 337.0 | 189.3 | 193.9 | 382.0 |
-| ss_125 | 1.350 | 68.88 | 68.91 | 72.02 | 338.0 | 343.0 | 188.8 | 197.4 | 389.8 |
-| ss_125 | 1.500 | 80.71 | 80.75 | 85.11 | 338.6 | 346.9 | 189.9 | 199.8 | 394.9 |
-| ss_125 | 1.650 | 91.69 | 91.72 | 98.14 | 340.2 | 349.9 | 191.2 | 201.7 | 399.1 |
-| ss_125 | 1.800 | 101.75 | 101.79 | 111.10 | 342.4 | 352.3 | 192.6 | 203.4 | 402.5 |
-| ff_m40 | 1.200 | 128.28 | 128.32 | 124.61 | 443.5 | 452.7 | 258.3 | 269.1 | 535.4 |
-| ff_m40 | 1.350 | 162.57 | 162.63 | 159.60 | 445.3 | 458.1 | 260.5 | 272.9 | 543.5 |
-| ff_m40 | 1.500 | 195.37 | 195.43 | 194.46 | 448.4 | 462.3 | 262.9 | 276.0 | 550.1 |
-| ff_m40 | 1.650 | 225.98 | 226.03 | 229.19 | 451.9 | 465.9 | 265.4 | 278.7 | 555.8 |
-| ff_m40 | 1.800 | 253.85 | 253.87 | 263.77 | 455.6 | 468.9 | 267.8 | 281.2 | 560.9 |
-| ff_125 | 1.200 | 72.03 | 72.06 | 75.33 | 350.8 | 354.4 | 198.1 | 205.7 | 405.6 |
-| ff_125 | 1.350 | 86.09 | 86.13 | 90.34 | 351.0 | 358.8 | 199.2 | 208.5 | 411.5 |
-| ff_125 | 1.500 | 99.37 | 99.42 | 105.27 | 352.9 | 362.1 | 200.7 | 210.8 | 416.2 |
-| ff_125 | 1.650 | 111.82 | 111.87 | 120.10 | 355.3 | 364.9 | 202.4 | 212.6 | 420.1 |
-| ff_125 | 1.800 | 123.31 | 123.36 | 134.83 | 358.0 | 367.1 | 204.0 | 214.3 | 423.4 |
+| tt_27 | 1.200 | 85.43 | 85.45 | 86.33 | 401.3 | 405.7 | 228.1 | 228.6 | 438.2 |
+| tt_27 | 1.350 | 106.87 | 106.92 | 108.57 | 400.9 | 411.1 | 229.2 | 232.2 | 445.6 |
+| tt_27 | 1.500 | 127.08 | 127.14 | 130.72 | 402.7 | 415.1 | 231.0 | 234.9 | 451.4 |
+| tt_27 | 1.650 | 145.85 | 145.91 | 152.79 | 405.4 | 418.3 | 232.9 | 237.3 | 456.4 |
+| tt_27 | 1.800 | 162.97 | 163.03 | 174.76 | 408.3 | 421.1 | 234.9 | 239.4 | 460.7 |
+| tt_m40 | 1.200 | 110.38 | 110.41 | 106.51 | 436.0 | 443.1 | 251.7 | 252.6 | 485.6 |
+| tt_m40 | 1.350 | 142.67 | 142.72 | 138.90 | 436.7 | 449.1 | 253.4 | 256.7 | 494.4 |
+| tt_m40 | 1.500 | 173.53 | 173.58 | 171.20 | 439.3 | 453.6 | 255.6 | 260.0 | 501.2 |
+| tt_m40 | 1.650 | 202.26 | 202.31 | 203.38 | 442.6 | 457.4 | 257.9 | 262.8 | 507.1 |
+| tt_m40 | 1.800 | 228.31 | 228.35 | 235.45 | 446.1 | 460.5 | 260.2 | 265.2 | 512.2 |
+| tt_125 | 1.200 | 63.60 | 63.61 | 66.50 | 345.4 | 346.0 | 193.3 | 192.5 | 366.1 |
+| tt_125 | 1.350 | 76.95 | 76.99 | 80.52 | 344.2 | 351.0 | 193.8 | 195.6 | 372.6 |
+| tt_125 | 1.500 | 89.45 | 89.49 | 94.46 | 345.5 | 354.6 | 195.1 | 197.9 | 377.6 |
+| tt_125 | 1.650 | 101.10 | 101.15 | 108.34 | 347.5 | 357.5 | 196.6 | 199.8 | 381.6 |
+| tt_125 | 1.800 | 111.83 | 111.87 | 122.13 | 350.0 | 359.8 | 198.2 | 201.5 | 385.1 |
+| ss_m40 | 1.200 | 94.55 | 94.55 | 90.90 | 429.6 | 432.8 | 245.6 | 244.5 | 468.5 |
+| ss_m40 | 1.350 | 125.04 | 125.07 | 120.90 | 428.7 | 439.8 | 246.6 | 249.1 | 478.3 |
+| ss_m40 | 1.500 | 154.11 | 154.16 | 150.82 | 430.7 | 444.6 | 248.7 | 252.4 | 485.4 |
+| ss_m40 | 1.650 | 181.15 | 181.20 | 180.66 | 433.5 | 448.5 | 250.9 | 255.3 | 491.3 |
+| ss_m40 | 1.800 | 205.59 | 205.64 | 210.40 | 436.7 | 451.7 | 253.0 | 257.7 | 496.4 |
+| ss_125 | 1.200 | 56.05 | 56.04 | 58.87 | 341.3 | 337.0 | 189.3 | 186.1 | 352.5 |
+| ss_125 | 1.350 | 68.88 | 68.91 | 72.02 | 338.0 | 343.0 | 188.8 | 189.6 | 360.1 |
+| ss_125 | 1.500 | 80.71 | 80.75 | 85.11 | 338.6 | 346.9 | 189.9 | 192.1 | 365.3 |
+| ss_125 | 1.650 | 91.69 | 91.72 | 98.14 | 340.2 | 349.9 | 191.2 | 194.0 | 369.5 |
+| ss_125 | 1.800 | 101.75 | 101.79 | 111.10 | 342.4 | 352.3 | 192.6 | 195.7 | 372.9 |
+| ff_m40 | 1.200 | 128.28 | 128.32 | 124.61 | 443.5 | 452.7 | 258.3 | 260.6 | 502.3 |
+| ff_m40 | 1.350 | 162.57 | 162.63 | 159.60 | 445.3 | 458.1 | 260.5 | 264.5 | 510.3 |
+| ff_m40 | 1.500 | 195.37 | 195.43 | 194.46 | 448.4 | 462.3 | 262.9 | 267.6 | 516.9 |
+| ff_m40 | 1.650 | 225.98 | 226.03 | 229.19 | 451.9 | 465.9 | 265.4 | 270.4 | 522.7 |
+| ff_m40 | 1.800 | 253.85 | 253.87 | 263.77 | 455.6 | 468.9 | 267.8 | 272.8 | 527.8 |
+| ff_125 | 1.200 | 72.03 | 72.06 | 75.33 | 350.8 | 354.4 | 198.1 | 198.8 | 379.1 |
+| ff_125 | 1.350 | 86.09 | 86.13 | 90.34 | 351.0 | 358.8 | 199.2 | 201.6 | 385.1 |
+| ff_125 | 1.500 | 99.37 | 99.42 | 105.27 | 352.9 | 362.1 | 200.7 | 203.9 | 389.8 |
+| ff_125 | 1.650 | 111.82 | 111.87 | 120.10 | 355.3 | 364.9 | 202.4 | 205.8 | 393.8 |
+| ff_125 | 1.800 | 123.31 | 123.36 | 134.83 | 358.0 | 367.1 | 204.0 | 207.4 | 397.2 |
 
 ## Faults on the patched copies
 
