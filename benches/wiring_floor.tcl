@@ -103,7 +103,7 @@ set text [read $handle]
 close $handle
 set spice [file join $out straps.spice]
 set stop "  select top cell\n  extract all\n  ext2spice cthresh 0\n  ext2spice -o $spice\n  write_gds"
-set count [regsub {  set routes \[route_nets \$terminals \$frame\]\n  link_net_d \$routes\n  label_pins \$routes \$frame\n  write_gds} \
+set count [regsub {  set routes \[route_nets \$terminals \$frame\]\n  link_net_d \$routes\n  label_pins \$routes \$frame \$shield\n  write_gds} \
   $text $stop text]
 if {$count != 1} {
   wiring_floor::fail "the routing steps of the layout script were not found"

@@ -185,6 +185,11 @@ The matched placement, the rings, the shield and the layout proof were read agai
      - high
      - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 183.4 fF, the present wiring plus 10 %, and predict prints the wiring of each net.
      - pending row ``umami:wiring_budget`` with the best figures; the goal of ``signoff run``; tests ``floor_hand_sum``, ``floor_bad_input`` and ``floor_built_mirror``
+   * - L4
+     - "VSS metal on both sides" names no distance. The quad's end dummies have their gates on VSS about a finger pitch from VC, so a 0.21 um cut in a shield line there still finds VSS on that side. With fingers of M6 and M7 in both quad rows, VC runs between the rows, and an exemption drawn as a device's box covers that run unshielded.
+     - high
+     - Every edge of VC's Metal2 faces VSS Metal2 within 0.3 um along its whole length, measured perpendicular to the edge by region booleans in exact arithmetic, and VSS Metal3 covers VC grown by 0.3 um. Only the gate-contact boxes of the M6 and M7 fingers (their count held to ng in the netlist) and the pin box are exempt, and the last 0.3 um of an edge at a concave corner.
+     - ``make check-layout`` in CI; fault ``shield`` (a 0.21 um cut, 0.210 um uncovered); tests of ``tests/layout_proof.test`` on the small layouts of ``tests/cases/proof_cases.py`` (a shield line at 0.3 um passes and at 0.305 um fails, a 0.21 um cut beside a VSS-gated dummy 1.0 um from VC fails, a cut in the cover fails, a run between rows without shield fails)
    * - L5
      - The kit's model gives an even-finger device ad = 0.19 um times W, while a finger whose drain ends its chain is drawn with about 0.34 um times W. In the two-row quad AD5 goes from 1.52 to 2.72 um2, and the extracted X carries the difference, which predict, taking its device capacitances from the schematic's operating point, did not see. The bandwidth error after extraction read +5.0 % to +5.6 % in the ``signoff run`` of commit f8443ba.
      - medium

@@ -11,9 +11,10 @@ proc group_tail {} {
   return {centre {dummy M9 M0 M10 dummy}}
 }
 
-# Quad: M5 M6 M7 M8 over M8 M7 M6 M5
+# Quad: M5 M6 M7 M8 over M8 M7 M6 M5, opened at the axis for the shielded
+# VC run between the rows
 proc group_quad {} {
-  return {centre {dummy M5 M6 M7 M8 dummy}}
+  return {centre {dummy M5 M6 shield M7 M8 dummy}}
 }
 
 # Output pair beside the quad: M1 M2 over M2 M1
@@ -52,11 +53,16 @@ proc band_slots {groups} {
   # Give each dummy the device beside it, and each slot the gap to its left
   set slots {}
   foreach cluster $clusters {
+    set opened [lsearch -all -exact $cluster shield]
+    set cluster [lsearch -all -inline -not -exact $cluster shield]
+    set opened [lmap place $opened {expr {$place - [lsearch $opened $place]}}]
     set count [llength $cluster]
     for {set index 0} {$index < $count} {incr index} {
       set name [lindex $cluster $index]
       if {$index == 0} {
         set gap [expr {[llength $slots] ? "cluster" : ""}]
+      } elseif {$index in $opened} {
+        set gap shield
       } elseif {$name eq "dummy" || [lindex $cluster [expr {$index - 1}]] eq "dummy"} {
         set gap dummy
       } else {

@@ -35,13 +35,14 @@ set bands {
   {name pmos type sg13_hv_pmos groups {mirror input}}
 }
 
-# Pins in port order, each on the trunk of one row's group; pairs share a height
+# Pins in port order, each on the trunk of one row's group; pairs share a
+# height, VC leaves on its shielded Metal2 line
 set pins {
   INP {group INP.pmos_lower edge left}
   INN {group INN.pmos_lower edge right}
   OUTP {group OUTP.quad_lower edge left}
   OUTN {group OUTN.quad_lower edge right}
-  VC {group VC.quad_lower edge left}
+  VC shield
   V0 {group V0.tail_lower edge left}
   VDD ring
   VSS ring
@@ -58,10 +59,11 @@ set tap_width 0.36           ;# Act.a 0.15, Cnt.c 0.07
 set tap_contact 0.16         ;# Cnt.a 0.16
 set tap_metal 0.26           ;# M1.a 0.16, M1.c1 0.05
 set corner_setback 0.56      ;# Cnt.b 0.18 to the cuts of a crossing bar
-set ring_gap 0.5             ;# Act.b 0.21, TGO.b 0.27
+set ring_gap 0.65            ;# Act.b 0.21, TGO.b 0.27, and the shielded VC channel over the bar
 set dummy_gap 0.21           ;# Act.b 0.21
 set cluster_gap 0.21         ;# Act.b 0.21
 set device_gap 1.1           ;# one Metal4 column at the 0.6 pitch between the end columns of neighbours
+set shield_gap 1.7           ;# VC run 0.2, gaps 0.25, VSS lines 0.2, then M2.b 0.21 to the device Metal2
 set pmos_well_margin 0.62    ;# NW.c1 0.62
 set well_ring_overlap 0.62   ;# NW.e1 0.62
 set well_to_ptap 1.0         ;# NW.f1 0.62
@@ -71,6 +73,16 @@ set wire_width 0.3           ;# M3.a to M5.a 0.2
 set wire_pitch 0.6           ;# M4.b and M5.b 0.21, V3.b and V4.b 0.22
 set tie_width 0.2            ;# M1.a 0.16
 set column_via_cover 80
+
+# VC shield, in um from the top of the row below a channel; VSS Metal2 lines
+# at 0.25 from VC (M2.b 0.21, at most 0.3 for the shield), the Metal3 cover
+# over VC grown by 0.3 and over both lines
+set shield_net VC
+set shield_width 0.2         ;# M2.a 0.2
+set shield_space 0.25        ;# M2.b 0.21
+set shield_low 0.25          ;# M2.b 0.21 above the gate bars of the row below
+set shield_cover 0.3
+set shield_edge 0.05         ;# the pin end of VC inside the ring's edge, within the thick-oxide marker
 set link_reach 3.0          ;# past a quad row, whose columns are all taken
 
 # The kit's pmos carries its own n-well 0.62 beyond its Activ, so a pmos row
@@ -204,7 +216,7 @@ proc generate_rows {devices} {
 
 # Place each lower row centred on x = 0 and its upper row as its mirror image
 proc place_rows {rows} {
-  global tap_width ring_gap dummy_gap cluster_gap device_gap pmos_well_margin \
+  global tap_width ring_gap dummy_gap cluster_gap device_gap shield_gap pmos_well_margin \
     well_ring_overlap well_to_ptap
   set placed {}
   set y [expr {$tap_width + $ring_gap}]
@@ -319,8 +331,9 @@ proc draw_well {rows frame} {
 
 # Strap the terminals of every device on Metal3 and tie every dummy down
 proc collect_terminals {rows} {
-  global ring_gap tap_width tap_metal strap_height via_size wire_width tie_width
+  global ring_gap tap_width tap_metal strap_height via_size wire_width tie_width shield_net
   set terminals {}
+  set shield_gates {}
   foreach row $rows {
     lassign [dict get $row box] row_x1 row_y1 row_x2 row_y2
     set tie_below [expr {$row_y1 - $ring_gap - $tap_width / 2 + $tap_metal / 2}]
@@ -401,6 +414,12 @@ proc collect_terminals {rows} {
         continue
       }
 
+      # Leave the gate bar of a VC finger to the shield
+      if {[dict get $instance gate] eq $shield_net} {
+        lappend shield_gates [dict create row [dict get $row name] x1 $column0 x2 $last_column y $gy]
+        continue
+      }
+
       # Strap the gate row on Metal3 over the kit's Metal2 gate bar
       paint_rect m3 [expr {$column0 - 0.1}] [expr {$gy - $wire_width / 2}] \
         [expr {$last_column + 0.1}] [expr {$gy + $wire_width / 2}]
@@ -413,8 +432,8 @@ proc collect_terminals {rows} {
         y $gy x1 [expr {$column0 + 0.05}] x2 [expr {$last_column - 0.05}]]
     }
   }
-  report "strapped [llength $terminals] device terminals"
-  return $terminals
+  report "strapped [llength $terminals] device terminals and left [llength $shield_gates] gates to the shield"
+  return [list $terminals $shield_gates]
 }
 
 # Route every net on Metal4 columns and Metal5 trunks, one trunk for each
@@ -440,7 +459,7 @@ proc route_nets {terminals frame} {
   # Give each pin a trunk of its own from the cell edge into its row's
   # group, so that the pins of a pair can share a height
   foreach {net pin} $pins {
-    if {$pin eq "ring"} {
+    if {$pin in {ring shield}} {
       continue
     }
     set anchor [dict get $pin group]
@@ -545,8 +564,197 @@ proc link_net_d {routes} {
   report "linked net $bridge_net at x=[dict get $bridge x]"
 }
 
+# Enclose the whole cell in one p+ ring to VSS, clear of the n-well (NW.f1)
+proc draw_substrate_ring {frame} {
+  global tap_width well_to_ptap corner_setback
+  set inner [expr {[dict get $frame cell_right] + $well_to_ptap}]
+  set outer [expr {$inner + $tap_width}]
+  set bottom [dict get $frame nmos_bottom]
+  set top_bar [expr {[dict get $frame cell_top] + $well_to_ptap}]
+  set top [expr {$top_bar + $tap_width}]
+  # Join the bottom bar of the nmos ties out to the ring's sides, whose
+  # contacts would crowd the side bars of the ties if the bar ran through
+  set ring_outer [dict get $frame ring_outer]
+  tap_bar hvpsd hvpsc [expr {-$outer}] $bottom [expr {-$ring_outer}] [expr {$bottom + $tap_width}] $corner_setback
+  tap_bar hvpsd hvpsc $ring_outer $bottom $outer [expr {$bottom + $tap_width}] $corner_setback
+  tap_bar hvpsd hvpsc [expr {-$outer}] $top_bar $outer $top $corner_setback
+  tap_bar hvpsd hvpsc [expr {-$outer}] $bottom [expr {-$inner}] $top
+  tap_bar hvpsd hvpsc $inner $bottom $outer $top
+  report "drew the substrate ring, [on_grid [expr {2 * $outer}]] um by [on_grid [expr {$top - $bottom}]] um"
+  return [dict merge $frame [dict create cell_left [expr {-$outer}] cell_right $outer cell_top $top \
+    ring_metal_x [expr {-($inner + $outer) / 2.0}]]]
+}
+
+# Heights of one VC channel above a row top: the low VSS line, the VC line
+# and the high VSS line, each from its bottom
+proc shield_channel {top} {
+  global shield_width shield_space shield_low
+  set low [expr {$top + $shield_low}]
+  set line [expr {$low + $shield_width + $shield_space}]
+  set high [expr {$line + $shield_width + $shield_space}]
+  return [list $low $line $high]
+}
+
+# Paint a horizontal line from x1 to x2 with gaps cut out of it
+proc paint_cut {layer x1 x2 y1 y2 gaps} {
+  set start $x1
+  foreach gap [lsort -real -index 0 $gaps] {
+    lassign $gap g1 g2
+    if {$g1 > $start} {
+      paint_rect $layer $start $y1 [expr {min($g1, $x2)}] $y2
+    }
+    set start [expr {max($start, $g2)}]
+  }
+  if {$start < $x2} {
+    paint_rect $layer $start $y1 $x2 $y2
+  }
+}
+
+# Draw VC on Metal2 from its pin to the gate bars of M6 and M7, between VSS
+# lines on Metal2 and under a VSS cover on Metal3. Channel A runs over the
+# bar between the quad rows and takes the lower gates, channel B over the bar
+# above the quad and takes the upper ones, and a run on the axis joins them.
+# Channel A runs on to a closed end at the right edge, and the run crosses
+# the lower quad row down to a closed end, so that X and Y, and the two rows
+# of the quad, see the same shield.
+proc draw_shield {rows frame gates} {
+  global shield_width shield_space shield_cover shield_edge via_size
+  set w $shield_width
+  set g $shield_space
+  set half [expr {$w / 2.0}]
+  foreach row $rows {
+    dict set boxes [dict get $row name] [dict get $row box]
+  }
+  lassign [dict get $boxes quad_lower] - lower_bottom - lower_top
+  lassign [dict get $boxes quad_upper] - upper_bottom - upper_top
+  set cell_left [dict get $frame cell_left]
+
+  # Sort the gate bars by channel
+  set lower {}
+  set upper {}
+  foreach gate $gates {
+    switch -- [dict get $gate row] {
+      quad_lower {lappend lower $gate}
+      quad_upper {lappend upper $gate}
+      default {error "a VC gate in row [dict get $gate row] has no channel"}
+    }
+  }
+  if {![llength $lower] || ![llength $upper]} {
+    error "the VC gates are not in both quad rows"
+  }
+
+  # Find the channels and their ends
+  lassign [shield_channel $lower_top] a_low a_line a_high
+  lassign [shield_channel $upper_top] b_low b_line b_high
+  set a_start [expr {$cell_left + $shield_edge}]
+  set a_end [expr {-$a_start - $g - $w}]
+  set b_start [tcl::mathfunc::min {*}[lmap gate $upper {dict get $gate x1}]]
+  set b_end [tcl::mathfunc::max {*}[lmap gate $upper {dict get $gate x2}]]
+  set run_end [expr {$lower_bottom - 0.45}]
+  set flank [expr {$half + $g}]
+
+  # Draw VC: both channel lines, the run and a bump up to each gate bar
+  paint_rect m2 $a_start $a_line $a_end [expr {$a_line + $w}]
+  paint_rect m2 $b_start $b_line $b_end [expr {$b_line + $w}]
+  paint_rect m2 [expr {-$half}] $run_end $half [expr {$b_line + $w}]
+  foreach gate $lower {
+    paint_rect m2 [dict get $gate x1] [dict get $gate y] [dict get $gate x2] $a_line
+  }
+  foreach gate $upper {
+    paint_rect m2 [dict get $gate x1] [dict get $gate y] [dict get $gate x2] $b_line
+  }
+
+  # Draw the VSS lines, cut where a bump or the run passes
+  set run_gap [list [expr {-$flank}] $flank]
+  set a_gaps [list $run_gap]
+  foreach gate $lower {
+    lappend a_gaps [list [expr {[dict get $gate x1] - $g}] [expr {[dict get $gate x2] + $g}]]
+  }
+  set b_gaps [list $run_gap]
+  foreach gate $upper {
+    lappend b_gaps [list [expr {[dict get $gate x1] - $g}] [expr {[dict get $gate x2] + $g}]]
+  }
+  set a_stop [expr {$a_end + $g + $w}]
+  paint_cut m2 $cell_left [expr {-$cell_left}] $a_low [expr {$a_low + $w}] $a_gaps
+  paint_cut m2 $cell_left [expr {-$cell_left}] $a_high [expr {$a_high + $w}] [list $run_gap]
+  paint_rect m2 [expr {$a_end + $g}] $a_low $a_stop [expr {$a_high + $w}]
+  set b_first [expr {$b_start - $g - $w}]
+  set b_stop [expr {$b_end + $g + $w}]
+  paint_cut m2 $b_first $b_stop $b_low [expr {$b_low + $w}] $b_gaps
+  paint_rect m2 $b_first $b_high $b_stop [expr {$b_high + $w}]
+  paint_rect m2 $b_first $b_low [expr {$b_start - $g}] [expr {$b_high + $w}]
+  paint_rect m2 [expr {$b_end + $g}] $b_low $b_stop [expr {$b_high + $w}]
+
+  # Drop VSS beside every bump down to its gate bar
+  foreach gate [concat $lower $upper] channel_low [concat [lrepeat [llength $lower] $a_low] [lrepeat [llength $upper] $b_low]] {
+    set bar_bottom [expr {[dict get $gate y] - 0.145}]
+    set top [expr {$channel_low + $w}]
+    paint_rect m2 [expr {[dict get $gate x1] - $g - $w}] $bar_bottom [expr {[dict get $gate x1] - $g}] $top
+    paint_rect m2 [expr {[dict get $gate x2] + $g}] $bar_bottom [expr {[dict get $gate x2] + $g + $w}] $top
+  }
+
+  # Flank the run and close its lower end
+  set cap [expr {$run_end - $g - $w}]
+  foreach x1 [list [expr {-$flank - $w}] $flank] {
+    set x2 [expr {$x1 + $w}]
+    paint_rect m2 $x1 $cap $x2 [expr {$a_low + $w}]
+    paint_rect m2 $x1 $a_high $x2 [expr {$b_low + $w}]
+  }
+  paint_rect m2 [expr {-$flank - $w}] $cap [expr {$flank + $w}] [expr {$run_end - $g}]
+
+  # Tie each flank to the cover in the middle of its row, so that no piece of
+  # VSS hangs on one line alone
+  foreach x [list [expr {-$flank - $w / 2}] [expr {$flank + $w / 2}]] {
+    foreach yc [list [expr {($lower_bottom + $lower_top) / 2}] [expr {($upper_bottom + $upper_top) / 2}]] {
+      paint_rect m3 [expr {$x - $via_size / 2 - 0.05}] [expr {$yc - $via_size / 2 - 0.05}] \
+        [expr {$x + $via_size / 2 + 0.05}] [expr {$yc + $via_size / 2 + 0.05}]
+      paint_rect via2 [expr {$x - $via_size / 2}] [expr {$yc - $via_size / 2}] \
+        [expr {$x + $via_size / 2}] [expr {$yc + $via_size / 2}]
+    }
+  }
+
+  # Cover VC grown by the shield distance on Metal3
+  paint_rect m3 [expr {$a_start - $shield_cover}] $a_low [expr {$shield_cover - $a_start}] [expr {$a_high + $w}]
+  paint_rect m3 $b_first $b_low $b_stop [expr {$b_high + $w}]
+  paint_rect m3 [expr {-$half - $shield_cover}] [expr {$cap - 0.05}] \
+    [expr {$half + $shield_cover}] $b_low
+  foreach gate [concat $lower $upper] channel_low [concat [lrepeat [llength $lower] $a_low] [lrepeat [llength $upper] $b_low]] {
+    paint_rect m3 [expr {[dict get $gate x1] - $shield_cover}] [expr {[dict get $gate y] - 0.145 - $shield_cover}] \
+      [expr {[dict get $gate x2] + $shield_cover}] $channel_low
+  }
+
+  # Tie the VSS lines to the ring's Metal1 and to the cover
+  set ring_x [dict get $frame ring_metal_x]
+  foreach y [list $a_low $a_high] {
+    set yc [expr {$y + $w / 2}]
+    foreach x [list $ring_x [expr {-$ring_x}]] {
+      paint_rect via1 [expr {$x - $via_size / 2}] [expr {$yc - $via_size / 2}] \
+        [expr {$x + $via_size / 2}] [expr {$yc + $via_size / 2}]
+    }
+    set x [expr {$cell_left + 1.0}]
+    paint_rect via2 [expr {$x - $via_size / 2}] [expr {$yc - $via_size / 2}] \
+      [expr {$x + $via_size / 2}] [expr {$yc + $via_size / 2}]
+  }
+  set x [expr {$a_stop - $w / 2}]
+  set yc [expr {$a_line + $w / 2}]
+  paint_rect via2 [expr {$x - $via_size / 2}] [expr {$yc - $via_size / 2}] \
+    [expr {$x + $via_size / 2}] [expr {$yc + $via_size / 2}]
+  foreach x [list [expr {$b_first + 0.6}] [expr {$b_stop - 0.6}]] {
+    set yc [expr {$b_high + $w / 2}]
+    paint_rect via2 [expr {$x - $via_size / 2}] [expr {$yc - $via_size / 2}] \
+      [expr {$x + $via_size / 2}] [expr {$yc + $via_size / 2}]
+  }
+  # Tie the lower flanks, which the VC line cuts off from the channel lines,
+  # through their closing bar
+  set yc [expr {$cap + $w / 2}]
+  paint_rect via2 [expr {-$via_size / 2}] [expr {$yc - $via_size / 2}] \
+    [expr {$via_size / 2}] [expr {$yc + $via_size / 2}]
+  report "drew the VC shield: [llength $lower] lower and [llength $upper] upper gates, pin at x=[on_grid $a_start]"
+  return [dict create pin [list $a_start $a_line [expr {$a_start + $w}] [expr {$a_line + $w}]]]
+}
+
 # Label the pins in port order, VDD and VSS on their tie bars
-proc label_pins {routes frame} {
+proc label_pins {routes frame shield} {
   global tap_width
   set ring_outer [dict get $frame ring_outer]
   set index 0
@@ -561,6 +769,10 @@ proc label_pins {routes frame} {
       box values [on_grid [expr {-$ring_outer + 0.1}]]um [on_grid [expr {$ly - 0.1}]]um \
         [on_grid [expr {-$ring_outer + 0.3}]]um [on_grid [expr {$ly + 0.1}]]um
       label $net c m1
+    } elseif {$pin eq "shield"} {
+      lassign [dict get $shield pin] x1 y1 x2 y2
+      box values [on_grid $x1]um [on_grid $y1]um [on_grid $x2]um [on_grid $y2]um
+      label $net c m2
     } else {
       lassign [dict get $routes groups [dict get $pin group] trunk] x1 x2 ty
       set lx [expr {[dict get $pin edge] eq "right" ? $x2 - 0.3 : $x1 + 0.1}]
@@ -595,10 +807,12 @@ proc main {} {
   set rows [place_rows $rows]
   set frame [draw_ties $rows]
   set frame [draw_well $rows $frame]
-  set terminals [collect_terminals $rows]
+  set frame [draw_substrate_ring $frame]
+  lassign [collect_terminals $rows] terminals shield_gates
+  set shield [draw_shield $rows $frame $shield_gates]
   set routes [route_nets $terminals $frame]
   link_net_d $routes
-  label_pins $routes $frame
+  label_pins $routes $frame $shield
   write_gds
 }
 

@@ -1,6 +1,10 @@
 # Layout proof
 
+import argparse
+import math
+import os
 import sys
+from fractions import Fraction
 
 import klayout.db as db
 
@@ -34,19 +38,63 @@ MIRRORED = {
 }
 NAME_PROPERTY = 61
 
-# Pins that stand at mirror positions about the axis, and the text layer of
-# their Metal5 labels, which lie at the cell's side edges
+# Conductors and cuts of the net extraction, bottom up
+CONDUCTORS = {
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+}
+VIAS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
+        ("Metal4", "Via4", "Metal5")]
+LAYERS = dict(MIRRORED, **CONDUCTORS)
+
+# Pin labels, read from the top cell alone, because the device cells carry
+# labels of their own terminals (G, D, S)
+TEXTS = {
+    "Metal1": (8, 25),
+    "Metal2": (10, 25),
+    "Metal3": (30, 25),
+    "Metal4": (50, 25),
+    "Metal5": (67, 25),
+}
+SUPPLIES = ("VDD", "VSS")
+
+# Pins that stand at mirror positions about the axis, at the cell's side edges
 PIN_PAIRS = [("INP", "INN"), ("OUTP", "OUTN")]
-PIN_TEXT = (67, 25)
 PIN_EDGE_REACH = 0.5
+
+# Shield of VC: the reach of VSS Metal2 and of the Metal3 cover, the growth
+# of the gate-contact boxes and of the pin box, and the devices whose gates VC drives
+SHIELD_REACH = 0.3
+CONCAVE_ALLOWANCE = 0.3
+GATE_CONTACT_MARGIN = 0.4
+PIN_BOX_MARGIN = 0.3
+VC_DEVICES = ("M6", "M7")
+STRETCHES_SHOWN = 10
 
 # Routing columns stand inside the tie frame, one tie bar in from its Activ
 ROUTING = (50, 0)
 TIE_WIDTH = 0.36
 
+# Proofs by name, and the cell netlist that gives the ports and the fingers of M6 and M7
+PROOFS = ("ring", "nring", "shield", "centroids", "dummies", "mirror", "pins", "routing")
+NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "netlist", "transconductor.spice")
+
 
 class ProofError(Exception):
-    pass
+    """A fault that stops the whole proof."""
+
+
+class Miss(Exception):
+    """A fault that fails one proof, which cannot go on."""
 
 
 def um(value, dbu):
@@ -56,6 +104,28 @@ def um(value, dbu):
 def place(box, dbu):
     centre = box.center()
     return f"({um(centre.x, dbu)}, {um(centre.y, dbu)})"
+
+
+def many(number, word, plural=None):
+    return f"{number} {word if number == 1 else plural or word + 's'}"
+
+
+def point(spot, dbu):
+    return f"({um(spot.x, dbu)}, {um(spot.y, dbu)})"
+
+
+def corners(box, dbu):
+    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)})-({um(box.right, dbu)}, {um(box.top, dbu)})"
+
+
+def boxes(region, dbu, most=3):
+    """The boxes of the first pieces of a region, for a report."""
+    pieces = [polygon.bbox() for polygon in region.each()]
+    pieces.sort(key=lambda box: (box.left, box.bottom))
+    text = ", ".join(corners(box, dbu) for box in pieces[:most])
+    if len(pieces) > most:
+        text += f" and {len(pieces) - most} more"
+    return text
 
 
 def read_layout(path):
@@ -204,7 +274,7 @@ def row_ends(group, row, found, halves, dbu):
     return ends
 
 
-def prove_dummies(found, halves, dbu):
+def prove_dummies(found, halves, dbu, report=True):
     failures = []
     rows = {}
     for group in GROUPS:
@@ -213,7 +283,8 @@ def prove_dummies(found, halves, dbu):
                 ends = row_ends(group, row, found, halves, dbu)
             except ProofError as error:
                 line = f"FAIL dummies {error}"
-                print(line)
+                if report:
+                    print(line)
                 failures.append(line)
                 continue
             members = [halves[(device, row)] for device in GROUPS[group]] + [item for _, item in ends]
@@ -221,7 +292,8 @@ def prove_dummies(found, halves, dbu):
             for item in members:
                 box += item["box"]
             rows[(group, row)] = box
-            print(f"ok dummies {group} {row}: {ends[0][0]} and {ends[1][0]} at the ends")
+            if report:
+                print(f"ok dummies {group} {row}: {ends[0][0]} and {ends[1][0]} at the ends")
     return failures, rows
 
 
@@ -264,37 +336,52 @@ def prove_mirror(layout, top, rows, axis, dbu):
     return failures
 
 
-def pin_places(layout, top):
-    index = layout.find_layer(*PIN_TEXT)
-    if index is None:
-        raise ProofError(f"the pin text layer {PIN_TEXT[0]}/{PIN_TEXT[1]} is missing")
-    places = {}
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            places.setdefault(shape.text_string, []).append(shape.text_pos)
-    return places
+def pin_labels(layout, top):
+    """Every label of the top cell on a metal text layer, by name."""
+    labels = {}
+    for metal, (layer, datatype) in TEXTS.items():
+        index = layout.find_layer(layer, datatype)
+        if index is None:
+            continue
+        for shape in top.shapes(index).each():
+            if shape.is_text():
+                labels.setdefault(shape.text_string, []).append((metal, shape.text_pos))
+    return labels
 
 
-def prove_pins(layout, top, axis, dbu):
+def prove_pins(layout, top, axis, ports, dbu):
     failures = []
-    places = pin_places(layout, top)
+    labels = pin_labels(layout, top)
     cell = top.bbox()
     reach = int(round(PIN_EDGE_REACH / dbu))
-    for name, spots in sorted(places.items()):
-        for spot in spots:
+
+    # Require every port labelled
+    for name in ports:
+        if name not in labels:
+            line = f"FAIL pins {name}: a port of the cell with no label on any metal text layer"
+            print(line)
+            failures.append(line)
+
+    # Check the signal pins at the side edges
+    for name in ports:
+        if name in SUPPLIES:
+            continue
+        for metal, spot in labels.get(name, []):
             edge = min(spot.x - cell.left, cell.right - spot.x)
             if edge > reach:
                 line = (f"FAIL pins {name} at ({um(spot.x, dbu)}, {um(spot.y, dbu)}) stands {um(edge, dbu)} um "
                         f"from the nearer side edge of the cell, over {PIN_EDGE_REACH} um")
                 print(line)
                 failures.append(line)
+
+    # Check the mirrored pairs
     for first, second in PIN_PAIRS:
-        missing = [name for name in (first, second) if len(places.get(name, [])) != 1]
+        missing = [name for name in (first, second) if len(labels.get(name, [])) != 1]
         if missing:
-            line = f"FAIL pins {first} {second}: {', '.join(missing)} not labelled exactly once on Metal5"
+            line = f"FAIL pins {first} {second}: {', '.join(missing)} not labelled exactly once"
         else:
-            a = places[first][0]
-            b = places[second][0]
+            a = labels[first][0][1]
+            b = labels[second][0][1]
             if a.x + b.x == 2 * axis and a.y == b.y:
                 line = (f"ok pins {first} at ({um(a.x, dbu)}, {um(a.y, dbu)}) and {second} at "
                         f"({um(b.x, dbu)}, {um(b.y, dbu)}), mirrored about x = {um(axis, dbu)}")
@@ -323,7 +410,456 @@ def prove_routing(layout, top, frame, dbu):
     return [line]
 
 
-def main(path):
+def read_netlist(path, cell):
+    """The ports of the cell's subcircuit and its device lines, by device name."""
+    try:
+        with open(path) as stream:
+            text = stream.read()
+    except OSError as error:
+        raise ProofError(f"cannot read the netlist {path}: {error.strerror}")
+
+    # Join continuation lines
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+
+    # Take the subcircuit named after the cell, or the only one
+    circuits = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt" and len(words) >= 2:
+            current = words[1]
+            ports = [word for word in words[2:] if "=" not in word]
+            circuits[current] = {"ports": ports, "devices": {}}
+        elif keyword == ".ends":
+            current = None
+        elif current is not None and keyword[0] in "xm":
+            circuits[current]["devices"][words[0][1:]] = line
+    chosen = [name for name in circuits if name.lower() == cell.lower()]
+    if not chosen and len(circuits) == 1:
+        chosen = list(circuits)
+    if not chosen:
+        raise ProofError(f"the netlist {path} holds no subcircuit {cell} among {len(circuits)}")
+    return path, circuits[chosen[0]]
+
+
+def fingers(netlist, device):
+    """ng times m of one device line; a line without a readable ng is a miss."""
+    path, circuit = netlist
+    line = circuit["devices"].get(device)
+    if line is None:
+        raise Miss(f"the netlist {os.path.basename(path)} has no device {device}")
+    parameters = dict(word.split("=", 1) for word in line.split() if "=" in word)
+    try:
+        count = int(parameters["ng"])
+        multiplier = int(parameters.get("m", "1"))
+    except (KeyError, ValueError):
+        raise Miss(f"cannot read ng and m of {device} in {os.path.basename(path)}: {line.strip()}")
+    if count < 1 or multiplier < 1:
+        raise Miss(f"{device} has ng={count} m={multiplier} in {os.path.basename(path)}")
+    return count * multiplier
+
+
+class Nets:
+    """Nets of the flattened top cell, from diffusion up to Metal5, with the pin labels."""
+
+    def __init__(self, layout, top, regions):
+        # Hand the extraction pieces without holes, because a merged ring with
+        # holes joined the nets inside it to the ring's own in KLayout 0.30.12
+        self.regions = {name: region.decompose_trapezoids_to_region() for name, region in regions.items()}
+        self.regions["diffusion"] = (regions["Activ"] - regions["GatPoly"]).decompose_trapezoids_to_region()
+        self.extraction = db.LayoutToNetlist(top.name, layout.dbu)
+        extraction = self.extraction
+        for name in ["diffusion"] + list(CONDUCTORS):
+            extraction.register(self.regions[name], name)
+            extraction.connect(self.regions[name])
+
+        # Connect contacts and vias
+        extraction.connect(self.regions["diffusion"], self.regions["Cont"])
+        extraction.connect(self.regions["GatPoly"], self.regions["Cont"])
+        extraction.connect(self.regions["Cont"], self.regions["Metal1"])
+        for lower, via, upper in VIAS:
+            extraction.connect(self.regions[lower], self.regions[via])
+            extraction.connect(self.regions[via], self.regions[upper])
+
+        # Attach the labels of the top cell to their metals
+        self.texts = {}
+        for metal, (layer, datatype) in TEXTS.items():
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                texts = db.Texts()
+            else:
+                shapes = top.begin_shapes_rec(index)
+                shapes.max_depth = 0
+                texts = db.Texts(shapes)
+            self.texts[metal] = texts
+            extraction.register(texts, f"{metal}.text")
+            extraction.connect(self.regions[metal], texts)
+        extraction.extract_netlist()
+        self.circuit = extraction.netlist().top_circuit()
+
+        # Read the labels of every net
+        self.labels = {}
+        for net in self.circuit.each_net():
+            names = set()
+            for texts in self.texts.values():
+                found = db.Shapes()
+                extraction.shapes_of_net(net, texts, True, found)
+                names.update(shape.text_string for shape in found.each() if shape.is_text())
+            self.labels[net.cluster_id] = names
+
+    def labelled(self, name):
+        return [net for net in self.circuit.each_net() if name in self.labels[net.cluster_id]]
+
+    def shapes(self, nets, layer):
+        region = db.Region()
+        for net in nets:
+            region += self.extraction.shapes_of_net(net, self.regions[layer], True)
+        region.merge()
+        return region
+
+    def touching(self, region, layer):
+        """The nets whose shapes on one layer overlap a region."""
+        return [net for net in self.circuit.each_net()
+                if not self.extraction.shapes_of_net(net, self.regions[layer], True).interacting(region).is_empty()]
+
+    def supply(self, name, labels, dbu):
+        """The one net that carries a label, which must lie on its metal."""
+        spots = labels.get(name)
+        if not spots:
+            raise Miss(f"no label {name} on any metal text layer")
+        nets = self.labelled(name)
+        if not nets:
+            metal, spot = spots[0]
+            raise Miss(f"the label {name} at {point(spot, dbu)} lies on no {metal} shape")
+        if len(nets) > 1:
+            raise Miss(f"the label {name} stands on {len(nets)} nets that are not joined")
+        return nets[0]
+
+
+def tie_report(nets, net_list, want):
+    """Why a set of nets is not the net of one label, or None."""
+    for net in net_list:
+        names = nets.labels[net.cluster_id]
+        if want not in names:
+            carried = ", ".join(sorted(names)) or "none"
+            return f"its net carries no label {want} (labels: {carried})"
+        others = sorted(names - {want})
+        if others:
+            return f"its net carries {want} and {', '.join(others)}, a short"
+    return None
+
+
+def prove_ring(regions, nets, dbu):
+    """The p+ ring: one loop tied to VSS with every gate in its holes."""
+    ring = (regions["Activ"] & regions["pSD"]) - regions["NWell"]
+    ring.merge()
+    gates = regions["GatPoly"] & regions["Activ"]
+    if ring.is_empty():
+        raise Miss("no p+ tie (Activ AND pSD NOT NWell)")
+    if gates.is_empty():
+        raise Miss("no gate to enclose")
+    problems = []
+
+    # Count loops and holes
+    count = ring.count()
+    holes = ring.holes()
+    holes.merge()
+    if count != 1:
+        problems.append(f"{many(count, 'polygon')}, not one: {boxes(ring, dbu)}")
+    if holes.is_empty():
+        closed = ring.sized(int(round(0.5 / dbu))).sized(-int(round(0.5 / dbu))) - ring
+        problems.append(f"open, no hole; closing it by 0.5 um fills {boxes(closed, dbu)}")
+
+    # Find gates outside the holes
+    outside = gates - holes
+    if not outside.is_empty():
+        pieces = gates.interacting(outside)
+        problems.append(f"{many(pieces.count(), 'gate')} of {gates.count()} outside its holes: {boxes(pieces, dbu)}")
+
+    # Check the tie to VSS
+    tied = nets.touching(ring, "diffusion")
+    reason = tie_report(nets, tied, "VSS") if tied else "its diffusion is on no net"
+    box = ring.bbox()
+    if reason:
+        problems.append(f"{reason}, ring box {corners(box, dbu)}")
+    if problems:
+        raise Miss("; ".join(problems))
+    return (f"one loop, box {corners(box, dbu)} um, {many(holes.count(), 'hole')}, "
+            f"{many(gates.count(), 'gate')} inside, tied to VSS")
+
+
+def prove_nring(regions, nets, dbu):
+    """The n+ ring: every PMOS gate in its holes, tied to VDD."""
+    ring = (regions["Activ"] & regions["NWell"]) - regions["pSD"]
+    ring.merge()
+    gates = regions["GatPoly"] & regions["Activ"] & regions["NWell"]
+    if ring.is_empty():
+        raise Miss("no n+ tie (Activ AND NWell NOT pSD)")
+    if gates.is_empty():
+        raise Miss("no PMOS gate to enclose")
+    problems = []
+
+    # Find PMOS gates outside the holes
+    holes = ring.holes()
+    holes.merge()
+    outside = gates - holes
+    if not outside.is_empty():
+        pieces = gates.interacting(outside)
+        problems.append(f"{many(pieces.count(), 'PMOS gate')} of {gates.count()} outside its holes: "
+                        f"{boxes(pieces, dbu)}")
+
+    # Check the tie to VDD
+    tied = nets.touching(ring, "diffusion")
+    reason = tie_report(nets, tied, "VDD") if tied else "its diffusion is on no net"
+    if reason:
+        problems.append(f"{reason}, ring box {corners(ring.bbox(), dbu)}")
+    if problems:
+        raise Miss("; ".join(problems))
+    return (f"{many(ring.count(), 'polygon')}, box {corners(ring.bbox(), dbu)} um, {many(holes.count(), 'hole')}, "
+            f"{many(gates.count(), 'PMOS gate')} inside, tied to VDD")
+
+
+def gate_contact_boxes(regions, nets, vc_net, dbu):
+    """One box per connected GatPoly piece of VC, its poly contacts grown by the margin,
+    and the pieces without a poly contact."""
+    margin = int(round(GATE_CONTACT_MARGIN / dbu))
+    poly = nets.shapes([vc_net], "GatPoly")
+    found = []
+    bare = []
+    for piece in poly.each():
+        contacts = regions["Cont"].interacting(db.Region(piece)).outside(regions["Activ"])
+        if contacts.is_empty():
+            bare.append(piece.bbox())
+        else:
+            found.append(contacts.bbox().enlarged(margin, margin))
+    return found, bare
+
+
+def interval_minus(intervals, cuts):
+    """Parts of disjoint intervals that no cut overlaps."""
+    result = intervals
+    for low, high in cuts:
+        kept = []
+        for start, stop in result:
+            if high <= start or low >= stop:
+                kept.append((start, stop))
+                continue
+            if start < low:
+                kept.append((start, low))
+            if high < stop:
+                kept.append((high, stop))
+        result = kept
+    return result
+
+
+def clip(start, direction, box):
+    """The parameter interval of a segment inside a closed box, or None."""
+    low = Fraction(0)
+    high = Fraction(1)
+    for step, room in ((-direction.x, start.x - box.left), (direction.x, box.right - start.x),
+                       (-direction.y, start.y - box.bottom), (direction.y, box.top - start.y)):
+        if step == 0:
+            if room < 0:
+                return None
+            continue
+        bound = Fraction(room, step)
+        if step < 0:
+            low = max(low, bound)
+        else:
+            high = min(high, bound)
+    if high <= low:
+        return None
+    return (low, high)
+
+
+def contours(polygon):
+    """Point lists of the hull and the holes, each with the metal on its right."""
+    def signed_area(points):
+        return sum(a.x * b.y - b.x * a.y for a, b in zip(points, points[1:] + points[:1]))
+
+    hull = list(polygon.each_point_hull())
+    if signed_area(hull) > 0:
+        hull.reverse()
+    result = [hull]
+    for hole in range(polygon.holes()):
+        points = list(polygon.each_point_hole(hole))
+        if signed_area(points) < 0:
+            points.reverse()
+        result.append(points)
+    return result
+
+
+def heading(vector):
+    names = {(1, 0): ("east", "north"), (-1, 0): ("west", "south"), (0, 1): ("north", "west"),
+             (0, -1): ("south", "east")}
+    key = ((vector.x > 0) - (vector.x < 0), (vector.y > 0) - (vector.y < 0))
+    if key in names:
+        return names[key]
+    return (f"along ({vector.x}, {vector.y})", "its left")
+
+
+def edge_stretches(start, end, concave_start, concave_end, shield, exempt, dbu):
+    """The stretches of one VC edge that face no VSS Metal2 within the reach."""
+    direction = end - start
+    square = direction.x * direction.x + direction.y * direction.y
+    root = math.isqrt(square)
+    length = Fraction(root) if root * root == square else Fraction(math.sqrt(square))
+    reach = int(round(SHIELD_REACH / dbu)) + 1
+    allowance = Fraction(int(round(CONCAVE_ALLOWANCE / dbu))) / length
+
+    # Take the parts of the edge that must be faced
+    needed = [(Fraction(0), Fraction(1))]
+    cuts = [part for part in (clip(start, direction, box) for box in exempt) if part]
+    if concave_start:
+        cuts.append((Fraction(0), min(Fraction(1), allowance)))
+    if concave_end:
+        cuts.append((max(Fraction(0), 1 - allowance), Fraction(1)))
+    needed = interval_minus(needed, cuts)
+    if not needed:
+        return []
+
+    # Sweep the band outward and project the VSS pieces in it onto the edge
+    far = db.Edge(start, end).shifted(reach)
+    band = db.Region(db.Polygon([start, end, far.p2, far.p1]))
+    covered = []
+    for piece in (shield & band).each():
+        values = [Fraction((spot - start).sprod(direction), square) for spot in piece.each_point_hull()]
+        low = max(Fraction(0), min(values))
+        high = min(Fraction(1), max(values))
+        if high > low:
+            covered.append((low, high))
+    missing = interval_minus(needed, covered)
+    return [(low, high, length) for low, high in missing if high > low]
+
+
+def prove_shield(regions, nets, labels, netlist, dbu):
+    """VC Metal2 faced by VSS Metal2 within the reach and covered by VSS Metal3."""
+    vc_spots = labels.get("VC")
+    if not vc_spots:
+        raise Miss("no label VC on any metal text layer")
+    vc_nets = nets.labelled("VC")
+    if not vc_nets:
+        metal, spot = vc_spots[0]
+        raise Miss(f"the label VC at {point(spot, dbu)} lies on no {metal} shape")
+    if len(vc_nets) > 1:
+        raise Miss(f"the label VC stands on {len(vc_nets)} nets that are not joined")
+    vc_net = vc_nets[0]
+    vss_net = nets.supply("VSS", labels, dbu)
+    if vc_net.cluster_id == vss_net.cluster_id:
+        raise Miss(f"VC, labelled at {point(vc_spots[0][1], dbu)}, and VSS are one net")
+    vc = nets.shapes([vc_net], "Metal2")
+    if vc.is_empty():
+        raise Miss("the VC net has no Metal2")
+    shield = nets.shapes([vss_net], "Metal2")
+    cover = nets.shapes([vss_net], "Metal3")
+    lines = []
+
+    # Count the gate-contact boxes against the netlist
+    gate_boxes, bare = gate_contact_boxes(regions, nets, vc_net, dbu)
+    pin_margin = int(round(PIN_BOX_MARGIN / dbu))
+    pin_boxes = [db.Box(spot, spot).enlarged(pin_margin, pin_margin) for _, spot in vc_spots]
+    exempt = gate_boxes + pin_boxes
+    places = ", ".join(place(box, dbu) for box in gate_boxes) or "nowhere"
+    drawn = f"{many(len(gate_boxes), 'gate-contact box', 'gate-contact boxes')} on the poly of VC at {places}"
+    try:
+        counts = [fingers(netlist, device) for device in VC_DEVICES]
+    except Miss as error:
+        lines.append(f"FAIL shield gates: {drawn}, but {error}")
+        counts = None
+    if counts is not None:
+        netlist_text = (f"ng of {' + '.join(VC_DEVICES)} = {' + '.join(str(count) for count in counts)} = "
+                        f"{sum(counts)} in {os.path.basename(netlist[0])}")
+        if bare:
+            lines.append(f"FAIL shield gates: {drawn}, and {many(len(bare), 'piece')} of VC poly without a "
+                         f"contact outside Activ at {', '.join(place(box, dbu) for box in bare)}; {netlist_text}")
+        elif len(gate_boxes) == sum(counts):
+            lines.append(f"ok shield gates: {drawn}, {netlist_text}; VC pin box at "
+                         f"{', '.join(place(box, dbu) for box in pin_boxes)}")
+        else:
+            lines.append(f"FAIL shield gates: {drawn}, but {netlist_text}")
+
+    # Walk every edge of VC Metal2
+    edges = 0
+    concave = 0
+    stretches = []
+    for polygon in vc.each():
+        for points in contours(polygon):
+            count = len(points)
+            turns = []
+            for index in range(count):
+                before = points[index] - points[index - 1]
+                after = points[(index + 1) % count] - points[index]
+                turns.append(before.vprod(after) > 0)
+            concave += sum(turns)
+            for index in range(count):
+                start = points[index]
+                end = points[(index + 1) % count]
+                edges += 1
+                for low, high, length in edge_stretches(start, end, turns[index], turns[(index + 1) % count],
+                                                        shield, exempt, dbu):
+                    stretches.append((start, end, low, high, length))
+    area = vc.area() * dbu * dbu
+    total = sum(float((high - low) * length) for _, _, low, high, length in stretches) * dbu
+    head = (f"VC Metal2 {area:.4f} um2, {many(edges, 'edge')} checked against VSS Metal2 within {SHIELD_REACH} um "
+            f"outside {many(len(exempt), 'exempt box', 'exempt boxes')}, {many(concave, 'concave corner')} allowed "
+            f"{CONCAVE_ALLOWANCE} um; uncovered {total:.3f} um")
+    if not stretches:
+        lines.append(f"ok shield edges: {head}")
+    else:
+        shown = []
+        for start, end, low, high, length in stretches[:STRETCHES_SHOWN]:
+            direction = end - start
+            first = db.DPoint(start.x + float(low) * direction.x, start.y + float(low) * direction.y)
+            last = db.DPoint(start.x + float(high) * direction.x, start.y + float(high) * direction.y)
+            running, facing = heading(direction)
+            shown.append(f"{float((high - low) * length) * dbu:.3f} um ({first.x * dbu:.3f}, {first.y * dbu:.3f})"
+                         f"-({last.x * dbu:.3f}, {last.y * dbu:.3f}) on an edge running {running}, facing {facing}")
+        more = len(stretches) - len(shown)
+        tail = f" and {more} more" if more > 0 else ""
+        lines.append(f"FAIL shield edges: {head} in {many(len(stretches), 'stretch', 'stretches')}: "
+                     f"{'; '.join(shown)}{tail}")
+
+    # Cover the grown VC with VSS Metal3
+    grown = vc.sized(int(round(SHIELD_REACH / dbu)))
+    exempt_region = db.Region()
+    for box in exempt:
+        exempt_region.insert(box)
+    left = (grown - exempt_region) - cover
+    if left.is_empty():
+        lines.append(f"ok shield cover: VSS Metal3 covers VC Metal2 grown by {SHIELD_REACH} um outside "
+                     f"{many(len(exempt), 'exempt box', 'exempt boxes')}")
+    else:
+        lines.append(f"FAIL shield cover: {left.area() * dbu * dbu:.4f} um2 of VC Metal2 grown by {SHIELD_REACH} um "
+                     f"lies outside VSS Metal3 and the exempt boxes: {boxes(left, dbu)}")
+    return lines
+
+
+def run_proof(kind, prove, *arguments):
+    """Print the lines of one proof and return those that failed."""
+    try:
+        result = prove(*arguments)
+    except Miss as error:
+        line = f"FAIL {kind}: {error}"
+        print(line)
+        return [line]
+    lines = result if isinstance(result, list) else [f"ok {kind}: {result}"]
+    for line in lines:
+        print(line)
+    return [line for line in lines if line.startswith("FAIL")]
+
+
+def main(path, netlist_path, only):
+    unknown = [name for name in only if name not in PROOFS]
+    if unknown:
+        raise ProofError(f"no proof named {', '.join(unknown)}; the proofs are {', '.join(PROOFS)}")
     layout, top = read_layout(path)
     dbu = layout.dbu
     activ = layer_region(layout, top, "Activ", MIRRORED)
@@ -337,26 +873,54 @@ def main(path):
     print(f"proof of {path}: cell {top.name}, Activ frame {um(frame.width(), dbu)} um by "
           f"{um(frame.height(), dbu)} um, axis x = {um(axis, dbu)} um")
 
-    found = instances(layout, top)
-    halves = device_instances(found)
-    failures = prove_centroids(halves, dbu)
-    dummy_failures, rows = prove_dummies(found, halves, dbu)
-    failures += dummy_failures
-    failures += prove_mirror(layout, top, rows, axis, dbu)
-    failures += prove_pins(layout, top, axis, dbu)
-    failures += prove_routing(layout, top, frame, dbu)
+    # Prove the matched rows
+    failures = []
+    if {"centroids", "dummies", "mirror"} & set(only):
+        found = instances(layout, top)
+        halves = device_instances(found)
+        if "centroids" in only:
+            failures += prove_centroids(halves, dbu)
+        dummy_failures, rows = prove_dummies(found, halves, dbu, "dummies" in only)
+        if "dummies" in only:
+            failures += dummy_failures
+        if "mirror" in only:
+            failures += prove_mirror(layout, top, rows, axis, dbu)
+    netlist = None
+    if {"pins", "shield"} & set(only):
+        netlist = read_netlist(netlist_path, top.name)
+    if "pins" in only:
+        failures += prove_pins(layout, top, axis, netlist[1]["ports"], dbu)
+    if "routing" in only:
+        failures += prove_routing(layout, top, frame, dbu)
+
+    # Prove the rings and the shield on the extracted nets
+    if {"ring", "nring", "shield"} & set(only):
+        regions = {name: layer_region(layout, top, name, LAYERS) for name in ("Activ", "pSD", "NWell", *CONDUCTORS)}
+        nets = Nets(layout, top, regions)
+        labels = pin_labels(layout, top)
+        if "ring" in only:
+            failures += run_proof("ring p+", prove_ring, regions, nets, dbu)
+        if "nring" in only:
+            failures += run_proof("nring n+", prove_nring, regions, nets, dbu)
+        if "shield" in only:
+            failures += run_proof("shield", prove_shield, regions, nets, labels, netlist, dbu)
+
+    chosen = "" if set(only) == set(PROOFS) else f" of {', '.join(only)}"
     if failures:
-        print(f"layout proof: {len(failures)} proofs failed")
+        print(f"layout proof: {len(failures)} proofs{chosen} failed")
         return 1
-    print("layout proof: every proof holds")
+    print(f"layout proof: every proof{chosen} holds")
     return 0
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
-        sys.exit("usage: layout_proof.py CELL.gds")
+    parser = argparse.ArgumentParser(description="Layout proof of the transconductor cell")
+    parser.add_argument("gds")
+    parser.add_argument("--netlist", default=os.path.normpath(NETLIST))
+    parser.add_argument("--only", default=",".join(PROOFS))
+    options = parser.parse_args()
     try:
-        status = main(sys.argv[1])
+        status = main(options.gds, options.netlist, [name for name in options.only.split(",") if name])
     except ProofError as error:
         print(f"FAIL layout proof: {error}")
         sys.exit(1)

@@ -49,7 +49,7 @@ test layout_band_slots {
   check {$kinds eq {dummy device dummy device dummy device device device device dummy device dummy device dummy}} \
     "kinds are '$kinds'"
   set gaps [lmap slot $slots {dict get $slot gap}]
-  check {$gaps eq {{} dummy cluster dummy cluster dummy device device device dummy cluster dummy cluster dummy}} \
+  check {$gaps eq {{} dummy cluster dummy cluster dummy device shield device dummy cluster dummy cluster dummy}} \
     "gaps are '$gaps'"
   foreach {groups count} {{output} 0 {quad tail} 2} {
     if {![catch {band_slots $groups} message]} {

@@ -5,6 +5,7 @@ import sys
 import klayout.db as db
 
 NAME_PROPERTY = 61
+TEXT_LAYERS = [(8, 25), (10, 25), (30, 25), (50, 25), (67, 25)]
 
 
 def find_instance(top, name):
@@ -83,15 +84,19 @@ def main(source, target, edit, args):
         corners = [int(round(float(value) / dbu)) for value in (x1, y1, x2, y2)]
         top.shapes(layout.layer(layer, datatype)).insert(db.Box(*corners))
 
-    # Move the label of one pin by dx dy um
+    # Move the label of one pin by dx dy um, on whichever metal text layer it stands
     elif edit == "label":
         name, dx, dy = args
-        index = layout.find_layer(67, 25)
         moved = 0
-        for shape in top.shapes(index).each():
-            if shape.is_text() and shape.text_string == name:
-                shape.text_pos = shape.text_pos + db.Vector(int(round(float(dx) / dbu)), int(round(float(dy) / dbu)))
-                moved += 1
+        for spec in TEXT_LAYERS:
+            index = layout.find_layer(*spec)
+            if index is None:
+                continue
+            for shape in top.shapes(index).each():
+                if shape.is_text() and shape.text_string == name:
+                    shape.text_pos = shape.text_pos + db.Vector(int(round(float(dx) / dbu)),
+                                                                int(round(float(dy) / dbu)))
+                    moved += 1
         if moved != 1:
             sys.exit(f"layout_edit: {moved} labels {name}")
     elif edit == "droplayer":

@@ -32,7 +32,7 @@ On a fresh machine, run these two commands from the root of the project:
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
 | `layout/` | Magic layout script with its matched groups, drawing helpers and router (plain Tcl), and the KLayout scripts that draw the one thick-oxide marker and the layout picture |
-| `rules/` | `layout_proof.py`, the proof of the placement from the GDS (centroids, dummies, mirrored rows) |
+| `rules/` | `layout_proof.py`, the proof of the layout from the GDS (centroids, dummies, mirrored rows, pins, the p+ and n+ rings and the shielded VC line) |
 | `benches/` | the post script of the tune bench, and scripts that run benches and studies outside `signoff` |
 | `bin/` | the `umami-gm` command |
 | `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, `size.tcl` with `cell.tcl` and `design.tcl`, the schematic writer `schematic.tcl`, `predict.tcl`, and the ngspice runner `jobs.tcl`) |
@@ -47,7 +47,7 @@ Later steps add these folders:
 |---|---|
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
-| `rules/` | more layout checks of the project (guard ring and shield proofs, latch-up spacing, wide metal) |
+| `rules/` | more layout checks of the project (latch-up spacing, wide metal) |
 | `tests/fixtures/` | test inputs that come from elsewhere |
 
 ## Targets
@@ -56,7 +56,7 @@ Later steps add these folders:
 |---|---|
 | `make netlists` | writes `build/netlist/` (the cell as a subcircuit, the benches as top-level decks) |
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
-| `make check-layout` | runs `rules/layout_proof.py` on the GDS, which proves the centroids, dummies and mirrored rows of every matched group (`doc/layout.md`) |
+| `make check-layout` | runs `rules/layout_proof.py` on the GDS, which proves the matched placement, the pins, the closed p+ ring, the n+ ring and the VC shield (`doc/layout.md`) |
 | `make layout-picture` | renders the GDS to `doc/transconductor_layout.png` with KLayout |
 | `make size` | runs `umami-gm size design/transconductor.tcl`, which writes the sized schematic, the benches' conditions, the sizes and the report to `build/design/` |
 | `make install-size` | runs `umami-gm size --install`, which also copies them over `xschem/` and `design/` (never run in CI) |
@@ -64,6 +64,7 @@ Later steps add these folders:
 | `make predict` | runs `umami-gm predict`, which writes `build/design/transconductor.predicted.csv` from operating points of the cell and the extracted wiring |
 | `make compare-prediction` | rebuilds the prediction and compares the committed `design/transconductor.predicted.csv` with it |
 | `make install-prediction` | runs `umami-gm predict --install`, which also copies the prediction over `design/` (never run in CI) |
+| `make wiring-floor` | extracts the layout drawn up to the device straps and sums the capacitance of each pole net, as in `doc/layout.md` |
 | `make prediction-study` | runs the tune bench on the schematic and after extraction at every corner and compares it with the committed prediction, as in `doc/prediction.md` |
 | `make signoff` | runs `make size`, `make compare-prediction` and `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |

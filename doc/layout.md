@@ -49,29 +49,42 @@ A dummy stands at both ends of every cluster of a row, 24 in all. Each is one fi
 |---|---|---|
 | dummy to its device, cluster to cluster | 0.21 | Act.b 0.21 |
 | device to device | 1.1 | one Metal4 column at the 0.6 um pitch between the end columns of the two |
-| row to tie bar | 0.5 | Act.b 0.21, TGO.b 0.27 |
+| M6 to M7, at the axis | 1.7 | the shielded VC run (0.2 um of VC, 0.25 um gaps, 0.2 um VSS lines) and M2.b 0.21 to the devices' Metal2 |
+| row to tie bar | 0.65 | Act.b 0.21, TGO.b 0.27, and room for a shielded VC channel over the bar |
 | tie bar | 0.36 | Act.a 0.15, Cnt.c 0.07 |
-| p+ bar to n-well | 1.0 | NW.f1 0.62 |
+| p+ bar or ring to n-well | 1.0 | NW.f1 0.62 |
 | n-well past the n+ ring | 0.62 | NW.e1 0.62 |
 | contacts of a horizontal bar short of its ends | 0.56 | Cnt.b 0.18 to the cuts of a crossing side bar |
 
 Every value is written in the script with the rule that sets it. The device gap leaves a free Metal4 column between neighbours, because the one-finger devices of the quad fill every column over their width.
 
-## Ties and wells
+## Rings and ties
 
-Substrate ties (p+ bars with contacts) run below, between and above the four NMOS rows and down both sides. An n+ tie ring surrounds the two PMOS rows, with one more n+ bar between them. Every row therefore has a tie bar directly below and above it, which takes the supply columns and the dummies' gates.
+A p+ ring tied to VSS encloses the whole cell as one closed loop, 1.0 um outside the n-well. Inside it, p+ tie bars run below, between and above the four NMOS rows and down both sides of them, and join the ring at the bottom. An n+ ring tied to VDD surrounds the two PMOS rows inside the n-well, with one more n+ bar between them. Every row therefore has a tie bar directly below and above it, which takes the supply columns and the dummies' gates. Each bar carries Metal1 and contacts along its length at the kit's contact pitch. A horizontal bar stops its contacts 0.56 um short of a side bar that crosses it, clear of that bar's cuts (Cnt.b).
+
+## Shielded VC line
+
+VC sets Gm through the gates of M6 and M7, so a ripple on it moves Gm directly. It runs on Metal2 from its pin at the left edge to the gate bars of the four halves of M6 and M7, everywhere between two VSS lines on Metal2 0.25 um away, and under a VSS strip on Metal3 that covers it grown by 0.3 um.
+
+| Part | Where |
+|---|---|
+| channel A | over the p+ bar between the two quad rows, from the pin to M7; a bump down to the gate bar of each lower half of M6 and M7 |
+| channel B | over the p+ bar above the quad; a bump down to each upper half |
+| run | on the axis through both quad rows, in the 1.7 um gap between M6 and M7, joining the channels and ending closed below the lower row |
+
+Each channel holds a VSS line, VC and a VSS line at 0.25 um spacing, 0.25 um above the gate bars of the row below. VSS drops beside every bump down to its gate bar, and closing bars end each channel and the run. The VSS lines are tied to the p+ ring's Metal1 with Via1 at the left edge and to the Metal3 cover with Via2. The run crosses the lower quad row as well as the upper one, so that the two rows of the quad stay mirror images. The VC pin is labelled on Metal2 0.3 um inside the left edge, where the VSS lines and the cover reach the edge.
 
 ## Routing
 
-Every drain, source and gate that is not on a supply is strapped on Metal3 and taken on a Metal4 column to a Metal5 trunk. Each net has one trunk in each row where it has terminals, and the trunks of one net are joined row to row by Metal4 links. The link of net D between the quad and the PMOS band is drawn in a step of its own, so that the faults `link_ratio` and `link_gm` can leave it out.
+Every drain, source and gate that is not on a supply or on VC is strapped on Metal3 and taken on a Metal4 column to a Metal5 trunk. Each net has one trunk in each row where it has terminals, and the trunks of one net are joined row to row by Metal4 links. The link of net D between the quad and the PMOS band is drawn in a step of its own, so that the faults `link_ratio` and `link_gm` can leave it out.
 
-Each pin has a Metal5 trunk of its own from the cell edge into the trunk of one row, and the pins of a pair share a height:
+Each pin but VC has a Metal5 trunk of its own from the cell edge into the trunk of one row, and the pins of a pair share a height:
 
 | Pin | Edge | Row of its trunk |
 |---|---|---|
 | INP, INN | left, right | pmos lower |
 | OUTP, OUTN | left, right | quad lower |
-| VC | left | quad lower |
+| VC | left, on Metal2 | channel A of the shield |
 | V0 | left | tail lower |
 | VDD, VSS | Metal1 tie bars | |
 
@@ -88,12 +101,41 @@ The routing is legal and connected, but it is not yet drawn as mirror images, an
 | mirror | the upper row of every group, reflected about the axis of the cell's Activ and moved down onto the lower row, equals the lower row shape by shape on Activ, GatPoly, Cont, pSD, Metal1, Via1, Metal2, Via2, Metal3, NWell and ThickGateOx |
 | pins | every signal pin is labelled within 0.5 um of a side edge of the cell, and the Metal5 labels of INP and INN, and of OUTP and OUTN, stand at mirror positions about the same axis, to the database unit |
 | routing | Metal4 stays one tie bar (0.36 um) inside the Activ frame of the ties |
+| ring p+ | the p+ substrate ties (Activ and pSD outside the n-well) form one polygon, every gate lies in one of its holes, and its net carries the VSS label and no other |
+| nring n+ | every PMOS gate lies in a hole of the n+ ties in the n-well, and their net carries VDD |
+| shield gates | the gate-contact boxes on the poly of VC (the poly contacts of each finger grown by 0.4 um) number ng of M6 plus ng of M7 in the cell netlist |
+| shield edges | every edge of VC's Metal2, outside those boxes and the pin box (the VC label grown by 0.3 um), faces VSS Metal2 within 0.3 um along its whole length; the last 0.3 um of an edge at a concave corner of VC is allowed, because no VSS can stand within 0.21 um of both edges there |
+| shield cover | VSS Metal3 covers VC's Metal2 grown by 0.3 um outside the same boxes |
 
-The comparison is a region XOR of the merged layers, so a difference of any size fails. The Metal4 and Metal5 routing is not compared. The proof fails on a missing or unreadable GDS, a missing layer and a missing device instance.
+The mirror comparison is a region XOR of the merged layers, so a difference of any size fails. The Metal4 and Metal5 routing is not compared. The nets come from a KLayout extraction of diffusion, poly, contacts and Metal1 to Metal5 with the pin labels of the top cell, and VC and VSS are the nets that carry those labels. "Faces" is perpendicular: each edge is swept outward by 0.3 um and one database unit, the VSS Metal2 in that band is projected onto the edge, and the projections must cover it, in exact arithmetic and without sampling. The proof fails on a missing or unreadable GDS or netlist, a missing layer, a missing pin label and a missing device instance. `--only` runs some of the proofs, as the tests of small layouts do.
 
-Its tests (`tests/layout_proof.test`) edit copies of the built GDS with `tests/cases/layout_edit.py`. Half of M5 or M8 moved by 0.03 um puts their centroids 0.015 um apart and fails, and a move of 0.02 um stands on the tolerance and passes that proof. A 0.2 um square added to any one of the eleven layers in the lower tail row alone fails the mirror proof on that layer, and one on Metal4 does not. A pin label moved by one grid step (5 nm) sideways or up fails the pin proof, and so does VC moved 1 um in from the edge. A Metal4 box 5 nm over the inner edge of the tie frame fails the routing proof, and one on the edge passes. A dummy given the cell of a 4 um dummy beside M9 fails the dummy proof. The test `proof_frame_hand_sum` holds the Activ frame that the proof prints (29.30 um by 44.70 um) to a sum of the rows, gaps and bars worked out by hand. A deleted end dummy, a deleted device half, a truncated GDS, a missing GDS and a GDS without Metal2 fail. The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
+The extraction is handed each layer cut into pieces without holes. With merged polygons, KLayout 0.30.12 joined the nets inside the closed ring to the ring's own, and the proof reported VC, OUTP, OUTN and V0 shorted to VSS on a cell that the kit's LVS passes.
+
+Its tests (`tests/layout_proof.test`) edit copies of the built GDS with `tests/cases/layout_edit.py`. Half of M5 or M8 moved by 0.03 um puts their centroids 0.015 um apart and fails, and a move of 0.02 um stands on the tolerance and passes that proof. A 0.2 um square added to any one of the eleven layers in the lower tail row alone fails the mirror proof on that layer, and one on Metal4 does not. A pin label moved by one grid step (5 nm) sideways or up fails the pin proof, and so does VC moved 1 um in from the edge. A Metal4 box 5 nm over the inner edge of the tie frame fails the routing proof, and one on the edge passes. A dummy given the cell of a 4 um dummy beside M9 fails the dummy proof. The test `proof_frame_hand_sum` holds the Activ frame that the proof prints (29.30 um by 44.70 um) to a sum of the rows, gaps and bars worked out by hand. A deleted end dummy, a deleted device half, a truncated GDS, a missing GDS and a GDS without Metal2 fail.
+
+The ring and shield proofs are tested on small layouts that `tests/cases/proof_cases.py` draws at test time (the GDS files are not kept), each checked for its proof's line and a figure worked out by hand:
+
+| Case | Result |
+|---|---|
+| clean: rings, two VC gates, a shielded VC line with its cover | passes; VC Metal2 4.375 um2, 10 edges, 3 concave corners |
+| p+ ring with a gap of 5 nm | fails, open at the gap |
+| a device 0.5 um outside the ring | fails, 1 gate of 7 outside |
+| p+ ring without contacts | fails, its net carries no VSS |
+| PMOS outside the n+ ring, n+ ring without contacts | fail on the n+ ring |
+| a shield line missing on one side | fails, 10.55 um uncovered |
+| a shield line at 0.3 um | passes |
+| a shield line at 0.305 um | fails, 12.45 um uncovered |
+| a 0.21 um cut in a shield line beside a dummy whose gate is on VSS Metal2 1.0 um from VC | fails, 0.21 um uncovered at the cut |
+| a convex end of VC 0.25 um short of its shield | fails, 0.25 um |
+| a 0.2 um cut in the Metal3 cover | fails, 0.18 um2 uncovered |
+| a VC run between two rows without shield | fails, 1.1 um uncovered |
+| an L bend and a T junction | pass, 5 concave corners each, and fail without the corner allowance |
+| the VC label missing | fails the shield and pin proofs |
+| a gate-contact count other than the netlist's | fails, naming both counts | The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
 
 ## Faults
+
+The fault `ring` (`tests/faults/ring_dropped.patch`) leaves the bars of the substrate ring out of the layout script, so that the PMOS gates stand in no hole of the p+ ties, and `make check-layout` fails with `FAIL ring p+`. The fault `shield` (`tests/faults/shield_cut.patch`) cuts 0.21 um out of the high VSS line of channel A left of the quad, and the proof fails with `FAIL shield edges`, 0.210 um uncovered at (-8.000, 22.880) to (-7.790, 22.880).
 
 The fault `diffusion` (`tests/faults/dummy_spacing.patch`) moves the dummy at the left end of the lower tail row 0.02 um towards M9, so that the two Activ areas stand 0.19 um apart. The kit's DRC deck finds exactly one violation, Act.b at (-11.995, 4.04), and the fault entry expects `drc:transconductor/Act.b` to fail. The clean cell has no violation.
 
@@ -168,7 +210,3 @@ Four changes of the routing were tried on copies of commit e4fae52, each measure
 None improved on the present routing, which stays, so the layout, the wiring and the least bandwidths of the tables above are those of commit f8443ba both before and after this study. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
 
 `signoff run` bounds the cell's whole wiring with a goal on `transconductor.wiring_fF` at 183.4 fF, the 166.767 fF of the present layout plus 10 %, because the 50 MHz row would let a much longer route pass. The goal bounds the layout as it stands, not the budget.
-
-## What is not drawn yet
-
-The p+ substrate ties enclose the NMOS rows only. The p+ ring around the whole cell, the shielded VC line from its pin to the gates of M6 and M7, and their proofs are the pending rows `umami:common_centroid` and `umami:layout_proof`.
