@@ -137,52 +137,46 @@ The ring and shield proofs are tested on small layouts that `tests/cases/proof_c
 
 The fault `ring` (`tests/faults/ring_dropped.patch`) leaves the bars of the substrate ring out of the layout script, so that the PMOS gates stand in no hole of the p+ ties, and `make check-layout` fails with `FAIL ring p+`. The fault `shield` (`tests/faults/shield_cut.patch`) cuts 0.21 um out of the high VSS line of channel A left of the quad, and the proof fails with `FAIL shield edges`, 0.210 um uncovered at (-8.000, 22.880) to (-7.790, 22.880).
 
-The fault `diffusion` (`tests/faults/dummy_spacing.patch`) moves the dummy at the left end of the lower tail row 0.02 um towards M9, so that the two Activ areas stand 0.19 um apart. The kit's DRC deck finds exactly one violation, Act.b at (-11.995, 4.04), and the fault entry expects `drc:transconductor/Act.b` to fail. The clean cell has no violation.
+The fault `diffusion` (`tests/faults/dummy_spacing.patch`) moves the dummy at the left end of the lower tail row 0.02 um towards M9, so that the two Activ areas stand 0.19 um apart. The kit's DRC deck finds exactly one violation, Act.b at (-11.995, 4.19) in the CI run of commit 3153ad7, and the fault entry expects `drc:transconductor/Act.b` to fail. The clean cell has no violation.
 
 ## Area and wiring
 
-The figures below come from the clean-clone CI run of commit f8443ba on two cores (`.ci/run`, whose `signoff run` wrote `build/signoff/transconductor/spec/values.csv`) and from `make prediction-study` on the same commit.
+The figures below come from the clean-clone CI run of commit 3153ad7 on two cores (`.ci/run`, whose `signoff run` wrote `build/signoff/transconductor/spec/values.csv`) and from `make prediction-study` on the same commit.
 
-The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box (`transconductor.area_um2`), against the 20000 um2 of the area row. The tail rows set the width (27.58 um of devices and dummies). The p+ ring around the whole cell and the shielded VC line, which are not drawn yet, must fit in the 107.7 um2 left under the 1500 um2 that the finished cell aims at.
+The Activ frame, the outside of the substrate ring, is 33.56 um by 48.48 um, and the hand sum of the test `proof_frame_hand_sum` gives the same. By its bounding box, which the thick-oxide marker sets 0.27 um outside the ring on each side, the cell is 1671.6 um2 (`transconductor.area_um2`), against the 20000 um2 of the area row and 171.6 um2 over the 1500 um2 that the finished cell aimed at. The rings and the shield cost 279.3 um2 over the 1392.3 um2 of the cell without them (commit f8443ba): the p+ ring stands 1.0 um outside the n-well on every side, and the gaps between the rows and their bars grew from 0.5 um to 0.65 um to make room for the VC channels.
 
-`umami-gm predict` summed this wiring from the extracted netlist of that run (fF, every piece of each net):
+`umami-gm predict` summed this wiring from the extracted netlist of that run (fF, each capacitor counted on both of its nets; VSS includes the substrate):
 
-| X | Y | S1 | S2 | OUTP | OUTN | all nets |
+| Net | All | VSS | VDD | V0 | Other nets | Largest other |
 |---|---|---|---|---|---|---|
-| 21.561 | 19.870 | 21.519 | 22.333 | 5.667 | 5.970 | 166.767 |
+| X | 21.745 | 6.694 | 1.262 | 0.163 | 13.625 | Y 2.85, T 2.22, INN 2.22, INP 1.80 |
+| Y | 20.746 | 7.020 | 1.287 | 0.163 | 12.277 | X 2.85, T 2.47, INN 2.09, D 1.64 |
+| S1 | 22.474 | 8.185 | 0.002 | 6.902 | 7.385 | S2 2.43, OUTP 1.69, D 1.06, X 0.98 |
+| S2 | 23.231 | 8.653 | 0.003 | 6.990 | 7.585 | S1 2.43, OUTN 1.50, Y 1.16, D 1.05 |
+| OUTP | 5.528 | 1.683 | 0.005 | 0.397 | 3.443 | S1 1.69, X 0.75, S2 0.36, Y 0.33 |
+| OUTN | 5.264 | 1.801 | 0.004 | 0.083 | 3.376 | S2 1.50, Y 0.79, X 0.48, D 0.28 |
+
+All nets carry 188.974 fF (`transconductor.wiring_fF`), 22.2 fF more than before the rings and the shield, mostly between VC, VSS and their neighbours. S1 and S2 couple to V0 through the gates of M9 and M10, which lie under their own drain straps. X and Y are 4.8 % apart and OUTP and OUTN 5.0 %.
 
 The least bandwidth over the VC range of the tune bench, on the schematic and after extraction:
 
 | Corner | Schematic (MHz) | Extracted (MHz) | Change (%) |
 |---|---|---|---|
-| tt_27 | 400.9 | 228.1 | -43.1 |
-| tt_m40 | 436.0 | 251.7 | -42.3 |
-| tt_125 | 344.2 | 193.3 | -43.8 |
-| ss_m40 | 428.7 | 245.6 | -42.7 |
-| ss_125 | 338.0 | 188.8 | -44.1 |
-| ff_m40 | 443.5 | 258.3 | -41.8 |
-| ff_125 | 350.8 | 198.1 | -43.5 |
+| tt_27 | 400.9 | 224.8 | -43.9 |
+| tt_m40 | 436.0 | 247.9 | -43.1 |
+| tt_125 | 344.2 | 190.5 | -44.7 |
+| ss_m40 | 428.7 | 242.0 | -43.6 |
+| ss_125 | 338.0 | 186.1 | -44.9 |
+| ff_m40 | 443.5 | 254.5 | -42.6 |
+| ff_125 | 350.8 | 195.2 | -44.4 |
 
-Every tune row holds after extraction at all seven corners (least bandwidth 188.8 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.69 % against 10 %), DRC is clean, LVS matches the 13 devices of the schematic with the dummies dropped, and the faults `link_ratio`, `link_gm`, `k3k5_gm`, `hand_width` and `diffusion` are caught.
+Every tune row holds after extraction at all seven corners (least bandwidth 186.1 MHz against 50 MHz, least ratio 1.712 against 1.4, largest bandwidth spread 3.51 % against 10 %), DRC is clean, LVS matches the 13 devices and 8 ports of the schematic with the dummies dropped, the layout proof holds, and the faults `link_ratio`, `link_gm`, `ring`, `shield`, `diffusion`, `k3k5_gm` and `hand_width` are caught.
 
-The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before this one (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net now has a trunk in every row where it has terminals, and the links between them cross the cell. OUTP and OUTN carry nearly equal wiring (5 % apart, against 130 % before), and X and Y are 9 % apart.
-
-The wiring of each pole net in the same extraction falls on these nets (fF, each capacitor counted on both of its nets):
-
-| Net | All | VSS | VDD | V0 | Other nets | Largest other |
-|---|---|---|---|---|---|---|
-| X | 21.561 | 5.528 | 1.192 | 0.189 | 14.651 | Y 3.37, D 2.20, INP 1.82, T 1.72 |
-| Y | 19.870 | 5.668 | 1.329 | 0.182 | 12.691 | X 3.37, T 2.68, INN 2.56, S2 0.96 |
-| S1 | 21.519 | 6.699 | 0.003 | 6.887 | 7.930 | S2 2.68, X 1.66, D 1.14, OUTP 0.98 |
-| S2 | 22.333 | 7.213 | 0.003 | 7.236 | 7.881 | S1 2.68, OUTP 1.26, D 1.10, OUTN 1.06 |
-| OUTP | 5.667 | 1.188 | 0.004 | 0.099 | 4.375 | S2 1.26, X 1.00, S1 0.98, Y 0.63 |
-| OUTN | 5.970 | 1.333 | 0.003 | 0.084 | 4.550 | VC 1.53, S2 1.06, Y 0.68, D 0.46 |
-
-VSS includes the substrate. S1 and S2 couple to V0 through the gates of M9 and M10, which lie under their own drain straps.
+The wiring of the pole nets is the whole loss, and it is larger than in the single-row layout before the matched placement (12.6 fF on X, 247.8 MHz at ss_125 after extraction). Each net has a trunk in every row where it has terminals, and the links between them cross the cell. The matched placement of commit f8443ba, before the rings and the shield, read 21.561 fF on X, 19.870 fF on Y and 188.8 MHz at ss_125.
 
 ## Wiring budget
 
-A two-pole fit of the extracted cell asks for at most 3.5 fF of wiring on each of X and Y and 4 fF on each of S1 and S2, with X against Y and OUTP against OUTN within 5 %, for a least extracted bandwidth within 10 % of the schematic's at every corner. The present layout does not meet it, and no route can: the devices and their Metal3 straps alone carry more than the budget before any Metal4 or Metal5 is drawn.
+A two-pole fit of the extracted cell asks for at most 3.5 fF of wiring on each of X and Y and 4 fF on each of S1 and S2, with X against Y and OUTP against OUTN within 5 %, for a least extracted bandwidth within 10 % of the schematic's at every corner. The layout does not meet it, and no route can: the devices and their Metal3 straps alone carry more than the budget before any Metal4 or Metal5 is drawn.
 
 `make wiring-floor` (`benches/wiring_floor.tcl`) draws a copy of the layout that stops after the straps, extracts it with Magic and sums the capacitance from the nodes of each pole net to every other node. On the layout of commit f8443ba it wrote `build/wiring_floor/floor.md`:
 
@@ -195,7 +189,7 @@ A two-pole fit of the extracted cell asks for at most 3.5 fF of wiring on each o
 | OUTP | | 0.848 | 5.667 |
 | OUTN | | 0.848 | 5.970 |
 
-The floor of X lies in the drain columns, gate contacts and gate bars that the kit's generator draws for the two halves of M5 and of M3 and for the gates of M1, in their Metal2 pads and Metal3 straps, and in their coupling to the neighbouring columns, the substrate and the n-well under M3. The floors of X and Y are equal, because the rows are mirror images. S1 and S2 differ by 0.1 fF, because M0 cannot be its own mirror image.
+The floor of X lies in the drain columns, gate contacts and gate bars that the kit's generator draws for the two halves of M5 and of M3 and for the gates of M1, in their Metal2 pads and Metal3 straps, and in their coupling to the neighbouring columns, the substrate and the n-well under M3. The floors of X and Y are equal, because the rows are mirror images. S1 and S2 differ by 0.1 fF, because M0 cannot be its own mirror image. On the finished cell of commit 3153ad7, with the rings and the shield, the same study reads 10.764 fF on X and Y, 14.673 fF on S1, 14.570 fF on S2 and 0.875 fF on OUTP and OUTN; the shield channel runs over the whole width between the quad rows, so that X and Y keep equal floors.
 
 Four changes of the routing were tried on copies of commit e4fae52, each measured with `make predict` after `make layout` and checked clean in DRC and LVS (`signoff run --only drc,lvs`):
 
@@ -207,6 +201,6 @@ Four changes of the routing were tried on copies of commit e4fae52, each measure
 | 3 | attempts 1 and 2 together | 24.089 | 22.384 | 21.046 | 21.318 | 6.075 | 6.798 | 171.827 |
 | 4 | trunks at twice the pitch, to halve their coupling | not routed: no column for the X strap of M5_upper | | | | | | |
 
-None improved on the present routing, which stays, so the layout, the wiring and the least bandwidths of the tables above are those of commit f8443ba both before and after this study. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
+None improved on the routing of commit f8443ba, which was kept as it was. Its figures are the best reached, and the budget stands in `signoff/pending` as out of reach with them (`umami:wiring_budget`). The crossings that a common-centroid group needs are what the router spends: X has its halves in the lower rows on the left and in the upper rows on the right, so every link between rows crosses the axis. Routing X, Y, S1, S2, OUTP and OUTN as mirror images of each other, with the crossings on alternate layers, is not built (`umami:mirrored_routing`).
 
-`signoff run` bounds the cell's whole wiring with a goal on `transconductor.wiring_fF` at 183.4 fF, the 166.767 fF of the present layout plus 10 %, because the 50 MHz row would let a much longer route pass. The goal bounds the layout as it stands, not the budget.
+`signoff run` bounds the cell's whole wiring with a goal on `transconductor.wiring_fF` at 207.9 fF, the 188.974 fF of the finished cell plus 10 %, because the 50 MHz row would let a much longer route pass. It was set at 183.4 fF, 166.767 fF plus 10 %, before the rings and the shield added their 22.2 fF, of which each pole net took under 1 fF. The goal bounds the layout as it stands, not the budget.

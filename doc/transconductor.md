@@ -151,7 +151,7 @@ After Magic writes the GDS, `layout/thick_oxide.py` (KLayout Python) adds one Th
 
 ## Sign-off
 
-`make signoff` runs `make size` and then `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout, runs the tune bench at every corner on the extracted netlist, and holds the committed schematics, sizes and sizing report equal to the ones that `make size` builds (`[[rebuilt]]`). The `signoff run` of the clean-clone CI run of commit f8443ba found no violation in the DRC deck of the PDK, matched the 13 devices and 8 ports of the schematic in LVS with the dummies dropped, and extracted 166.8 fF of wiring capacitance. The cell is 30.54 um by 45.32 um, 1392.3 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
+`make signoff` runs `make size` and then `signoff run signoff/transconductor.toml`, which checks DRC and LVS, extracts the layout, runs the tune bench at every corner on the extracted netlist, and holds the committed schematics, sizes and sizing report equal to the ones that `make size` builds (`[[rebuilt]]`). The `signoff run` of the clean-clone CI run of commit 3153ad7 found no violation in the DRC deck of the PDK, matched the 13 devices and 8 ports of the schematic in LVS with the dummies dropped, and extracted 189.0 fF of wiring capacitance. The cell, with its substrate ring and shielded VC line, is 1671.6 um2 by its bounding box, against the 20000 um2 of the area row. Its last line is `SIGNOFF OPEN`, because the rows listed in `signoff/pending` are not built yet.
 
 ## Tuning after extraction
 
@@ -159,14 +159,14 @@ The same run gave these tune figures on the extracted netlist (`build/signoff/tr
 
 | Corner | gm_ratio | bw_change_pct | bw_min_mhz | gm_linearity_pct | gm_sign |
 |---|---|---|---|---|---|
-| tt_27 | 1.908 | 2.99 | 228.1 | 1.62 | 1 |
-| tt_m40 | 2.068 | 3.39 | 251.7 | 1.75 | 1 |
-| tt_125 | 1.759 | 2.55 | 193.3 | 1.36 | 1 |
-| ss_m40 | 2.175 | 3.04 | 245.6 | 1.98 | 1 |
-| ss_125 | 1.816 | 2.00 | 188.8 | 1.64 | 1 |
-| ff_m40 | 1.978 | 3.69 | 258.3 | 1.56 | 1 |
-| ff_125 | 1.712 | 3.00 | 198.1 | 1.16 | 1 |
+| tt_27 | 1.908 | 2.84 | 224.8 | 1.62 | 1 |
+| tt_m40 | 2.068 | 3.27 | 247.9 | 1.75 | 1 |
+| tt_125 | 1.759 | 2.43 | 190.5 | 1.36 | 1 |
+| ss_m40 | 2.175 | 2.90 | 242.0 | 1.98 | 1 |
+| ss_125 | 1.816 | 1.99 | 186.1 | 1.64 | 1 |
+| ff_m40 | 1.978 | 3.51 | 254.5 | 1.56 | 1 |
+| ff_125 | 1.712 | 2.95 | 195.2 | 1.16 | 1 |
 
-Gm and its ratio are as on the schematic, while the bandwidth falls by 42 to 44 %. The wiring adds 21.6 fF to node X and 19.9 fF to node Y, where the pole of the cell lies, and 21.5 fF and 22.3 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). `umami-gm predict` includes this wiring in its bandwidth, and the rows gm_prediction and bw_prediction hold the prediction within 20 % of these runs at every corner (`doc/prediction.md`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 188.8 MHz against 50 MHz, and the largest spread 3.69 % against 10 %. The routing of the matched placement loads the pole nets more than the single-row layout before it did (12.6 fF on X and 247.8 MHz at ss_125), and `doc/layout.md` gives the figures of both.
+Gm and its ratio are as on the schematic, while the bandwidth falls by 43 to 45 %. The wiring adds 21.7 fF to node X and 20.7 fF to node Y, where the pole of the cell lies, and 22.5 fF and 23.2 fF to S1 and S2 (summed from the extracted netlist of the same run, every piece of each net). `umami-gm predict` includes this wiring in its bandwidth, and the rows gm_prediction and bw_prediction hold the prediction within 20 % of these runs at every corner (`doc/prediction.md`). Every row that the tune bench feeds holds at every corner with margin. The least ratio is 1.712 against 1.4 and against the 1.68 guard band of the design file, the least bandwidth 186.1 MHz against 50 MHz, and the largest spread 3.51 % against 10 %. The routing of the matched placement loads the pole nets more than the single-row layout before it did (12.6 fF on X and 247.8 MHz at ss_125), and `doc/layout.md` gives the figures of both.
 
-With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails. The faults `link_gm` (the same open link) and `k3k5_gm` (the input pair widened four times) are caught by the gm_prediction row, as `doc/prediction.md` describes, and the fault `diffusion` (a dummy 0.19 um from M9) by the Act.b rule of DRC, as `doc/layout.md` describes.
+With the link of net D left out (the fault `link_ratio`, which the same run applies to a copy of the sources), the input pair has no tail. Gm falls under the floor of the bench, gm_ratio reads 0 at all seven corners, and the gm_tuning_ratio row fails, as the fault entry expects. With the width of M1 typed over by hand (the fault `hand_width`), the committed schematic differs from the sizer's and the rebuilt check fails. The faults `link_gm` (the same open link) and `k3k5_gm` (the input pair widened four times) are caught by the gm_prediction row, as `doc/prediction.md` describes, the fault `diffusion` (a dummy 0.19 um from M9) by the Act.b rule of DRC, and the faults `ring` and `shield` by the layout proof, as `doc/layout.md` describes.
