@@ -16,7 +16,7 @@ UMAMI := $(TCLSH) bin/umami-gm
 BENCHES := tune_tb op_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
-.PHONY: all netlists layout check-layout layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
+.PHONY: all netlists layout check-layout check-rules layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
   prediction-study wiring-floor tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
@@ -49,6 +49,11 @@ build/layout/transconductor.gds: layout/transconductor.tcl layout/draw.tcl layou
 # centroids, dummies and mirrored rows of every matched group, from the GDS
 check-layout: build/layout/transconductor.gds
 	$(PYTHON) rules/layout_proof.py $<
+
+# own measures of LU.b and the wide-line spacing, beside the kit's deck
+check-rules: build/layout/transconductor.gds
+	$(PYTHON) rules/latchup.py $<
+	$(PYTHON) rules/wide_metal.py $<
 
 # picture of the layout for doc/layout.md
 layout-picture: build/layout/transconductor.gds

@@ -185,6 +185,11 @@ The matched placement, the rings, the shield and the layout proof were read agai
      - high
      - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 183.4 fF, the present wiring plus 10 %, and predict prints the wiring of each net.
      - pending row ``umami:wiring_budget`` with the best figures; the goal of ``signoff run``; tests ``floor_hand_sum``, ``floor_bad_input`` and ``floor_built_mirror``
+   * - L3
+     - The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own as well. The changed plan dropped ``rules/latchup.py`` and ``rules/wide_metal.py``, while ``signoff/pending`` still listed both with nothing to close them. The Metal3 cover of the shield is over 1 um wide, so its neighbours need 0.24 um over a run above 1 um.
+     - medium
+     - Both scripts are kept as a second measure beside the kit's deck, run by ``make check-rules`` in CI, with cases just inside and just outside each figure and violating cases compared with the deck's report. The deck's LU.b is more lenient than the rule's words in three cases, which stay as listed misses.
+     - ``make check-rules`` in CI (worst LU.b distance 3.925 um; least wide-line margin 0.010 um on Metal2 and Metal3); tests of ``tests/latchup.test`` and ``tests/wide_metal.test``
    * - L4
      - "VSS metal on both sides" names no distance. The quad's end dummies have their gates on VSS about a finger pitch from VC, so a 0.21 um cut in a shield line there still finds VSS on that side. With fingers of M6 and M7 in both quad rows, VC runs between the rows, and an exemption drawn as a device's box covers that run unshielded.
      - high

@@ -32,7 +32,7 @@ On a fresh machine, run these two commands from the root of the project:
 |---|---|
 | `xschem/` | cell schematic and symbol, benches, `xschemrc` |
 | `layout/` | Magic layout script with its matched groups, drawing helpers and router (plain Tcl), and the KLayout scripts that draw the one thick-oxide marker and the layout picture |
-| `rules/` | `layout_proof.py`, the proof of the layout from the GDS (centroids, dummies, mirrored rows, pins, the p+ and n+ rings and the shielded VC line) |
+| `rules/` | `layout_proof.py`, the proof of the layout from the GDS (centroids, dummies, mirrored rows, pins, the p+ and n+ rings and the shielded VC line), and `latchup.py` and `wide_metal.py`, the project's own measures of LU.b and the wide-line spacing |
 | `benches/` | the post script of the tune bench, and scripts that run benches and studies outside `signoff` |
 | `bin/` | the `umami-gm` command |
 | `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, `size.tcl` with `cell.tcl` and `design.tcl`, the schematic writer `schematic.tcl`, `predict.tcl`, and the ngspice runner `jobs.tcl`) |
@@ -47,7 +47,6 @@ Later steps add these folders:
 |---|---|
 | `model/` | the behavioural model of the cell |
 | `views/` | views for other tools, such as the LEF of the cell |
-| `rules/` | more layout checks of the project (latch-up spacing, wide metal) |
 | `tests/fixtures/` | test inputs that come from elsewhere |
 
 ## Targets
@@ -57,6 +56,7 @@ Later steps add these folders:
 | `make netlists` | writes `build/netlist/` (the cell as a subcircuit, the benches as top-level decks) |
 | `make layout` | runs `layout/transconductor.tcl` in Magic, which writes `build/layout/transconductor.gds`, then `layout/thick_oxide.py` |
 | `make check-layout` | runs `rules/layout_proof.py` on the GDS, which proves the matched placement, the pins, the closed p+ ring, the n+ ring and the VC shield (`doc/layout.md`) |
+| `make check-rules` | runs `rules/latchup.py` and `rules/wide_metal.py` on the GDS, a second measure of LU.b and the wide-line spacing beside the kit's deck |
 | `make layout-picture` | renders the GDS to `doc/transconductor_layout.png` with KLayout |
 | `make size` | runs `umami-gm size design/transconductor.tcl`, which writes the sized schematic, the benches' conditions, the sizes and the report to `build/design/` |
 | `make install-size` | runs `umami-gm size --install`, which also copies them over `xschem/` and `design/` (never run in CI) |
@@ -84,4 +84,4 @@ A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so tha
 
 The stored tables in `tests/cases/` and the committed prediction are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
 
-CI runs `.ci/run`, which installs tcllib and tcllib-critcl, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the layout proof (`make check-layout`), runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.
+CI runs `.ci/run`, which installs tcllib and tcllib-critcl, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the layout proof (`make check-layout`) and the rule measures (`make check-rules`), runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.

@@ -133,6 +133,26 @@ The ring and shield proofs are tested on small layouts that `tests/cases/proof_c
 | the VC label missing | fails the shield and pin proofs |
 | a gate-contact count other than the netlist's | fails, naming both counts | The test `proof_gate_strap_slip` starts the Metal3 gate strap 0.1 um right of the first column in a copy of the script, a slip that DRC and LVS both pass, and the proof finds the quad's rows unmirrored on Metal3.
 
+## Own measures of LU.b and the wide-line spacing
+
+The kit's DRC deck, which `signoff` runs, judges the layout. `make check-rules` measures two of its rules a second time with scripts of the project's own, and CI runs it before `signoff run`. Each exits non-zero on a violation, a missing or unreadable GDS or a missing layer.
+
+`rules/latchup.py` measures LU.b: every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. An N+ area is Activ outside pSD and the n-well, split by the gates into its source and drain areas. A tie is p+ Activ outside the n-well that reaches the VSS label through Cont and Metal1. For each area the script finds the largest distance from any point of it to the nearest tie by a branch-and-bound over rectangles with proven upper and lower bounds, which end within 0.1 nm of each other, so a far corner cannot hide behind a near one. On the cell of commit 3153ad7 it measured 84 areas, the worst 3.925 um from a tie at (-10.275, 4.285), midway between the bottom ring bar and the bar above the lower tail row ((8.21 - 0.36) / 2 um by hand).
+
+The kit's LU.b is more lenient in three ways, each kept as a listed miss of `tests/latchup.test` with its reason: it flags only an N+ area that does not touch the tie grown by 20 um, so an area whose far corner lies 20.009 um away passes; it counts any p+ Activ as a tie, contacted or not; and its octagon growth reaches 21.661 um at the diagonals. On an area 25.179 um from every tie both report LU.b.
+
+`rules/wide_metal.py` measures the space beside a wide line: 0.22 um on Metal1 beside lines wider than 0.3 um (M1.e), 0.24 um on Metal2 to Metal5 beside lines wider than 0.39 um over a run above 1 um (Mn.e), 0.6 um where width and run pass 10 um (Mn.f), and 5 um on TopMetal2 beside lines wider than 5 um over a run above 50 um (TM2.bR). It takes the kit's meanings: a part is wide where it survives sizing down and up by half the width figure, so a line of exactly the figure is not wide; a run counts only when it is longer than its figure; a space on the figure passes. It measures with KLayout's separation check between the wide parts and the layer. On the cell of commit 3153ad7 it printed:
+
+| Layer | Least margin |
+|---|---|
+| Metal1 | no wide part has a neighbour within 1.2 um |
+| Metal2 | 0.010 um (M2.e), a space of 0.25 um against 0.24 um at (-2.505, 28.515), the VC bump beside its VSS drop |
+| Metal3 | 0.010 um (M3.e), a space of 0.25 um against 0.24 um at (-4.470, 22.105), in channel A of the shield |
+| Metal4, Metal5 | no wide part |
+| TopMetal1, TopMetal2 | not drawn |
+
+The shield's spacing of 0.25 um therefore cannot shrink by more than 0.01 um. The kit's deck reports M1.e on the 0.215 um case of `tests/wide_metal.test` and agrees with the script on every case of that test.
+
 ## Faults
 
 The fault `ring` (`tests/faults/ring_dropped.patch`) leaves the bars of the substrate ring out of the layout script, so that the PMOS gates stand in no hole of the p+ ties, and `make check-layout` fails with `FAIL ring p+`. The fault `shield` (`tests/faults/shield_cut.patch`) cuts 0.21 um out of the high VSS line of channel A left of the quad, and the proof fails with `FAIL shield edges`, 0.210 um uncovered at (-8.000, 22.880) to (-7.790, 22.880).
