@@ -13,11 +13,11 @@ TCLSH := tclsh
 PYTHON := $(or $(PYTHON_EXE),python3)
 UMAMI := $(TCLSH) bin/umami-gm
 
-BENCHES := tune_tb op_tb
+BENCHES := tune_tb op_tb supply_tb psrr_tb thd_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout check-layout check-rules layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
-  prediction-study wiring-floor tables fit compare-tables tables-study store-tables test clean
+  prediction-study wiring-floor mc tools-mc tables fit compare-tables tables-study store-tables test clean
 
 all: netlists layout signoff
 
@@ -96,6 +96,15 @@ prediction-study: netlists layout
 # capacitance of each pole net with the devices and straps alone, for doc/layout.md
 wiring-floor: netlists
 	$(TCLSH) benches/wiring_floor.tcl
+
+# PSRR over 500 mismatch samples at every corner after extraction, for doc/monte_carlo.md; never run in CI
+mc: netlists extract
+	$(TCLSH) benches/monte_carlo.tcl
+
+# gnuplot for make mc, from Debian
+tools-mc:
+	apt-get update
+	apt-get install -y gnuplot-nox
 
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists

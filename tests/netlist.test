@@ -17,8 +17,9 @@ test netlist_benches_top_level {
     set text [slurp $path]
     check {![regexp -line "^\\.subckt $bench\\M" $text]} "$bench is wrapped in a .subckt"
     check {[regexp -line {^x\S* .* transconductor\s*$} $text]} "$bench instantiates no transconductor at top level"
-    set header [lindex [regexp -all -inline -line {^\.subckt \S+} $text] 0]
-    check {$header eq {} || $header eq ".subckt transconductor"} "$bench defines $header"
+    foreach header [regexp -all -inline -line {^\.subckt \S+} $text] {
+      check {$header in {".subckt transconductor" ".subckt harness"}} "$bench defines $header"
+    }
   }
 }
 
@@ -106,7 +107,7 @@ test netlist_matched_garbled_length {
 # Each bench types its operating conditions only in CONDITIONS, and the rest reads them by name
 test netlist_conditions_once {
   set names {vcm ibias vc_bottom vc_top vin_peak rload cload}
-  foreach bench {tune_tb op_tb} {
+  foreach bench {tune_tb op_tb supply_tb psrr_tb thd_tb} {
     set lines [split [slurp [file join $root build netlist $bench.spice]] \n]
     set first [lsearch -glob $lines {\* Operating conditions, written by umami-gm size from *}]
     check {$first >= 0} "$bench has no CONDITIONS block"

@@ -147,11 +147,16 @@ test schematic_code_block {
     {.endc}
   } \n]
   set copy [file join $work schematic_code_block tune_tb.sch]
-  umami::schematic::write [file join $root xschem tune_tb.sch] $copy [list [list TUNE value $code] {RLP value {{rload}}}]
+  umami::schematic::write [file join $root xschem tune_tb.sch] $copy [list [list TUNE value $code]]
   set saved [umami::schematic::instances $copy]
   check {[dict get $saved TUNE properties value] eq $code} "the code reads back as:\n[dict get $saved TUNE properties value]"
-  lassign [xschem_values $copy {TUNE value RLP value}] tune rlp
+  lassign [xschem_values $copy {TUNE value}] tune
   check {$tune eq $code} "xschem reads the code back as:\n$tune"
+
+  # Read a braced value back from the harness, where the loads are drawn
+  set harness [file join $work schematic_code_block harness.sch]
+  umami::schematic::write [file join $root xschem harness.sch] $harness {{RLP value {{rload}}}}
+  lassign [xschem_values $harness {RLP value}] rlp
   check {$rlp eq "{rload}"} "xschem reads RLP as '$rlp'"
   puts "  [llength [split $code \n]] lines of code read back unchanged"
 }
@@ -171,7 +176,7 @@ test schematic_resave_identical {
 }
 
 # The committed schematics are in the form that xschem saves
-foreach name {transconductor tune_tb op_tb} {
+foreach name {transconductor tune_tb op_tb supply_tb psrr_tb thd_tb harness} {
   test schematic_committed_$name {
     set committed [file join $root xschem $name.sch]
     set copy [file join $work schematic_committed $name.sch]

@@ -283,6 +283,9 @@ test size_output_equals_committed {
     transconductor.sch xschem/transconductor.sch
     tune_tb.sch xschem/tune_tb.sch
     op_tb.sch xschem/op_tb.sch
+    supply_tb.sch xschem/supply_tb.sch
+    psrr_tb.sch xschem/psrr_tb.sch
+    thd_tb.sch xschem/thd_tb.sch
     transconductor.sizes.csv design/transconductor.sizes.csv
     transconductor.report.md design/transconductor.report.md
   } {

@@ -642,15 +642,16 @@ proc umami::size::run {options} {
   }
   umami::schematic::write [file join $schematics transconductor.sch] [file join $out transconductor.sch] $edits
   set block [conditions_text $design $range]
-  foreach bench {tune_tb op_tb} {
+  set benches {tune_tb op_tb supply_tb psrr_tb thd_tb}
+  foreach bench $benches {
     umami::schematic::write [file join $schematics $bench.sch] [file join $out $bench.sch] \
       [list [list CONDITIONS value $block]]
   }
-  puts "size: wrote [file join $out transconductor.sch], tune_tb.sch, op_tb.sch, transconductor.sizes.csv and transconductor.report.md"
+  puts "size: wrote [file join $out transconductor.sch], [join [lmap bench $benches {string cat $bench .sch}] {, }], transconductor.sizes.csv and transconductor.report.md"
 
   # Copy over the sources only when asked
   if {[dict get $options install]} {
-    foreach name {transconductor.sch tune_tb.sch op_tb.sch} {
+    foreach name [concat transconductor.sch [lmap bench $benches {string cat $bench .sch}]] {
       file copy -force [file join $out $name] [file join $schematics $name]
     }
     foreach name {transconductor.sizes.csv transconductor.report.md} {
