@@ -29,7 +29,7 @@ build/netlist/transconductor.spice: xschem/transconductor.sch xschem/transconduc
 	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N $(@F) $<
 	@grep -q '^\.subckt transconductor ' $@
 
-build/netlist/%.spice: xschem/%.sch xschem/transconductor.sym xschem/xschemrc
+build/netlist/%.spice: xschem/%.sch xschem/transconductor.sym xschem/harness.sch xschem/harness.sym xschem/xschemrc
 	@mkdir -p $(@D) $(HOME)/.xschem
 	$(XSCHEM) -o $(@D) -N $(@F) $<
 	@test -s $@

@@ -26,10 +26,10 @@ Findings on the design
      - Netlist the cell alone with ``top_is_subckt`` set and the benches without it.
      - tests ``netlist_cell_subckt`` and ``netlist_benches_top_level``, and the lvs check of ``signoff run``
    * - R3
-     - Widening the input pair four times doubles the gain from the input to X and Y, and Gm with it, while THD at mid VC can stay under the 1 % row, so a fault meant for the thd row may pass it. The THD figures wait for the thd bench.
+     - Widening the input pair four times doubles the gain from the input to X and Y, and Gm with it, while THD at mid VC can stay under the 1 % row, so a fault meant for the thd row may pass it. On the patched copy the thd bench read 0.54 % to 1.12 % after extraction, over 1 % at tt_m40, ss_m40 and ff_m40 only (``doc/transconductor.md``).
      - high
      - Two fault entries, one caught by the thd row and one by gm_prediction, each run on a patched copy at every corner before it lands.
-     - fault ``k3k5_gm``, caught by gm_prediction at every corner (41.0 % to 46.5 % on the patched copy, ``doc/prediction.md``); pending ``umami:fault_k3k5_thd``
+     - fault ``k3k5_gm``, caught by gm_prediction at every corner (41.0 % to 46.5 % on the patched copy, ``doc/prediction.md``); fault ``k3k5_thd``, caught by the thd row at the three cold corners
    * - R4
      - An input pair of 1.5/1 um, as first sketched, leaves M12 out of saturation. In the sized cell with M3 and M4 at 1.5/1 um, M12 reads -0.141 V of Vsd over Vdsat at tt and 27 C (test ``op_first_sketch_pair``), so any figure of such a cell comes from outside its headroom.
      - medium

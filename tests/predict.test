@@ -463,7 +463,11 @@ test predict_weights_simulated {
     foreach net $nets {
       append extra "CW$net $net VSS 10f\n"
     }
-    set text [string map [list "\n.ends" "\n$extra.ends"] $deck]
+    # Add the capacitors inside the cell, whose .ends follows the harness's
+    set start [string first "\n.subckt transconductor " $deck]
+    set stop [string first "\n.ends" $deck $start]
+    check {$start >= 0 && $stop > $start} "tune_tb.spice holds no subcircuit transconductor"
+    set text "[string range $deck 0 $stop]$extra[string range $deck [expr {$stop + 1}] end]"
     regsub {\n\.end\s*$} $text "\n.param vdd=3.3\n.end\n" text
     set path [file join $work weights_$name tune_tb.spice]
     spit $path $text

@@ -30,10 +30,10 @@ On a fresh machine, run these two commands from the root of the project:
 
 | Folder | Contents |
 |---|---|
-| `xschem/` | cell schematic and symbol, benches, `xschemrc` |
+| `xschem/` | cell schematic and symbol, the bench harness (`harness.sch`, `harness.sym`), the benches (tune, op, supply, psrr, thd), `xschemrc` |
 | `layout/` | Magic layout script with its matched groups, drawing helpers and router (plain Tcl), and the KLayout scripts that draw the one thick-oxide marker and the layout picture |
 | `rules/` | `layout_proof.py`, the proof of the layout from the GDS (centroids, dummies, mirrored rows, pins, the p+ and n+ rings and the shielded VC line), and `latchup.py` and `wide_metal.py`, the project's own measures of LU.b and the wide-line spacing |
-| `benches/` | the post script of the tune bench, and scripts that run benches and studies outside `signoff` |
+| `benches/` | the post scripts of the tune and thd benches, and scripts that run benches and studies outside `signoff` |
 | `bin/` | the `umami-gm` command |
 | `lib/umami/` | Tcl packages of the tool, one file per step (`tables.tcl`, `fit.tcl`, the reader `table.tcl`, `compare.tcl`, `size.tcl` with `cell.tcl` and `design.tcl`, the schematic writer `schematic.tcl`, `predict.tcl`, and the ngspice runner `jobs.tcl`) |
 | `signoff/` | sign-off configuration, locked limits, pending list |

@@ -131,6 +131,62 @@ On the schematic, `signoff sim signoff/transconductor.toml tune --schematic` of 
 
 The hand-sized cell, with VC from 1.3 V to 1.9 V, read a least ratio of 1.607 at ff_125 in the same bench.
 
+## Benches
+
+Every bench but the operating-point bench instantiates one harness, `xschem/harness.sch` (symbol `harness.sym`, instance `xh`), which holds the cell and everything around it:
+
+| Element | Value |
+|---|---|
+| VDD | `dc {vdd} ac {ac_vdd}` |
+| VP, VN | `dc {vcm}`, `ac` plus and minus `{ac_in}/2`, `sin` plus and minus `{sin_amp}/2` at `{sin_freq}` about vcm |
+| VVC | VC, which a bench sets with `alter v.xh.vvc dc = ...` |
+| IB | the bias current `{ibias}` from VDD into V0 |
+| VLP, RLP and VLN, RLN | the 2 kohm loads from VDD to each output; the zero-volt sources measure the load currents |
+| CLP, CLN | 50 fF from each output to ground |
+
+The operating conditions come from the CONDITIONS block that `umami-gm size` writes into every bench, and each bench sets `ac_in`, `ac_vdd`, `sin_amp` and `sin_freq` in its own code. The output of every bench is the differential current `i(v.xh.vln) - i(v.xh.vlp)`.
+
+| Bench | Deck | Prints |
+|---|---|---|
+| tune | `xschem/tune_tb.sch` | Gm and the bandwidth at five VC points, and the tune figures |
+| supply | `xschem/supply_tb.sch` | `idd_ua`, the largest current out of the 3.3 V source (cell, bias and both loads) over five VC points |
+| psrr | `xschem/psrr_tb.sch` | `psrr_db`, the least over the ends and the middle of the VC range of differential Gm over the differential output current from one volt on the supply, at 10 MHz; the two AC runs of each point take their source through `alterparam` and `reset`, which keep a mismatch sample |
+| thd | `xschem/thd_tb.sch` | two `fourier` analyses of the output current at 1 MHz (ten harmonics, 4096 grid points), the last period of a transient to 2 us and of one to 3 us, with 0.4 Vpp differential at mid VC and a step of 0.5 ns; its post script `benches/thd_post.tcl` prints `thd_pct` |
+
+`thd_post.tcl` reads the two THD lines of the run's log and prints the larger as `thd_pct` when they agree within 2 % of it or 0.001 %. When they do not, the response has not settled, and it prints `thd_pct = 100` with `thd_settled = 0`. A log with another number of analyses or harmonics, or a THD it cannot read, stops it with status 1.
+
+The tests in `tests/benches.test` run each deck on stand-in cells of behavioural sources whose figures are worked out by hand: a supply current of 265 uA, a PSRR of 20 log10(100 uS / 2 uS) = 33.979 dB (and 6.02 dB less with the coupling doubled), and a cubic-plus-quadratic transfer with THD 1.02459 % and HD3 0.81967 % at 0.2 V peak, each met within 0.1 % of the value. A fourier at the wrong frequency, the wrong VC point, a doubled amplitude, the least point taken for the largest, a missing figure and a log with one window all read wrong or fail, and swapped outputs leave the magnitudes as they are while the fundamental turns by 180 degrees.
+
+## Benches after extraction
+
+The `signoff run` of commit a52cd5e on eight cores (the working tree of that commit, `make signoff`) read these figures on the extracted cell (`build/signoff/transconductor/spec/values.csv`). PSRR is the least and the mean over the 40 fixed-seed mismatch samples of the row.
+
+| Corner | thd_pct (%) | idd_ua (uA) | psrr_db, least (dB) | psrr_db, mean (dB) |
+|---|---|---|---|---|
+| tt_27 | 0.0190 | 280.0 | 60.63 | 69.04 |
+| tt_m40 | 0.0203 | 325.1 | 60.82 | 69.99 |
+| tt_125 | 0.0231 | 240.6 | 60.31 | 67.59 |
+| ss_m40 | 0.0246 | 296.9 | 59.56 | 68.73 |
+| ss_125 | 0.0309 | 226.1 | 59.09 | 66.43 |
+| ff_m40 | 0.0273 | 358.4 | 61.99 | 71.19 |
+| ff_125 | 0.0163 | 257.6 | 61.39 | 68.67 |
+
+Every row holds: THD at most 0.031 % against 1 %, the supply current at most 358.4 uA against 500 uA, and PSRR at least 59.09 dB (ss_125, sample 14) against 35 dB. Both THD windows agreed at every corner.
+
+The fault `k3k5_thd` widens M3 and M4 four times in the schematic (`tests/faults/k3k5_wide_pair.patch`, the patch of `k3k5_gm`), which breaks the linearisation that the sizes set. The thd bench was run with `signoff sim signoff/transconductor.toml thd --corner C` at every corner on a copy of the working tree taken shortly before that commit, with the patch applied and `make netlists layout` run; its thd bench then used a fourier grid of 2000 points, which that commit raised to 4096:
+
+| Corner | thd_pct with the wide pair (%) |
+|---|---|
+| tt_27 | 0.792 |
+| tt_m40 | 1.110 |
+| tt_125 | 0.557 |
+| ss_m40 | 1.124 |
+| ss_125 | 0.570 |
+| ff_m40 | 1.087 |
+| ff_125 | 0.540 |
+
+The fault is caught at the three cold corners only, by 0.09 to 0.12 points over the 1 % row, and passes by 0.21 to 0.46 points at 27 C and 125 C. The `signoff run` above caught it with the same figures (0.54046 % to 1.12411 %, three corners outside). The cell is not made less linear to widen the catch.
+
 ## Layout
 
 `make layout` runs `layout/transconductor.tcl` in batch Magic and writes `build/layout/transconductor.gds`. The script reads the sizes from `build/netlist/transconductor.spice` and draws every device with the PDK generator. Each matched group is drawn in two rows, the upper the mirror image of the lower about the cell's vertical axis, with dummies at the ends of every row. `doc/layout.md` describes the rows, the dummies, the routing and the proof that `make check-layout` runs on the GDS.
