@@ -22,6 +22,7 @@ On a fresh machine, run these two commands from the root of the project:
 | ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
 | KLayout with its Python module | the thick-oxide marker, the layout proof, the layout picture, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI). The Makefile and the tests run the Python in `$PYTHON_EXE` when it is set, else `python3` |
 | tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl`, `tcllib` and `tcllib-critcl`. The last gives `sha256` its compiled part, without which the table topics of `make test` run several times slower |
+| gnuplot | the histograms of `make mc` | Debian package `gnuplot-nox`, installed by `make tools-mc`; CI does not need it |
 | IHP SG13G2 PDK | devices, models, DRC and LVS decks | https://github.com/IHP-GmbH/IHP-Open-PDK, installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) with its ngspice models compiled to OSDI |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which holds every row, bench, fault and view that is not built or not met yet, each with its reason.
@@ -65,6 +66,8 @@ Later steps add these folders:
 | `make compare-prediction` | rebuilds the prediction and compares the committed `design/transconductor.predicted.csv` with it |
 | `make install-prediction` | runs `umami-gm predict --install`, which also copies the prediction over `design/` (never run in CI) |
 | `make wiring-floor` | extracts the layout drawn up to the device straps and sums the capacitance of each pole net, as in `doc/layout.md` |
+| `make mc` | runs the psrr bench over 500 fixed-seed mismatch samples at every corner after extraction and writes `build/monte_carlo/` (`doc/monte_carlo.md`); never run in CI |
+| `make tools-mc` | installs Debian's `gnuplot-nox` for `make mc` |
 | `make prediction-study` | runs the tune bench on the schematic and after extraction at every corner and compares it with the committed prediction, as in `doc/prediction.md` |
 | `make signoff` | runs `make size`, `make compare-prediction` and `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |

@@ -1,20 +1,23 @@
 # CI time
 
-`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit f8443ba, with an empty HOME, pinned to two cores (`taskset -c 0,1`). The run ended green with 241 tests passed and one listed miss (`op_m9_guard_ss_125`), the layout proof held, both table comparisons and the prediction comparison passed, and `SIGNOFF OPEN transconductor (not signed off): 7 passed; open: spec; not applicable: lef`, with the five faults caught.
+`.ci/run` writes the time of each of its parts to `build/ci_times.md`. The table below comes from a run on 25 December 2026 of a clean clone of commit 4e841b8, with an empty HOME, pinned to two cores (`taskset -c 0,1`). The run ended green, `make test` passed with four listed misses, the layout proof and the rule measures held, both table comparisons and the prediction comparison passed, and `SIGNOFF OPEN transconductor (not signed off): 7 passed; open: spec; not applicable: lef`, with the eight faults caught and only the interpolator's row open.
 
 | Part | Seconds |
 |---|---|
 | packages (apt tcllib and tcllib-critcl, already installed) | 2 |
 | tools | 0 |
-| test (`make test`, 242 tests, with the layout that the proof tests read) | 77 |
-| tables (`make compare-tables`: tables, fit and both comparisons) | 6 |
+| test (`make test`, with the layout that the proof tests read) | 178 |
+| tables (`make compare-tables`) | 9 |
 | netlists | 0 |
 | layout (built by `make test` already) | 0 |
 | layout-proof (`make check-layout`) | 0 |
-| size (`make size`: the sizer from the stored tables into `build/design/`) | 10 |
-| prediction (`make compare-prediction`: `signoff extract`, `umami-gm predict` at seven corners and the comparison) | 4 |
-| signoff (`signoff run` whole, with the five faults on patched copies) | 63 |
-| whole run | 162 |
+| rules (`make check-rules`) | 1 |
+| size (`make size`) | 10 |
+| prediction (`make compare-prediction`) | 11 |
+| signoff (`signoff run` whole: the psrr row's 280 mismatch runs, the thd, supply and tune benches at seven corners, and the eight faults on patched copies, 258 s of them) | 766 |
+| whole run | 977 |
+
+The psrr row dominates: 40 samples at each of seven corners, about 2.7 s of CPU each. The limit is 60 minutes. The clean-clone run of commit f8443ba, before the rings, the shield and the new benches, took 162 s on the same two cores.
 
 The run before it, of commit 03454e7 on the same two cores, had no tcllib-critcl and took 207 s, with 127 s for `make test` (220 tests) and 17 s for the tables. With tcllib-critcl, `sha256` runs in C (`.ci/run` prints `sha256 in C: 1`), and the four table topics of `make test` (`tclsh tests/run.tcl compare reader tables fit`) took 13.2 s on two cores at commit 7deae81.
 
