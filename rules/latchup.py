@@ -33,40 +33,13 @@ STRETCH = 1024
 BOXES_SHOWN = 3
 
 
-class MeasureError(Exception):
-    """A fault that stops the measure."""
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
-def many(number, word, plural=None):
-    return f"{number} {word if number == 1 else plural or word + 's'}"
-
-
-def corners(box, dbu):
-    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)})-({um(box.right, dbu)}, {um(box.top, dbu)})"
+from gds import GdsError as MeasureError
+from gds import corners, many, read_layout, um
+from gds import boxes as boxes_of
 
 
 def boxes(region, dbu):
-    pieces = sorted((polygon.bbox() for polygon in region.each()), key=lambda box: (box.left, box.bottom))
-    text = ", ".join(corners(box, dbu) for box in pieces[:BOXES_SHOWN])
-    if len(pieces) > BOXES_SHOWN:
-        text += f" and {len(pieces) - BOXES_SHOWN} more"
-    return text
-
-
-def read_layout(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise MeasureError(f"cannot read {path}: {error}".strip())
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise MeasureError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
+    return boxes_of(region, dbu, BOXES_SHOWN)
 
 
 def layer_region(layout, top, name):

@@ -89,55 +89,17 @@ PROOFS = ("ring", "nring", "shield", "centroids", "dummies", "mirror", "pins", "
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "netlist", "transconductor.spice")
 
 
-class ProofError(Exception):
-    """A fault that stops the whole proof."""
+from gds import GdsError as ProofError
+from gds import boxes, corners, many, point, read_layout, um
 
 
 class Miss(Exception):
     """A fault that fails one proof, which cannot go on."""
 
 
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
-
-
 def place(box, dbu):
     centre = box.center()
     return f"({um(centre.x, dbu)}, {um(centre.y, dbu)})"
-
-
-def many(number, word, plural=None):
-    return f"{number} {word if number == 1 else plural or word + 's'}"
-
-
-def point(spot, dbu):
-    return f"({um(spot.x, dbu)}, {um(spot.y, dbu)})"
-
-
-def corners(box, dbu):
-    return f"({um(box.left, dbu)}, {um(box.bottom, dbu)})-({um(box.right, dbu)}, {um(box.top, dbu)})"
-
-
-def boxes(region, dbu, most=3):
-    """The boxes of the first pieces of a region, for a report."""
-    pieces = [polygon.bbox() for polygon in region.each()]
-    pieces.sort(key=lambda box: (box.left, box.bottom))
-    text = ", ".join(corners(box, dbu) for box in pieces[:most])
-    if len(pieces) > most:
-        text += f" and {len(pieces) - most} more"
-    return text
-
-
-def read_layout(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise ProofError(f"cannot read {path}: {error}".strip())
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise ProofError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
 
 
 def layer_region(layout, top, name, layers):

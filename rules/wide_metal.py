@@ -47,36 +47,16 @@ RULES = {
 REACH_FACTOR = 2
 
 
-class WideMetalError(Exception):
-    """A fault that stops the whole check."""
-
-
-def um(value, dbu):
-    return f"{value * dbu:.3f}"
+from gds import GdsError as WideMetalError
+from gds import many, read_layout, um
 
 
 def spot(centre, dbu):
     return f"({um(centre.x, dbu)}, {um(centre.y, dbu)})"
 
 
-def many(number, word, plural=None):
-    return f"{number} {word if number == 1 else plural or word + 's'}"
-
-
 def figure(value):
     return f"{value:g}"
-
-
-def read_layout(path):
-    layout = db.Layout()
-    try:
-        layout.read(path)
-    except Exception as error:
-        raise WideMetalError(f"cannot read {path}: {error}".strip())
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise WideMetalError(f"{path} has {len(tops)} top cells, not one")
-    return layout, tops[0]
 
 
 def layer_region(layout, top, spec):
