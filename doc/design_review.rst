@@ -183,7 +183,7 @@ The matched placement, the rings, the shield and the layout proof were read agai
    * - L2
      - A two-pole fit of the sized cell's extraction puts 46 to 50 fF on X. With exactly 5 fF of wiring on X and on S1, and 2.4 to 5.4 fF on the outputs, the fit gives 295 to 300 MHz at ss and 125 C against 338 MHz on the schematic, an 11 to 13 % loss, so a 10 % target fails while every per-net target holds, and the 50 MHz row would pass a 25 % loss.
      - high
-     - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 183.4 fF, the present wiring plus 10 %, and predict prints the wiring of each net.
+     - The budget of X and Y at most 3.5 fF and S1 and S2 at most 4 fF is out of reach. The devices and their straps alone carry 10.26 fF on X and 13.86 fF on S1 before any route (``make wiring-floor`` on the layout of commit f8443ba), and four routing attempts did not improve on 21.56 fF (``doc/layout.md``). A goal bounds ``transconductor.wiring_fF`` at 207.9 fF, the wiring of the finished cell (188.974 fF, with the rings and the shield) plus 10 %, and predict prints the wiring of each net.
      - pending row ``umami:wiring_budget`` with the best figures; the goal of ``signoff run``; tests ``floor_hand_sum``, ``floor_bad_input`` and ``floor_built_mirror``
    * - L3
      - The specification asks for LU.b and the wide-line spacing to be measured by a script of the project's own as well. The changed plan dropped ``rules/latchup.py`` and ``rules/wide_metal.py``, while ``signoff/pending`` still listed both with nothing to close them. The Metal3 cover of the shield is over 1 um wide, so its neighbours need 0.24 um over a run above 1 um.
