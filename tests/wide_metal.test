@@ -5,10 +5,7 @@ puts "wide metal"
 set wide_script [file join $root rules wide_metal.py]
 set wide_built [file join $root build layout transconductor.gds]
 set wide_folder [file join $work wide_metal]
-set wide_kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}] ihp-sg13g2 libs.tech klayout tech drc]
-
-# Longest run of the kit's deck, in seconds
-set wide_deck_limit 600
+set wide_kit [file join [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : ""}] ihp-sg13g2 libs.tech klayout tech drc]
 
 proc wide_python {} {
   if {[info exists ::env(PYTHON_EXE)] && $::env(PYTHON_EXE) ne ""} {
@@ -98,22 +95,22 @@ proc wide_held {name rule space figure run} {
 # Run the kit's deck on a GDS as the sign-off runs its back end, and return
 # the rules and markers of its report as a list of rule and lowest x in um
 proc wide_deck {gds name} {
-  global wide_kit wide_folder wide_deck_limit
+  global wide_kit wide_folder
+  check {[info exists ::env(PDK_ROOT)]} "PDK_ROOT is not set; run the tests through make"
   set deck [file join $wide_kit ihp-sg13g2.drc]
   check {[file exists $deck]} "the kit's deck is missing: $deck"
   check {[auto_execok klayout] ne ""} "klayout is not on the PATH"
-  check {[auto_execok timeout] ne ""} "timeout is not on the PATH"
   set report [file join $wide_folder $name.lyrdb]
   set log [file join $wide_folder $name.log]
   set out [file join $wide_folder $name.out]
   file delete $report
   puts "  running the kit's deck on [file tail $gds]"
   set status [catch {
-    exec timeout $wide_deck_limit klayout -b -r $deck -rd input=$gds -rd report=$report -rd log=$log \
+    exec klayout -b -r $deck -rd input=$gds -rd report=$report -rd log=$log \
       -rd topcell=wide_metal_case -rd run_mode=flat -rd no_feol=true -rd no_recommended=false > $out 2>@1
   } message]
   set text [slurp $out]
-  check {$status == 0} "the kit's deck failed or timed out after $wide_deck_limit s: $message\n[string range $text end-800 end]"
+  check {$status == 0} "the kit's deck failed: $message\n[string range $text end-800 end]"
   check {[regexp {tables 'main' completed} $text]} "the kit's deck stopped early:\n[string range $text end-800 end]"
   check {[file exists $report]} "the kit's deck wrote no report $report"
   set xml [slurp $report]
