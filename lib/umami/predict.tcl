@@ -57,26 +57,13 @@ proc umami::predict::slurp {path} {
 # loads no net and counts only in the total. Returns the total, and the sum and the first
 # spelling of each net by its lower-case name.
 proc umami::predict::net_sums {path} {
-  set lines [split [slurp $path] \n]
   set sums [dict create]
   set spellings [dict create]
   set total 0.0
   set count 0
-  set inside 0
-  set number 0
-  foreach line $lines {
-    incr number
-    set words [regexp -all -inline {\S+} $line]
-    set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-      set inside 1
-      continue
-    }
-    if {$first eq ".ends"} {
-      set inside 0
-      continue
-    }
-    if {!$inside || ![string match {c*} $first]} {
+  foreach entry [cell_lines $path] {
+    lassign $entry number words
+    if {![string match {c*} [string tolower [lindex $words 0]]]} {
       continue
     }
 
@@ -166,6 +153,25 @@ proc umami::predict::logical_lines {path} {
   return $lines
 }
 
+# Words of each line inside a subcircuit, continuations joined, with its line number
+proc umami::predict::cell_lines {path} {
+  set result {}
+  set inside 0
+  foreach entry [logical_lines $path] {
+    lassign $entry number line
+    set words [regexp -all -inline {\S+} $line]
+    set first [string tolower [lindex $words 0]]
+    if {$first eq ".subckt"} {
+      set inside 1
+    } elseif {$first eq ".ends"} {
+      set inside 0
+    } elseif {$inside && [llength $words]} {
+      lappend result [list $number $words]
+    }
+  }
+  return $result
+}
+
 # Sum the drawn junction areas (m2) and perimeters (m) of each device of the cell over its
 # fingers in an extracted netlist. A finger belongs to the device whose model and gate net
 # match and whose drain and source nets match as a set; a finger with drain and source
@@ -184,20 +190,10 @@ proc umami::predict::areas {path devices} {
     dict set sums $name [dict create as 0.0 ad 0.0 ps 0.0 pd 0.0 fingers 0]
   }
 
-  set inside 0
-  foreach entry [logical_lines $path] {
-    lassign $entry number line
-    set words [regexp -all -inline {\S+} $line]
+  foreach entry [cell_lines $path] {
+    lassign $entry number words
     set first [string tolower [lindex $words 0]]
-    if {$first eq ".subckt"} {
-      set inside 1
-      continue
-    }
-    if {$first eq ".ends"} {
-      set inside 0
-      continue
-    }
-    if {!$inside || ![regexp {^[xm]} $first]} {
+    if {![regexp {^[xm]} $first]} {
       continue
     }
 
