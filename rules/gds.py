@@ -2,6 +2,34 @@
 
 import klayout.db as db
 
+# Drawing layers of the kit (layers_def.drc, sg13g2.lyp), with the text
+# datatype 25 of each metal
+KIT_LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "pSD": (14, 0),
+    "NWell": (31, 0),
+    "ThickGateOx": (44, 0),
+    "Metal1": (8, 0),
+    "Via1": (19, 0),
+    "Metal2": (10, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Via4": (66, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
+}
+TEXT_DATATYPE = 25
+
+
+def kit_layers(*names):
+    """The kit's layer numbers of the named layers, in order."""
+    return {name: KIT_LAYERS[name] for name in names}
+
 
 class GdsError(Exception):
     """A fault that stops a script."""

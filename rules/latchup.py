@@ -7,15 +7,12 @@ import sys
 
 import klayout.db as db
 
+from gds import GdsError as MeasureError
+from gds import corners, kit_layers, many, read_layout, um
+from gds import boxes as boxes_of
+
 # Layers of the kit, of which GatPoly alone may be absent
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "pSD": (14, 0),
-    "NWell": (31, 0),
-    "Metal1": (8, 0),
-}
+LAYERS = kit_layers("Activ", "GatPoly", "Cont", "pSD", "NWell", "Metal1")
 REQUIRED = ("Activ", "pSD", "NWell", "Cont", "Metal1")
 TEXT = (8, 25)
 SUPPLY = "VSS"
@@ -31,11 +28,6 @@ VERDICT_TOLERANCE = 1e-6
 STRETCH = 1024
 
 BOXES_SHOWN = 3
-
-
-from gds import GdsError as MeasureError
-from gds import corners, many, read_layout, um
-from gds import boxes as boxes_of
 
 
 def boxes(region, dbu):

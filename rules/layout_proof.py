@@ -8,6 +8,9 @@ from fractions import Fraction
 
 import klayout.db as db
 
+from gds import GdsError as ProofError
+from gds import TEXT_DATATYPE, boxes, corners, kit_layers, many, point, read_layout, um
+
 # Matched groups, each drawn in a lower row and its mirror image above
 GROUPS = {
     "output": ["M1", "M2"],
@@ -23,48 +26,21 @@ CENTROID_TOLERANCE = 0.01
 
 # Layers that the rows draw, compared shape by shape; the Metal4 and Metal5
 # routing above them is not
-MIRRORED = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "pSD": (14, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "ThickGateOx": (44, 0),
-}
+MIRRORED = kit_layers("Activ", "GatPoly", "Cont", "pSD", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "NWell",
+                      "ThickGateOx")
 NAME_PROPERTY = 61
 
 # Conductors and cuts of the net extraction, bottom up
-CONDUCTORS = {
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "Metal1": (8, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-}
+CONDUCTORS = kit_layers("GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
+                        "Metal5")
 VIAS = [("Metal1", "Via1", "Metal2"), ("Metal2", "Via2", "Metal3"), ("Metal3", "Via3", "Metal4"),
         ("Metal4", "Via4", "Metal5")]
 LAYERS = dict(MIRRORED, **CONDUCTORS)
 
 # Pin labels, read from the top cell alone, because the device cells carry
 # labels of their own terminals (G, D, S)
-TEXTS = {
-    "Metal1": (8, 25),
-    "Metal2": (10, 25),
-    "Metal3": (30, 25),
-    "Metal4": (50, 25),
-    "Metal5": (67, 25),
-}
+TEXTS = {name: (layer, TEXT_DATATYPE)
+         for name, (layer, _) in kit_layers("Metal1", "Metal2", "Metal3", "Metal4", "Metal5").items()}
 SUPPLIES = ("VDD", "VSS")
 
 # Pins that stand at mirror positions about the axis, at the cell's side edges
@@ -87,10 +63,6 @@ TIE_WIDTH = 0.36
 # Proofs by name, and the cell netlist that gives the ports and the fingers of M6 and M7
 PROOFS = ("ring", "nring", "shield", "centroids", "dummies", "mirror", "pins", "routing")
 NETLIST = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "build", "netlist", "transconductor.spice")
-
-
-from gds import GdsError as ProofError
-from gds import boxes, corners, many, point, read_layout, um
 
 
 class Miss(Exception):

@@ -5,16 +5,11 @@ import sys
 
 import klayout.db as db
 
+from gds import GdsError as WideMetalError
+from gds import kit_layers, many, read_layout, um
+
 # Metal layers of the kit (layers_def.drc, sg13g2.lyp), bottom up
-LAYERS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal1": (126, 0),
-    "TopMetal2": (134, 0),
-}
+LAYERS = kit_layers("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 REQUIRED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
 
 # Inductor marker, whose TopMetal2 the kit leaves out of the wide lines of TM2.bR
@@ -45,10 +40,6 @@ RULES = {
 # Neighbours are sought within twice the layer's largest space figure, so
 # that a space on the figure or some way above it still shows its margin
 REACH_FACTOR = 2
-
-
-from gds import GdsError as WideMetalError
-from gds import many, read_layout, um
 
 
 def spot(centre, dbu):
