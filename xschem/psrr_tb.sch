@@ -32,7 +32,6 @@ let f_test = 10e6
 let n = 0
 while n < 3
   let vc_now = vc_points[n]
-  alter v.xh.vvc dc = $&vc_now
 
   * differential Gm from one volt of differential input
   alterparam ac_in = 1
