@@ -13,13 +13,16 @@ TCLSH := tclsh
 PYTHON := $(or $(PYTHON_EXE),python3)
 UMAMI := $(TCLSH) bin/umami-gm
 
+# Debian packages of the tool and its tests; targets that draw plots add gnuplot-nox
+PACKAGES := tcllib tcllib-critcl
+
 BENCHES := tune_tb op_tb supply_tb psrr_tb thd_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout check-layout check-rules layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
-  prediction-study wiring-floor mc tools-mc tables fit compare-tables tables-study store-tables test clean
+  prediction-study wiring-floor mc tools tables fit compare-tables tables-study store-tables test clean
 
-all: netlists layout signoff
+all: tools netlists layout signoff
 
 netlists: $(NETLISTS)
 
@@ -98,13 +101,14 @@ wiring-floor: netlists
 	$(TCLSH) benches/wiring_floor.tcl
 
 # PSRR over 500 mismatch samples at every corner after extraction, for doc/monte_carlo.md; never run in CI
-mc: netlists extract
+mc: PACKAGES += gnuplot-nox
+mc: tools netlists extract
 	$(TCLSH) benches/monte_carlo.tcl
 
-# gnuplot for make mc, from Debian
-tools-mc:
-	apt-get update
-	apt-get install -y gnuplot-nox
+# Install missing packages, then load the parts of tcllib that the tool uses
+tools:
+	bash bin/install-packages $(PACKAGES)
+	@echo 'package require csv; package require sha256; package require cmdline; puts "tools: sha256 in C: $$::sha2::accel(critcl)"' | $(TCLSH)
 
 # operating-point margins at every corner, for doc/transconductor.md
 margins: netlists
@@ -133,7 +137,7 @@ store-tables: tables fit
 	cp build/tables/sg13_hv_*.csv tests/cases/tables/
 	cp build/tables/squarelaw.csv tests/cases/squarelaw.csv
 
-test: netlists layout
+test: tools netlists layout
 	$(TCLSH) tests/run.tcl
 
 clean:
