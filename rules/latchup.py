@@ -27,6 +27,11 @@ VERDICT_TOLERANCE = 1e-6
 # Split the long side of a cell stretched past this ratio, so that both sides shrink and the bounds meet
 STRETCH = 1024
 
+# Splits of one area before its verdict is called undecided. The areas of the cell settle in well
+# under a hundred splits each, and an area 10 um long on the ridge between two ties at exactly the
+# limit needs about 12,000, so a count past this means bounds that will not meet.
+SPLITS = 50000
+
 BOXES_SHOWN = 3
 
 
@@ -171,13 +176,14 @@ def halves(cell):
     return across, along
 
 
-def measure(pieces, ties, limit, tolerance, verdict_tolerance):
+def measure(pieces, ties, limit, tolerance, verdict_tolerance, splits=SPLITS):
     """Largest distance from a point of the pieces to the nearest tie: (low, high, x, y), with the
     distance at (x, y) equal to low and no point of the pieces farther than high. The gap closes
     to the tolerance, or to the verdict tolerance while the limit lies inside it."""
     queue = []
     order = 0
     best = (-1.0, 0.0, 0.0)
+    count = 0
 
     # Seed one cell per rectangle
     for piece in pieces:
@@ -195,6 +201,10 @@ def measure(pieces, ties, limit, tolerance, verdict_tolerance):
             break
         if gap <= tolerance and not best[0] <= limit < high:
             break
+        if count == splits:
+            raise MeasureError(f"undecided: the bounds {best[0]:.10g} and {high:.10g} did not meet within {splits} "
+                               f"splits of the area from ({pieces[0].left:g}, {pieces[0].bottom:g})")
+        count += 1
         _, _, cell, near = heapq.heappop(queue)
         left, bottom, right, top = cell
         width = right - left
@@ -219,6 +229,11 @@ def measure(pieces, ties, limit, tolerance, verdict_tolerance):
                 order += 1
     high = max(best[0], -queue[0][0]) if queue else best[0]
     return best[0], high, best[1], best[2]
+
+
+def fails(low, high, limit, verdict_tolerance):
+    """An area fails unless its bound lies within the limit or the bounds meet at or under it."""
+    return high > limit and not (high - low <= verdict_tolerance and low <= limit)
 
 
 def main(path):
@@ -256,7 +271,7 @@ def main(path):
         low, high, x, y = measure(pieces, tie_boxes, limit, TOLERANCE / dbu, VERDICT_TOLERANCE / dbu)
         if worst is None or low > worst[0]:
             worst = (low, x, y, box)
-        if high > limit and not (high - low <= VERDICT_TOLERANCE / dbu and low <= limit):
+        if fails(low, high, limit, VERDICT_TOLERANCE / dbu):
             line = (f"FAIL area {corners(box, dbu)}: {low * dbu:.3f} um from its point ({x * dbu:.3f}, "
                     f"{y * dbu:.3f}) to the nearest tie, over {LIMIT:g} um")
             print(line)

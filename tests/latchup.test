@@ -244,3 +244,68 @@ test latchup_deck_octagon {
   set markers [latchup_deck octagon]
   check {[lsearch -exact $markers LU.b] >= 0} "the deck flags no LU.b on an area wholly [format %.3f $near] um and more from the tie"
 }
+
+# Run measure on one literal case of tests/cases/latchup_measure.py and return its status and line
+proc latchup_measure {name} {
+  global cases
+  set status [catch {exec [latchup_python] [file join $cases latchup_measure.py] $name 2>@1} output]
+  regsub {\nchild process exited abnormally$} $output {} output
+  puts "  $output"
+  return [list $status $output]
+}
+
+# Read the bounds, the verdict and the count of splits of a measured case
+proc latchup_bounds {output} {
+  check {[regexp {low (\S+) high (\S+) at .* (passes|fails) after (\d+) splits of at most (\d+)$} $output -> \
+    low high verdict splits most]} "no bounds in '$output'"
+  return [list $low $high $verdict $splits $most]
+}
+
+# A 60 x 10 area between ties that end at x = 0 and x = 100 lies 50 from them at its middle.
+# With a tolerance of 5, a limit of 50.5 lies inside the first gap that closes under 5, so the
+# bounds must close further until the upper one is under the limit.
+test latchup_measure_limit_inside {
+  lassign [latchup_measure ends_50.5] status output
+  check {$status == 0} "measure stopped: $output"
+  lassign [latchup_bounds $output] low high verdict
+  check {$high <= 50.5} "the upper bound $high is over the limit of 50.5, though no point lies farther than 50"
+  check {$low <= 50.0 && $high >= 50.0} "the bounds $low and $high do not hold the distance 50"
+  check {$verdict eq "passes"} "the area $verdict"
+}
+
+test latchup_measure_limit_outside {
+  lassign [latchup_measure ends_49.5] status output
+  check {$status == 0} "measure stopped: $output"
+  lassign [latchup_bounds $output] low high verdict
+  check {$low > 49.5} "the lower bound $low does not settle the area past the limit of 49.5"
+  check {$verdict eq "fails"} "the area $verdict, though its middle lies 50 from both ties"
+}
+
+# A 4000 x 2 strip with ties ending at x = 0 and starting at x = 5000 lies farthest at
+# x = 2500, 2500 from both; splitting across its length finds that in 3 splits.
+test latchup_measure_strip {
+  lassign [latchup_measure strip] status output
+  check {$status == 0} "measure stopped on the strip: $output"
+  lassign [latchup_bounds $output] low high verdict splits most
+  near $low 2500 1e-6 "the lower bound"
+  near $high 2500 1e-6 "the upper bound"
+  check {$splits <= $most / 1000} "the strip took $splits splits, not well inside the limit of $most"
+}
+
+# An area 10 um long on the ridge between two ties at exactly 20 um settles inside the limit of splits
+test latchup_measure_ridge_inside {
+  lassign [latchup_measure ridge_10um] status output
+  check {$status == 0} "measure stopped on the 10 um ridge: $output"
+  lassign [latchup_bounds $output] low high verdict splits most
+  check {$splits < $most} "the ridge took $splits splits of at most $most"
+  check {$low <= 20000 && $high >= 20000 && $high - $low <= 0.001} "the bounds $low and $high do not settle on 20 um"
+}
+
+# The same ridge 100 um long needs more splits than the limit, so the verdict is undecided
+test latchup_measure_undecided {
+  lassign [latchup_measure ridge_100um] status output
+  check {$status != 0} "measure settled a case that needs more splits than its limit: $output"
+  check {[regexp {error undecided: .* within (\d+) splits .* after (\d+) splits of at most (\d+)$} $output -> \
+    told splits most]} "no undecided error in '$output'"
+  check {$told == $most && $splits == $most} "measure stopped after $splits splits, not at its limit of $most"
+}

@@ -137,7 +137,7 @@ The ring and shield proofs are tested on small layouts that `tests/cases/proof_c
 
 The kit's DRC deck, which `signoff` runs, judges the layout. `make check-rules` measures two of its rules a second time with scripts of the project's own, and CI runs it before `signoff run`. Each exits non-zero on a violation, a missing or unreadable GDS or a missing layer.
 
-`rules/latchup.py` measures LU.b: every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. An N+ area is Activ outside pSD and the n-well, split by the gates into its source and drain areas. A tie is p+ Activ outside the n-well that reaches the VSS label through Cont and Metal1. For each area the script finds the largest distance from any point of it to the nearest tie by a branch-and-bound over rectangles with proven upper and lower bounds, which end within 0.1 nm of each other, so a far corner cannot hide behind a near one. On the cell of commit 3153ad7 it measured 84 areas, the worst 3.925 um from a tie at (-10.275, 4.285), midway between the bottom ring bar and the bar above the lower tail row ((8.21 - 0.36) / 2 um by hand).
+`rules/latchup.py` measures LU.b: every part of an N+ area outside an n-well must lie within 20 um of a substrate tie. An N+ area is Activ outside pSD and the n-well, split by the gates into its source and drain areas. A tie is p+ Activ outside the n-well that reaches the VSS label through Cont and Metal1. For each area the script finds the largest distance from any point of it to the nearest tie by a branch-and-bound over rectangles with proven upper and lower bounds, which end within 0.1 nm of each other, so a far corner cannot hide behind a near one. An area whose bounds have not met after 50,000 splits fails the measure as undecided, because bounds that will not meet would otherwise split without end. The areas of the cell settle in well under a hundred splits each, and an area 10 um long on the ridge between two ties at exactly 20 um takes 12,293 (test `latchup_measure_ridge_inside`). On the cell of commit 3153ad7 it measured 84 areas, the worst 3.925 um from a tie at (-10.275, 4.285), midway between the bottom ring bar and the bar above the lower tail row ((8.21 - 0.36) / 2 um by hand).
 
 The kit's LU.b is more lenient in three ways, each kept as a listed miss of `tests/latchup.test` with its reason: it flags only an N+ area that does not touch the tie grown by 20 um, so an area whose far corner lies 20.009 um away passes; it counts any p+ Activ as a tie, contacted or not; and its octagon growth reaches 21.661 um at the diagonals. On an area 25.179 um from every tie both report LU.b.
 
