@@ -156,7 +156,7 @@ if {[llength $argv]} {
 
 # Find gnuplot and its PNG terminal before the long run
 if {[auto_execok gnuplot] eq ""} {
-  refuse "gnuplot is missing; install Debian's gnuplot-nox (make tools-mc)"
+  refuse "gnuplot is missing; install Debian's gnuplot-nox (make mc installs it)"
 }
 if {[catch {exec gnuplot -e "set terminal" 2>@1} terminals]} {
   refuse "gnuplot did not list its terminals: $terminals"

@@ -113,5 +113,5 @@ test mc_no_gnuplot {
   regsub {\nchild process exited abnormally$} $output {} output
   puts "  $output"
   check {$status == 1} "the study did not fail without gnuplot: $output"
-  check {[string match "*gnuplot is missing; install Debian's gnuplot-nox (make tools-mc)*" $output]} "output '$output'"
+  check {[string match "*gnuplot is missing; install Debian's gnuplot-nox (make mc installs it)*" $output]} "output '$output'"
 }

@@ -9,7 +9,7 @@ On a fresh machine, run these two commands from the root of the project:
     make
     make test
 
-`make` writes every netlist and the layout from source and runs `signoff run signoff/transconductor.toml`. `make test` runs the tests of the benches and scripts of the project and ends with a line `N passed, N failed`.
+`make` installs the Debian packages that the tool needs when they are missing (`make tools`), writes every netlist and the layout from source and runs `signoff run signoff/transconductor.toml`. `make test` does the same installation, then runs the tests of the benches and scripts of the project and ends with a line `N passed, N failed`. The installation needs `apt-get` with the rights to install, and a package that cannot be installed stops the command with its name.
 
 ## Tools
 
@@ -21,8 +21,8 @@ On a fresh machine, run these two commands from the root of the project:
 | Netgen | LVS, called by `signoff` | http://opencircuitdesign.com/netgen (Debian package `netgen-lvs`) |
 | ngspice 45 | benches and tests | https://ngspice.sourceforge.io (Debian package `ngspice`) |
 | KLayout with its Python module | the thick-oxide marker, the layout proof, the layout picture, and DRC called by `signoff` | https://www.klayout.de (Python module `klayout` on PyPI). The Makefile and the tests run the Python in `$PYTHON_EXE` when it is set, else `python3` |
-| tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl`, `tcllib` and `tcllib-critcl`. The last gives `sha256` its compiled part, without which the table topics of `make test` run several times slower |
-| gnuplot | the histograms of `make mc` | Debian package `gnuplot-nox`, installed by `make tools-mc`; CI does not need it |
+| tclsh with tcllib | `umami-gm`, tests and scripts (tcllib's `csv`, `sha256` and `cmdline`) | Debian packages `tcl`, `tcllib` and `tcllib-critcl`, the last two installed by `make tools` when missing. tcllib-critcl gives `sha256` its compiled part, without which the table topics of `make test` run several times slower |
+| gnuplot | the histograms of `make mc` | Debian package `gnuplot-nox`, installed by `make mc` through `make tools` when missing; CI does not need it |
 | IHP SG13G2 PDK | devices, models, DRC and LVS decks | https://github.com/IHP-GmbH/IHP-Open-PDK, installed as `$PDK_ROOT/ihp-sg13g2` (`PDK_ROOT` defaults to `/opt/pdk`) with its ngspice models compiled to OSDI |
 
 `signoff` is a tool that the project needs and does not contain. Its last line is the verdict, and only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list in `signoff/pending`, which holds every row, bench, fault and view that is not built or not met yet, each with its reason.
@@ -67,7 +67,7 @@ Later steps add these folders:
 | `make install-prediction` | runs `umami-gm predict --install`, which also copies the prediction over `design/` (never run in CI) |
 | `make wiring-floor` | extracts the layout drawn up to the device straps and sums the capacitance of each pole net, as in `doc/layout.md` |
 | `make mc` | runs the psrr bench over 500 fixed-seed mismatch samples at every corner after extraction and writes `build/monte_carlo/` (`doc/monte_carlo.md`); never run in CI |
-| `make tools-mc` | installs Debian's `gnuplot-nox` for `make mc` |
+| `make tools` | installs the Debian packages of `PACKAGES` (tcllib and tcllib-critcl, and gnuplot-nox for `make mc`) that `dpkg` does not list as installed, with `bin/install-packages`, and checks that tclsh loads tcllib's `csv`, `sha256` and `cmdline`. With every package present it installs nothing |
 | `make prediction-study` | runs the tune bench on the schematic and after extraction at every corner and compares it with the committed prediction, as in `doc/prediction.md` |
 | `make signoff` | runs `make size`, `make compare-prediction` and `signoff run signoff/transconductor.toml` |
 | `make margins` | writes the operating-point margins at every corner to `build/margins/margins.md` (`tclsh benches/margins.tcl -out build/x tt_m40 tt_125` runs the corners you name into a folder of your choice) |
@@ -87,4 +87,4 @@ A target whose recipe fails leaves no output behind (`.DELETE_ON_ERROR`), so tha
 
 The stored tables in `tests/cases/` and the committed prediction are compared with the rebuilt ones within a relative 1e-3 per value, not byte for byte, because ngspice can differ in the last digits between machines. The data checksum in each header is left out of the comparison: the reader checks every file against its own rows, and a checksum held equal would fail on a value that moved within the tolerance.
 
-CI runs `.ci/run`, which installs tcllib and tcllib-critcl, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the layout proof (`make check-layout`) and the rule measures (`make check-rules`), runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.
+CI runs `.ci/run`, which runs `make tools`, runs `make test`, rebuilds the tables and the fit and compares them with the stored copies (`make compare-tables`), builds the netlists and the layout, runs the layout proof (`make check-layout`) and the rule measures (`make check-rules`), runs the sizer into `build/design/` (`make size`), extracts the layout and compares the committed prediction with a fresh one (`make compare-prediction`), runs `signoff` whole and prints the pending list.

@@ -4,14 +4,13 @@ The psrr row of the specification holds the PSRR of the extracted cell to at lea
 
 ## Running the study
 
-The plots need gnuplot, which you install once from Debian's `gnuplot-nox` package:
+Type:
 
 ```
-make tools-mc
 make mc
 ```
 
-`make tools-mc` runs `apt-get update` and `apt-get install -y gnuplot-nox`. `make mc` writes the netlists and the extracted layout if they are stale and then runs `tclsh benches/monte_carlo.tcl`, which takes no arguments. The script looks for gnuplot and its PNG terminal before anything else and stops with `monte_carlo: gnuplot is missing; install Debian's gnuplot-nox (make tools-mc)` when gnuplot is not on the PATH. It fetches nothing at run time.
+The plots need gnuplot. `make mc` first runs `make tools` with Debian's `gnuplot-nox` added to its packages, which installs it when `dpkg` does not list it. It then writes the netlists and the extracted layout if they are stale and then runs `tclsh benches/monte_carlo.tcl`, which takes no arguments. The script looks for gnuplot and its PNG terminal before anything else and stops with `monte_carlo: gnuplot is missing; install Debian's gnuplot-nox (make mc installs it)` when gnuplot is not on the PATH. It fetches nothing at run time.
 
 Each corner is one run of
 
