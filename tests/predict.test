@@ -406,29 +406,142 @@ test predict_committed_bandwidth_hand {
   near $bw_mhz $bandwidth [expr {1e-4 * $bw_mhz}] bw_mhz
 }
 
-# Gm at one point, worked by hand: 4 x 55.18 uA/V2 x (1.2 - 0.62799) V x 0.68375 = 86.326 uS
+# Gm at one point, worked by hand: 4 x 51.686 uA/V2 x (1.2 - 0.57787) V x 0.65572 = 84.340 uS
 test predict_gm_hand {
-  near [expr {1e6 * [umami::predict::gm 55.18e-6 0.62799 1.2 0.68375]}] 86.3262 1e-3 "Gm (uS)"
+  near [expr {1e6 * [umami::predict::gm 51.686e-6 0.57787 1.2 0.65572]}] 84.3398 1e-3 "Gm (uS)"
 }
 
-# k1 and Vth1 of the committed prediction come from the fit of M1 (2/2 um) at each corner
-test predict_committed_gm_fit {
-  global predicted_path cases
-  set fit [umami::table::read [file join $cases squarelaw.csv]]
-  foreach corner {tt_27 ss_m40 ff_125} {
-    set row [prediction_row $predicted_path $corner vc 5]
-    foreach fit_row [dict get $fit rows] {
-      lassign $fit_row device name l vsb low high kprime vth
-      if {$device eq "sg13_hv_nmos" && $name eq $corner && $l == 2 && $vsb == 0 && $low == 0.5} {
-        near [dict get $row k1_ua_per_v2] [expr {1e6 * $kprime / 2}] [expr {1e-4 * [dict get $row k1_ua_per_v2]}] \
-          "k1 at $corner"
-        near [dict get $row vth1_v] $vth 1e-6 "Vth1 at $corner"
+# k1 and Vth1 through two drain currents of M1, by hand: at tt_27 the committed prediction stores
+# 20.005 uA at VC = 1.2 V and 77.198 uA at 1.8 V, so sqrt(k1) = (8.78624 - 4.47269) / 0.6 = 7.18924 and
+# k1 = 51.685 uA/V2, Vth1 = 1.2 - 4.47269 / 7.18924 = 0.57786 V
+test predict_chord_hand {
+  lassign [umami::predict::chord 1.2 20.005e-6 1.8 77.198e-6] k1 vth1
+  near [expr {$k1 * 1e6}] 51.685 1e-3 "k1 (uA/V2)"
+  near $vth1 0.57786 1e-5 "Vth1 (V)"
+}
+
+# Every row of each corner carries the chord through the stored currents at both ends of the VC range
+test predict_committed_chord {
+  global predicted_path
+  foreach corner {tt_27 tt_m40 tt_125 ss_m40 ss_125 ff_m40 ff_125} {
+    set low [prediction_row $predicted_path $corner vc 1]
+    set high [prediction_row $predicted_path $corner vc 5]
+    set slope [expr {(sqrt([dict get $high id1_ua]) - sqrt([dict get $low id1_ua])) / ([dict get $high vc_v] - [dict get $low vc_v])}]
+    set k1 [expr {$slope ** 2}]
+    set vth1 [expr {[dict get $low vc_v] - sqrt([dict get $low id1_ua]) / $slope}]
+    foreach row [prediction_rows $predicted_path] {
+      if {[dict get $row corner] ne $corner} {
+        continue
       }
+      near [dict get $row k1_ua_per_v2] $k1 [expr {2e-4 * $k1}] "k1 at $corner"
+      near [dict get $row vth1_v] $vth1 1e-4 "Vth1 at $corner"
     }
-    set hand [expr {4 * [dict get $row k1_ua_per_v2] * ([dict get $row vc_v] - [dict get $row vth1_v]) \
-      * [dict get $row k35_root]}]
-    near [dict get $row gm_us] $hand [expr {1e-4 * $hand}] "Gm at $corner"
+    puts [format "  %s: k1 %.3f uA/V2, Vth1 %.4f V from %s and %s uA" $corner $k1 $vth1 \
+      [dict get $low id1_ua] [dict get $high id1_ua]]
   }
+}
+
+test predict_chord_refusals {
+  foreach {low high reason} {
+    20e-6 20e-6 "not a rising current"
+    30e-6 20e-6 "not a rising current"
+    0 20e-6 "not a rising current"
+    -1e-9 20e-6 "not a rising current"
+  } {
+    set message [refusal {umami::predict::chord 1.2 $low 1.8 $high}]
+    check {[string match "*$reason*" $message]} "currents $low and $high: '$message'"
+  }
+  set message [refusal {umami::predict::chord 1.8 20e-6 1.2 30e-6}]
+  check {[string match "*not a rising current*" $message]} "falling VC: '$message'"
+}
+
+# Gm of the committed rows is eq. 4 with the gain from the input to X
+test predict_committed_gm {
+  global predicted_path
+  foreach row [prediction_rows $predicted_path] {
+    dict with row {}
+    near $gm_us [expr {4 * $k1_ua_per_v2 * ($vc_v - $vth1_v) * $x_gain}] [expr {2e-4 * $gm_us}] "Gm at $corner $sweep $point"
+    check {$x_gain < $k35_root && $x_gain > 0.9 * $k35_root} "x_gain $x_gain against gm3/gm5 $k35_root at $corner $sweep $point"
+  }
+}
+
+# X gain of literal conductances, by hand: diode 192 uS, source node 233.5 uS,
+# (1 + 232 / 233.5) / 192 uS = 10383.2 ohm, 65 uS x 10383.2 / (1 + 1 uS x 10383.2) = 0.66797
+test predict_x_gain_hand {
+  set op {M3 {gm 130e-6 gds 1e-6} M5 {gm 190e-6 gmb 40e-6 gds 2e-6} M6 {gm 185e-6 gmb 39e-6 gds 1.5e-6} M9 {gds 8e-6}}
+  near [umami::predict::x_gain $op] 0.667973 1e-5 "x_gain"
+
+  # Without output conductances and with equal body effects it is gm3/gm5
+  set ideal {M3 {gm 130e-6 gds 0} M5 {gm 190e-6 gmb 40e-6 gds 0} M6 {gm 190e-6 gmb 40e-6 gds 0} M9 {gds 0}}
+  near [umami::predict::x_gain $ideal] [expr {130.0 / 190}] 1e-9 "x_gain of the ideal half circuit"
+
+  # Each conductance lowers it
+  foreach {device output} {M3 gds M5 gds M6 gds M9 gds} {
+    set more [dict set ideal $device $output 5e-6]
+    check {[umami::predict::x_gain $more] < 130.0 / 190} "$output of $device does not lower the gain"
+  }
+}
+
+# The X gain of the committed row at tt_27 and VC = 1.2 V against an AC run of the schematic's cell
+# at 1 MHz, where gm3/gm5 alone reads about 4 % high
+test predict_x_gain_simulated {
+  global root work predicted_path
+  set row [prediction_row $predicted_path tt_27 vc 1]
+  set conditions [umami::predict::conditions [file join $root build netlist tune_tb.spice]]
+  set deck "* X gain at 1 MHz\n.lib cornerMOShv.lib mos_tt\n.temp 27\n"
+  append deck ".include [file join $root build netlist transconductor.spice]\n"
+  append deck "x1 INP INN OUTP OUTN VC V0 VDD 0 transconductor\n"
+  append deck "IB VDD V0 [dict get $conditions ibias]\nRLP VDD OUTP [dict get $conditions rload]\n"
+  append deck "RLN VDD OUTN [dict get $conditions rload]\nVDD VDD 0 3.3\nVVC VC 0 [dict get $row vc_v]\n"
+  append deck "VP INP 0 dc [dict get $conditions vcm] ac 0.5\nVN INN 0 dc [dict get $conditions vcm] ac -0.5\n"
+  append deck ".control\nac lin 1 1e6 1e6\nlet gain_x = mag(v(x1.x))\necho gain_x = \$&gain_x\n"
+  append deck "let gain_y = mag(v(x1.y))\necho gain_y = \$&gain_y\n.endc\n.end\n"
+  set path [file join $work x_gain tt_27.spice]
+  spit $path $deck
+  set kit_init [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit]
+  set figures [umami::bench::run $path [file join $work x_gain run] {gain_x gain_y} $kit_init]
+  puts [format "  X gain simulated %.5f, Y %.5f, predicted %.5f, gm3/gm5 %.5f" [dict get $figures gain_x] \
+    [dict get $figures gain_y] [dict get $row x_gain] [dict get $row k35_root]]
+  near [dict get $row x_gain] [dict get $figures gain_x] [expr {2e-3 * [dict get $figures gain_x]}] "x_gain"
+  near [dict get $figures gain_y] [dict get $figures gain_x] [expr {1e-4 * [dict get $figures gain_x]}] "Y gain"
+  check {[dict get $row k35_root] > 1.02 * [dict get $figures gain_x]} "gm3/gm5 alone would pass as the X gain"
+}
+
+# An operating-point output that the model lacks makes ngspice say Error and keep the vector it had,
+# so the run must fail rather than take the figure before it
+test predict_ngspice_error_fails {
+  global work devices_case
+  set saved $umami::predict::outputs
+  dict set umami::predict::outputs M6 {gm gmbs gds}
+  try {
+    set message [refusal {umami::predict::run [dict create out [file join $work predict_ngspice_error] \
+      extracted $devices_case corners tt_27]}]
+  } finally {
+    set umami::predict::outputs $saved
+  }
+  puts "  refused: [lindex [split $message \n] end]"
+  check {[string match "*tt_27:*gmbs*" $message]} "the failure does not name the output: $message"
+  check {![file exists [file join $work predict_ngspice_error transconductor.predicted.csv]]} "a prediction was written"
+}
+
+# A command that ngspice skips with an Error, such as an alterparam of a parameter the deck lacks,
+# leaves every figure printed from the point before it, so the run must fail on the Error
+test predict_ngspice_said_error {
+  global work devices_case
+  rename umami::predict::deck umami::predict::deck_clean
+  proc umami::predict::deck {args} {
+    return [string map [list ".control\n" ".control\nalterparam nosuch = 1\n"] [umami::predict::deck_clean {*}$args]]
+  }
+  try {
+    set message [refusal {umami::predict::run [dict create out [file join $work predict_said_error] \
+      extracted $devices_case corners tt_27]}]
+  } finally {
+    rename umami::predict::deck {}
+    rename umami::predict::deck_clean umami::predict::deck
+  }
+  puts "  refused: [lindex [split $message \n] end]"
+  check {[string match "*tt_27: ngspice said 'Error: parameter 'nosuch' not found*" $message]} "the failure does not quote ngspice: $message"
+  check {![file exists [file join $work predict_said_error transconductor.predicted.csv]]} "a prediction was written"
 }
 
 # Extra capacitance at X and Y, at S1 and S2, and at the outputs of the schematic, against the weights
@@ -570,16 +683,6 @@ test predict_refuses_missing_extraction {
   check {![file exists $out]} "$out was written"
 }
 
-test predict_refuses_device_table_as_fit {
-  global work wiring_case cases
-  set out [file join $work predict_fit_kind]
-  set table [file join $cases tables sg13_hv_nmos_tt_27.csv]
-  lassign [umami_gm predict --out $out --extracted $wiring_case --fit $table tt_27] status output
-  check {$status == 1} "status $status"
-  check {[string match "*$table: a device table, not a square-law table*" $output]} "reason is '$output'"
-  check {![file exists $out]} "$out was written"
-}
-
 test predict_install_needs_every_corner {
   global work wiring_case predicted_path
   set before [file mtime $predicted_path]
@@ -664,7 +767,7 @@ test predict_compare_tolerance {
   foreach {name scale status} {digit 1.0001 0 over 1.002 1} {
     set text [slurp $predicted_path]
     set moved [format %.5g [expr {$gm * $scale}]]
-    check {[regsub -line "^(ss_125,vc,3,(\[^,\]*,){6})$gm," $text "\\1$moved," text] == 1} "no Gm of ss_125 point 3"
+    check {[regsub -line "^(ss_125,vc,3,(\[^,\]*,){8})$gm," $text "\\1$moved," text] == 1} "no Gm of ss_125 point 3"
     set path [file join $work prediction_$name transconductor.predicted.csv]
     spit $path [restamp $text]
     lassign [umami_gm compare $predicted_path $path] got output

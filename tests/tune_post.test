@@ -9,14 +9,23 @@ set committed_prediction [file join $root design transconductor.predicted.csv]
 proc committed_points {corner column} {
   global committed_prediction
   set points [dict create]
+  set index [prediction_column $column]
   foreach line [split [slurp $committed_prediction] \n] {
     set values [split $line ,]
     if {[lindex $values 0] eq $corner && [lindex $values 1] eq "vc"} {
-      set index [expr {$column eq "gm_us" ? 9 : 24}]
       dict set points [lindex $values 2] [lindex $values $index]
     }
   }
   return $points
+}
+
+# Index of a column of the committed prediction
+proc prediction_column {column} {
+  global committed_prediction
+  set header [lsearch -inline -glob [split [slurp $committed_prediction] \n] "corner,*"]
+  set index [lsearch -exact [split $header ,] $column]
+  check {$index >= 0} "the committed prediction has no column $column"
+  return $index
 }
 
 # Write a run.log of the tune bench with the given Gm and bandwidth by point
@@ -140,7 +149,7 @@ test post_missing_point {
 
 test post_garbled_prediction {
   global committed_prediction work
-  set pattern {^(tt_27,vc,3,([^,]*,){6})[^,]*,}
+  set pattern "^(tt_27,vc,3,(\[^,\]*,){[expr {[prediction_column gm_us] - 3}]})\[^,\]*,"
   set garbled [restamp [regsub -line $pattern [slurp $committed_prediction] {\18x.3,}]]
   set unstamped [regsub -line $pattern [slurp $committed_prediction] {\183.1,}]
   set folder [run_log garbled_run [committed_points tt_27 gm_us] [committed_points tt_27 bw_mhz]]

@@ -14,7 +14,7 @@ namespace eval umami::compare {
     id_per_um 1e-15 gm_id 1e-6 gds_id 1e-6 vth_v 1e-6
     cgs_per_um 1e-21 cgd_per_um 1e-21 csb_per_um 1e-21 cdb_per_um 1e-21
     kprime_a_per_v2 1e-9
-    ibias_ua 1e-9 vc_v 1e-9 v0_v 1e-6 k1_ua_per_v2 1e-6 vth1_v 1e-6 k35_root 1e-6
+    ibias_ua 1e-9 vc_v 1e-9 v0_v 1e-6 id1_ua 1e-6 k1_ua_per_v2 1e-6 vth1_v 1e-6 k35_root 1e-6 x_gain 1e-6
     gm_us 1e-6 gm5_us 1e-6 gm1_us 1e-6
     cgs5_ff 1e-4 csb5_ff 1e-4 cdb9_ff 1e-4 cgs1_ff 1e-4 cdb3_ff 1e-4 cdb5_ff 1e-4
     cgd3_ff 1e-4 cgd1_ff 1e-4 cdb1_ff 1e-4

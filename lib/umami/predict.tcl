@@ -5,11 +5,10 @@ package require umami::table
 package require umami::netlist
 package require umami::jobs
 package require umami::bench
-package require umami::size
 package provide umami::predict 0.1
 
 namespace eval umami::predict {
-  namespace export run wiring net_sums areas capacitances poles gm two_pole conditions
+  namespace export run wiring net_sums areas capacitances poles gm two_pole conditions chord x_gain
 
   variable root [file normalize [file join [file dirname [info script]] .. ..]]
 
@@ -18,10 +17,11 @@ namespace eval umami::predict {
 
   # Operating-point outputs read from each device
   variable outputs {
-    M1 {gm cgs cgsol cgd cgdol cjd cbd}
-    M3 {gm cgd cgdol cjd cbd}
-    M5 {gm cgs cgsol cjs cbs cjd cbd}
-    M9 {cjd cbd}
+    M1 {ids gm cgs cgsol cgd cgdol cjd cbd}
+    M3 {gm gds cgd cgdol cjd cbd}
+    M5 {gm gmb gds cgs cgsol cjs cbs cjd cbd}
+    M6 {gm gmb gds}
+    M9 {gds cjd cbd}
   }
 
   # Junction areas and perimeters of a device line
@@ -421,9 +421,31 @@ proc umami::predict::poles {gm5 gm1 femto wires rload cload_ff} {
     bandwidth [two_pole $x_pole $out_pole]]
 }
 
-# Gm in S of the square law: 4 k1 (VC - Vth1) sqrt(k3/k5)
-proc umami::predict::gm {k1 vth1 vc k35_root} {
-  return [expr {4.0 * $k1 * ($vc - $vth1) * $k35_root}]
+# Gm in S of eq. 4, 4 k1 (VC - Vth1) sqrt(k3/k5), with the gain from the input to X in place of sqrt(k3/k5)
+proc umami::predict::gm {k1 vth1 vc gain} {
+  return [expr {4.0 * $k1 * ($vc - $vth1) * $gain}]
+}
+
+# k1 (A/V2) and Vth1 (V) of Id = k1 (VC - Vth1)^2 through the drain currents of M1 at two VC points
+proc umami::predict::chord {low_vc low_id high_vc high_id} {
+  if {!($low_id > 0 && $high_id > $low_id && $high_vc > $low_vc)} {
+    return -code error -errorcode {UMAMI FIT} \
+      "M1 draws [format %.5g $low_id] A at VC = $low_vc V and [format %.5g $high_id] A at VC = $high_vc V, not a rising current"
+  }
+  set root [expr {(sqrt($high_id) - sqrt($low_id)) / ($high_vc - $low_vc)}]
+  return [list [expr {$root ** 2}] [expr {$low_vc - sqrt($low_id) / $root}]]
+}
+
+# Gain from the differential input to X of the half circuit, from the conductances of one point (S).
+# A current into X flows through M5, whose source S1 is held by M6 and the tail M9, so the gain
+# falls short of gm3/gm5 by the output conductances of M3, M5, M6 and M9 and the body effect.
+proc umami::predict::x_gain {op} {
+  set gm3 [dict get $op M3 gm]
+  set gds3 [dict get $op M3 gds]
+  set diode [expr {[dict get $op M5 gm] + [dict get $op M5 gds]}]
+  set source [expr {[dict get $op M6 gm] + [dict get $op M6 gmb] + [dict get $op M6 gds] + [dict get $op M9 gds]}]
+  set impedance [expr {(1.0 + ($diode + [dict get $op M5 gmb]) / $source) / $diode}]
+  return [expr {$gm3 / 2.0 * $impedance / (1.0 + $gds3 * $impedance)}]
 }
 
 # Name of one printed figure; the schematic's instance marks its own
@@ -498,7 +520,7 @@ proc umami::predict::deck {corner cell drawn conditions points probes} {
     append text "alterparam vc = $vc\nalterparam ibias = $ibias\nreset\nop\n"
     foreach probe [dict get $probes $name] {
       lassign $probe figure vector
-      append text "let value = $vector\necho $figure = \$&value\n"
+      append text "let $figure = $vector\necho $figure = \$&$figure\n"
     }
   }
   append text ".endc\n.end\n"
@@ -508,6 +530,7 @@ proc umami::predict::deck {corner cell drawn conditions points probes} {
 # Check the inputs and read them
 proc umami::predict::inputs {options} {
   variable root
+  variable outputs
   set limits [file join $root signoff transconductor.limits.toml]
   set corners [umami::limits::select [umami::limits::corners $limits] [dict get $options corners]]
   set spiceinit [file join [umami::jobs::kit $limits] ngspice .spiceinit]
@@ -527,20 +550,13 @@ proc umami::predict::inputs {options} {
   if {[catch {umami::netlist::read_cell $cell} devices]} {
     refuse $cell $devices
   }
-  foreach device {M1 M3 M5 M9} {
+  foreach device [dict keys $outputs] {
     if {![dict exists $devices $device]} {
       refuse $cell "no device $device"
     }
   }
   set conditions [conditions [dict get $options bench]]
-  set table [umami::size::read_fit [dict get $options fit] [dict keys [umami::limits::corners $limits]]]
   set m1 [dict get $devices M1]
-  set fits [dict create]
-  dict for {name corner} $corners {
-    set fit [umami::size::m1_fit $table $name [dict get $m1 l]]
-    dict set fits $name [list [expr {[dict get $fit kprime] / 2.0 * [dict get $m1 w] / [dict get $m1 l]}] \
-      [dict get $fit vth]]
-  }
   set extracted [dict get $options extracted]
   set wires [wiring $extracted]
   set every [every_net $extracted]
@@ -548,7 +564,7 @@ proc umami::predict::inputs {options} {
   # Read the drawn junction areas
   set areas [areas $extracted $devices]
   return [dict create corners $corners spiceinit $spiceinit cell $cell devices $devices m1 $m1 \
-    conditions $conditions fits $fits wires $wires every $every areas $areas]
+    conditions $conditions wires $wires every $every areas $areas]
 }
 
 # Points of one corner: the five VC points of the tune bench, then the bias sweep at mid VC
@@ -591,6 +607,7 @@ proc umami::predict::row {corner point figures fit wires conditions} {
   set gm5 [dict get $op M5 gm]
   set gm1 [dict get $op M1 gm]
   set k35 [expr {[dict get $op M3 gm] / $gm5}]
+  set gain [x_gain $op]
   set rload [dict get $conditions rload]
   set cload [expr {[dict get $conditions cload] * 1e15}]
   set wired [poles $gm5 $gm1 $femto $wires $rload $cload]
@@ -603,7 +620,8 @@ proc umami::predict::row {corner point figures fit wires conditions} {
 
   regexp {^([a-z]+)([0-9]+)$} $name -> sweep index
   set values [list $corner $sweep $index [expr {$ibias * 1e6}] $vc [dict get $figures [figure $name v0 v]] \
-    [expr {$k1 * 1e6}] $vth1 $k35 [expr {1e6 * [gm $k1 $vth1 $vc $k35]}] [expr {$gm5 * 1e6}] [expr {$gm1 * 1e6}]]
+    [expr {[dict get $op M1 ids] * 1e6}] [expr {$k1 * 1e6}] $vth1 $k35 $gain [expr {1e6 * [gm $k1 $vth1 $vc $gain]}] \
+    [expr {$gm5 * 1e6}] [expr {$gm1 * 1e6}]]
   foreach key {cgs5 csb5 cdb9 cgs1 cdb3 cdb5 cgd3 cgd1 cdb1} {
     lappend values [dict get $femto $key]
   }
@@ -672,7 +690,6 @@ proc umami::predict::run {options} {
     cell [file join $root build netlist transconductor.spice] \
     bench [file join $root build netlist tune_tb.spice] \
     extracted [file join $root build extracted transconductor.spice] \
-    fit [file join $root tests cases squarelaw.csv] \
     command {umami-gm predict}] $options]
   if {[dict get $options install] && [llength [dict get $options corners]]} {
     refuse "command line" "--install writes the committed prediction, which holds every corner"
@@ -730,6 +747,12 @@ proc umami::predict::run {options} {
       lappend failures "$name: $figures"
       continue
     }
+    set errors [file join [dict get $job folder] ngspice.err]
+    set said [regexp -all -inline -line {^Error.*$} [slurp $errors]]
+    if {[llength $said]} {
+      lappend failures "$name: ngspice said '[lindex $said 0]', see $errors"
+      continue
+    }
     set reason [took_areas $figures $areas]
     if {$reason ne {}} {
       lappend failures "$name: $reason, see $log"
@@ -738,8 +761,16 @@ proc umami::predict::run {options} {
     if {$first eq {}} {
       set first $figures
     }
+
+    # Fit M1 through its drain current at both ends of the VC range
+    set ends [list [lindex $points 0] [lindex $points 4]]
+    set currents [lmap point $ends {dict get $figures [figure [lindex $point 0] m1 ids]}]
+    if {[catch {chord [lindex $ends 0 1] [lindex $currents 0] [lindex $ends 1 1] [lindex $currents 1]} fit]} {
+      lappend failures "$name: $fit, see $log"
+      continue
+    }
     foreach point $points {
-      lappend rows [row $name $point $figures [dict get $inputs fits $name] $wires $conditions]
+      lappend rows [row $name $point $figures $fit $wires $conditions]
     }
   }
   if {[llength $failures]} {
@@ -758,7 +789,7 @@ proc umami::predict::run {options} {
     corners [dict keys [dict get $inputs corners]] \
     cell [shown [dict get $inputs cell]] \
     m1 [format "w %g um, l %g um, ng %d" [dict get $m1 w] [dict get $m1 l] [dict get $m1 ng]] \
-    fit [shown [dict get $options fit]] \
+    fit "k1 and vth1 through id1 at VC [lindex $points 0 1] and [lindex $points 4 1] V" \
     conditions [format "vcm %g V, ibias %g uA, vc %g to %g V, rload %g ohm, cload %g fF" \
       [dict get $conditions vcm] [expr {[dict get $conditions ibias] * 1e6}] [dict get $conditions vc_bottom] \
       [dict get $conditions vc_top] [dict get $conditions rload] [expr {[dict get $conditions cload] * 1e15}]] \

@@ -15,7 +15,7 @@ namespace eval umami::table {
   variable columns {
     device {l_um vsb_v vgs_v id_per_um gm_id gds_id vth_v cgs_per_um cgd_per_um csb_per_um cdb_per_um}
     squarelaw {device corner l_um vsb_v vov_min_v vov_max_v kprime_a_per_v2 vth_v fit_error points}
-    prediction {corner sweep point ibias_ua vc_v v0_v k1_ua_per_v2 vth1_v k35_root gm_us gm5_us gm1_us
+    prediction {corner sweep point ibias_ua vc_v v0_v id1_ua k1_ua_per_v2 vth1_v k35_root x_gain gm_us gm5_us gm1_us
       cgs5_ff csb5_ff cdb9_ff cgs1_ff cdb3_ff cdb5_ff cgd3_ff cgd1_ff cdb1_ff
       bare_pole_mhz x_pole_mhz out_pole_mhz bw_mhz bw_unwired_mhz}
   }
