@@ -20,7 +20,7 @@ BENCHES := tune_tb op_tb supply_tb psrr_tb thd_tb
 NETLISTS := build/netlist/transconductor.spice $(BENCHES:%=build/netlist/%.spice)
 
 .PHONY: all netlists layout check-layout check-rules layout-picture extract signoff margins size install-size predict compare-prediction install-prediction \
-  prediction-study wiring-floor mc tools tables fit compare-tables tables-study store-tables test clean
+  prediction-study m1-finger wiring-floor mc tools tables fit compare-tables tables-study store-tables test clean
 
 all: tools netlists layout signoff
 
@@ -95,6 +95,14 @@ install-prediction: netlists extract
 # tune bench on the schematic and after extraction against the committed prediction, for doc/prediction.md
 prediction-study: netlists layout
 	$(TCLSH) benches/prediction_study.tcl
+
+# gm of M1's finger against the finger of the device tables, for doc/prediction.md
+m1-finger:
+	@mkdir -p build/m1_finger
+	cp $(KIT)/ngspice/.spiceinit benches/m1_finger.spice build/m1_finger/
+	cd build/m1_finger && ngspice -b m1_finger.spice > ngspice.out 2> ngspice.err
+	@! grep '^Error' build/m1_finger/ngspice.err
+	@grep -E '^(temp_c|-?[0-9]+ )' build/m1_finger/ngspice.out
 
 # capacitance of each pole net with the devices and straps alone, for doc/layout.md
 wiring-floor: netlists

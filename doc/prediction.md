@@ -12,10 +12,9 @@ make predict
 
 | Input | Default | Used for |
 |---|---|---|
-| `--cell` | `build/netlist/transconductor.spice` | the sized cell, and W and L of M1 |
+| `--cell` | `build/netlist/transconductor.spice` | the sized cell |
 | `--bench` | `build/netlist/tune_tb.spice` | vcm, ibias, the VC range, rload and cload from the `.param` line of the CONDITIONS block |
 | `--extracted` | `build/extracted/transconductor.spice` | the wiring of each net and the drawn junction areas of each device |
-| `--fit` | `tests/cases/squarelaw.csv` | k' and Vth of M1 |
 | corners | every corner of `signoff/transconductor.limits.toml` | which corners to run |
 
 Each corner runs as one ngspice process with one thread in its own folder, `build/design/predict/CORNER/` (the cell with the drawn areas `drawn.spice`, deck, `.spiceinit` and `ngspice.out`), and `--jobs N` sets how many run at once. Each corner takes about half a second. An input that is missing or unreadable stops the command with the file, line and reason, and nothing is written. For example a netlist whose X has no capacitor stops with `build/extracted/transconductor.spice: net X has no capacitor`.
@@ -28,9 +27,24 @@ At each corner the operating point is taken at the five VC points of the tune be
 
 ### Gm
 
-    Gm = 4 k1 (VC - Vth1) sqrt(k3/k5)
+    Gm = 4 k1 (VC - Vth1) gX
 
-k1 and Vth1 are read from the square-law fit of M1's geometry (2/2 um, Vsb = 0, overdrive window 0.5 V to 1.4 V) at the corner, with k1 = (k'/2) W1/L1, so that Id = k1 (Vgs - Vth)^2. sqrt(k3/k5) is gm3/gm5 from the operating point, because M3 and M5 carry the same current at rest.
+This is eq. 4 of "CMOS variable transconductance circuit with constant bandwidth" (section "Operation of linear transconductor"), with the gain gX from the differential input to X in place of sqrt(k3/k5).
+
+k1 and Vth1 are fitted at each corner to the drain current of M1 in the operating point of the cell at zero input. The square law is laid through the currents I1 at both ends of the VC range:
+
+    sqrt(k1) = (sqrt(I1 at VC top) - sqrt(I1 at VC bottom)) / (VC top - VC bottom)
+    Vth1 = VC bottom - sqrt(I1 at VC bottom / k1)
+
+The currents are kept in the column `id1_ua`, so the fit can be worked again from two numbers of the committed file. The device tables are not used here. They are swept on two 4 um fingers at Vds = 1.65 V, while M1 has two 1 um fingers and runs at a Vds of about 3.2 V, and its gm differs from the tables' by an amount that changes with temperature (see "The trend of the table fit" below).
+
+gX comes from the half circuit. The current of M3 into X flows through the diode M5, whose source S1 is held by M6 and the tail M9, with D and the common source of the input pair still for a differential input:
+
+    G  = gm6 + gmb6 + gds6 + gds9
+    ZX = (1 + (gm5 + gds5 + gmb5) / G) / (gm5 + gds5)
+    gX = (gm3 / 2) ZX / (1 + gds3 ZX)
+
+With no output conductance and equal body effects in M5 and M6, ZX = 2 / gm5 and gX is gm3/gm5, the sqrt(k3/k5) of the paper, which is kept in the column `k35_root`. The conductances of M3, M5, M6 and M9 lower gX by 3 % to 5 % below gm3/gm5: at tt_27 and VC = 1.2 V it reads 0.65572 against 0.68375, and an AC run of the schematic at 1 MHz reads 0.65575 at X and at Y (test `predict_x_gain_simulated`).
 
 ### Capacitances
 
@@ -98,14 +112,16 @@ In the same run the drawn areas raised Cdb5 at tt_27 and VC = 1.2 V from 1.142 f
 
 ## The prediction file
 
-`design/transconductor.predicted.csv` begins with a line that names `umami-gm predict` as its generator, and its header names the corners, the cell, M1, the fit, the bench conditions, the extracted netlist and the wiring. It holds one row per corner and point. Rows with `sweep` = `vc` are the five points of the tune bench (`point` 1 to 5). Rows with `sweep` = `bias` are the bias sweep at mid VC (`point` 1 to 3 at 0.5, 1 and 2 times the bias), which the behavioural model fits.
+`design/transconductor.predicted.csv` begins with a line that names `umami-gm predict` as its generator, and its header names the corners, the cell, M1, how k1 and Vth1 were fitted, the bench conditions, the extracted netlist and the wiring. It holds one row per corner and point. Rows with `sweep` = `vc` are the five points of the tune bench (`point` 1 to 5). Rows with `sweep` = `bias` are the bias sweep at mid VC (`point` 1 to 3 at 0.5, 1 and 2 times the bias), which the behavioural model fits.
 
 | Column | Unit | Meaning |
 |---|---|---|
 | `ibias_ua`, `vc_v` | uA, V | bias current into V0 and the control voltage |
 | `v0_v` | V | voltage at V0 |
-| `k1_ua_per_v2`, `vth1_v` | uA/V2, V | square-law fit of M1 at the corner |
+| `id1_ua` | uA | drain current of M1 at zero input |
+| `k1_ua_per_v2`, `vth1_v` | uA/V2, V | square law of M1 at the corner, through `id1_ua` at both ends of the VC range |
 | `k35_root` | | gm3/gm5 |
+| `x_gain` | | gain gX from the differential input to X |
 | `gm_us` | uS | predicted Gm |
 | `gm5_us`, `gm1_us` | uS | gm of M5 and M1 |
 | `cgs5_ff` ... `cdb1_ff` | fF | the nine capacitances of the formulas, with the drawn junction areas |
@@ -131,63 +147,125 @@ Two planted faults are caught by gm_prediction. `link_gm` opens the link of net 
 
 `make prediction-study` runs `signoff sim signoff/transconductor.toml tune` at every corner after extraction and on the schematic (`--schematic`), compares the figures with the committed prediction and writes `build/prediction_study/prediction.md`. Errors below are signed, (predicted - simulated) / simulated. On the schematic the bandwidth is compared with `bw_unwired_mhz`, after extraction with `bw_mhz`. The eq. 5 column compares the bare pole with the extracted bandwidth.
 
-The tables below come from `make prediction-study` on the sources of commit 7c72a8b (the matched placement of `doc/layout.md`, with the drawn junction areas, and the committed prediction of that commit).
+The tables below come from `make prediction-study` on the sources of commit a667f92 (the finished cell with its rings and shield, and the committed prediction of that commit).
 
 | Corner | Gm error, schematic (%) | Gm error, extracted (%) | Bandwidth error, schematic (%) | Bandwidth error, extracted (%) | Eq. 5 pole error, extracted (%) |
 |---|---|---|---|---|---|
-| tt_27 | +7.2 | +7.2 | +3.2 | +1.9 | +96.1 |
-| tt_m40 | -3.5 | -3.5 | +3.3 | +1.9 | +96.8 |
-| tt_125 | +9.2 | +9.2 | +2.9 | +1.7 | +94.3 |
-| ss_m40 | -3.9 | -3.9 | +3.4 | +1.8 | +96.2 |
-| ss_125 | +9.2 | +9.1 | +2.9 | -1.7 | +93.6 |
-| ff_m40 | +3.9 | +3.9 | +3.1 | +1.9 | +97.1 |
-| ff_125 | +9.3 | +9.3 | +2.7 | +1.7 | +94.7 |
+| tt_27 | -1.8 | -1.8 | +3.2 | +2.4 | +99.2 |
+| tt_m40 | -1.5 | -1.5 | +3.3 | +2.5 | +100.0 |
+| tt_125 | -1.7 | -1.8 | +2.9 | +2.1 | +97.3 |
+| ss_m40 | -1.6 | -1.6 | +3.4 | +2.4 | +99.3 |
+| ss_125 | -1.8 | -1.8 | +2.9 | +1.9 | +96.5 |
+| ff_m40 | -1.4 | -1.5 | +3.1 | +2.5 | +100.4 |
+| ff_125 | -1.6 | -1.7 | +2.7 | +2.1 | +97.7 |
 
-Every corner meets 20 % on both rows, and no corner is listed as a miss. The `signoff run` of the clean-clone CI run of commit 7c72a8b measured gm_prediction from 3.53 % to 9.30 % (worst at ff_125) and bw_prediction from 1.65 % to 1.92 % (worst at tt_m40). The CI run of commit f8443ba, whose prediction took the schematic's junction areas, measured bw_prediction from 5.02 % to 5.59 %.
-
-The Gm error grows toward the top of the VC range at the hot corners, where VC - Vth1 reaches 1.3 V. The square law rises linearly with VC there, while the mobility of M1 falls with its overdrive, and the simulated Gm bends (gm_linearity 1.2 % to 2.0 %). At the cold corners the fitted Vth1 sits high and the error changes sign over the range. The bandwidth is predicted 3 % high on the schematic and within -1.7 % to +1.9 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 94 % to 97 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
+Every corner meets 20 % on both rows, and Gm lies within 1.9 % of the tune bench at every point. The Gm error is now the bend of M1's own square law over the range: the chord through the two ends reads up to 1.8 % low in the middle of the range and up to 1.5 % high at its top, where the mobility of M1 falls with its overdrive. The bandwidth is predicted 3 % high on the schematic and within -1.4 % to +2.5 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 96 % to 100 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
 The single-row layout before the matched placement (commit 1760686) read a bandwidth error of -3.4 % to -6.3 % after extraction, with 12.6 fF of wiring on X.
 
+### The trend of the table fit
+
+Up to commit 72932c9 k1 and Vth1 came from the square-law fit of the device tables at L = 2 um, Vsb = 0 and an overdrive window of 0.5 V to 1.4 V, with gm3/gm5 in place of gX. After extraction that prediction read -3.9 % at the cold corners and +9.3 % at the hot ones. The table below gives gm_prediction of the `signoff run` in the clean-clone CI run of commit 72932c9, the same rows with only the fit of M1 changed (`gm_us` times `k35_root` over `x_gain` of the committed prediction of commit a667f92, against the study above), and the study of commit a667f92. The figures are the largest error over the five VC points, without sign.
+
+| Corner | Table fit, gm3/gm5 (%) | Fit through M1's current, gm3/gm5 (%) | Fit through M1's current, gX (%) |
+|---|---|---|---|
+| tt_27 | 7.19 | 4.70 | 1.84 |
+| tt_m40 | 3.54 | 4.30 | 1.53 |
+| tt_125 | 9.17 | 4.54 | 1.77 |
+| ss_m40 | 3.87 | 4.87 | 1.62 |
+| ss_125 | 9.14 | 4.69 | 1.84 |
+| ff_m40 | 3.89 | 4.25 | 1.45 |
+| ff_125 | 9.29 | 4.34 | 1.68 |
+
+The trend comes from the finger of M1. `make m1-finger` runs `benches/m1_finger.spice`, which compares gm per um of width of the tables' device (two 4 um fingers at Vds = 1.65 V) with M1's (two 1 um fingers, L = 2 um) at the tables' Vds and at 3.2 V, at tt:
+
+| Temperature (C) | Vgs (V) | 1 um over 4 um fingers, Vds 1.65 V | M1 at 3.2 V over 1.65 V |
+|---|---|---|---|
+| -40 | 1.2 | 1.079 | 1.020 |
+| -40 | 1.5 | 1.023 | 1.014 |
+| -40 | 1.8 | 0.981 | 1.015 |
+| 27 | 1.2 | 1.009 | 1.018 |
+| 27 | 1.5 | 0.975 | 1.014 |
+| 27 | 1.8 | 0.952 | 1.017 |
+| 125 | 1.2 | 0.969 | 1.016 |
+| 125 | 1.5 | 0.953 | 1.015 |
+| 125 | 1.8 | 0.942 | 1.022 |
+
+The narrow finger gains gm on the wide one at low Vgs and cold and loses it at high Vgs and hot, by -6 % to +8 %, so a fit of the 4 um table reads M1's Gm low at the bottom of the range at -40 C and high at its top at 125 C. That is the trend. M1's own Vds adds a uniform 1.4 % to 2.2 %. A fit through M1's drain current in the cell takes both, and leaves an error of +1.7 % to +4.9 % that no longer follows the temperature. What remains is the gain to X, which falls short of gm3/gm5 by 3 % to 5 % through the output conductances of M3, M5, M6 and M9 (section Gm), and with gX in its place the error is that of the square law alone.
+
+The sizer still takes M1 from the 4 um tables, and `doc/sizing.md` gives what the finger costs its estimate of the tuning ratio.
+
 ### Per corner
 
-| Corner | VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Bandwidth extracted (MHz) | Predicted (MHz) | Eq. 5 pole (MHz) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt_27 | 1.200 | 85.43 | 85.45 | 86.33 | 401.3 | 405.7 | 228.1 | 228.6 | 438.2 |
-| tt_27 | 1.350 | 106.87 | 106.92 | 108.57 | 400.9 | 411.1 | 229.2 | 232.2 | 445.6 |
-| tt_27 | 1.500 | 127.08 | 127.14 | 130.72 | 402.7 | 415.1 | 231.0 | 234.9 | 451.4 |
-| tt_27 | 1.650 | 145.85 | 145.91 | 152.79 | 405.4 | 418.3 | 232.9 | 237.3 | 456.4 |
-| tt_27 | 1.800 | 162.97 | 163.03 | 174.76 | 408.3 | 421.1 | 234.9 | 239.4 | 460.7 |
-| tt_m40 | 1.200 | 110.38 | 110.41 | 106.51 | 436.0 | 443.1 | 251.7 | 252.6 | 485.6 |
-| tt_m40 | 1.350 | 142.67 | 142.72 | 138.90 | 436.7 | 449.1 | 253.4 | 256.7 | 494.4 |
-| tt_m40 | 1.500 | 173.53 | 173.58 | 171.20 | 439.3 | 453.6 | 255.6 | 260.0 | 501.2 |
-| tt_m40 | 1.650 | 202.26 | 202.31 | 203.38 | 442.6 | 457.4 | 257.9 | 262.8 | 507.1 |
-| tt_m40 | 1.800 | 228.31 | 228.35 | 235.45 | 446.1 | 460.5 | 260.2 | 265.2 | 512.2 |
-| tt_125 | 1.200 | 63.60 | 63.61 | 66.50 | 345.4 | 346.0 | 193.3 | 192.5 | 366.1 |
-| tt_125 | 1.350 | 76.95 | 76.99 | 80.52 | 344.2 | 351.0 | 193.8 | 195.6 | 372.6 |
-| tt_125 | 1.500 | 89.45 | 89.49 | 94.46 | 345.5 | 354.6 | 195.1 | 197.9 | 377.6 |
-| tt_125 | 1.650 | 101.10 | 101.15 | 108.34 | 347.5 | 357.5 | 196.6 | 199.8 | 381.6 |
-| tt_125 | 1.800 | 111.83 | 111.87 | 122.13 | 350.0 | 359.8 | 198.2 | 201.5 | 385.1 |
-| ss_m40 | 1.200 | 94.55 | 94.55 | 90.90 | 429.6 | 432.8 | 245.6 | 244.5 | 468.5 |
-| ss_m40 | 1.350 | 125.04 | 125.07 | 120.90 | 428.7 | 439.8 | 246.6 | 249.1 | 478.3 |
-| ss_m40 | 1.500 | 154.11 | 154.16 | 150.82 | 430.7 | 444.6 | 248.7 | 252.4 | 485.4 |
-| ss_m40 | 1.650 | 181.15 | 181.20 | 180.66 | 433.5 | 448.5 | 250.9 | 255.3 | 491.3 |
-| ss_m40 | 1.800 | 205.59 | 205.64 | 210.40 | 436.7 | 451.7 | 253.0 | 257.7 | 496.4 |
-| ss_125 | 1.200 | 56.05 | 56.04 | 58.87 | 341.3 | 337.0 | 189.3 | 186.1 | 352.5 |
-| ss_125 | 1.350 | 68.88 | 68.91 | 72.02 | 338.0 | 343.0 | 188.8 | 189.6 | 360.1 |
-| ss_125 | 1.500 | 80.71 | 80.75 | 85.11 | 338.6 | 346.9 | 189.9 | 192.1 | 365.3 |
-| ss_125 | 1.650 | 91.69 | 91.72 | 98.14 | 340.2 | 349.9 | 191.2 | 194.0 | 369.5 |
-| ss_125 | 1.800 | 101.75 | 101.79 | 111.10 | 342.4 | 352.3 | 192.6 | 195.7 | 372.9 |
-| ff_m40 | 1.200 | 128.28 | 128.32 | 124.61 | 443.5 | 452.7 | 258.3 | 260.6 | 502.3 |
-| ff_m40 | 1.350 | 162.57 | 162.63 | 159.60 | 445.3 | 458.1 | 260.5 | 264.5 | 510.3 |
-| ff_m40 | 1.500 | 195.37 | 195.43 | 194.46 | 448.4 | 462.3 | 262.9 | 267.6 | 516.9 |
-| ff_m40 | 1.650 | 225.98 | 226.03 | 229.19 | 451.9 | 465.9 | 265.4 | 270.4 | 522.7 |
-| ff_m40 | 1.800 | 253.85 | 253.87 | 263.77 | 455.6 | 468.9 | 267.8 | 272.8 | 527.8 |
-| ff_125 | 1.200 | 72.03 | 72.06 | 75.33 | 350.8 | 354.4 | 198.1 | 198.8 | 379.1 |
-| ff_125 | 1.350 | 86.09 | 86.13 | 90.34 | 351.0 | 358.8 | 199.2 | 201.6 | 385.1 |
-| ff_125 | 1.500 | 99.37 | 99.42 | 105.27 | 352.9 | 362.1 | 200.7 | 203.9 | 389.8 |
-| ff_125 | 1.650 | 111.82 | 111.87 | 120.10 | 355.3 | 364.9 | 202.4 | 205.8 | 393.8 |
-| ff_125 | 1.800 | 123.31 | 123.36 | 134.83 | 358.0 | 367.1 | 204.0 | 207.4 | 397.2 |
+#### tt_27
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 85.43 | 85.46 | 84.34 | -1.3 | 401.3 | 405.7 | +1.1 | 224.8 | 226.1 | +0.5 | 438.2 |
+| 1.350 | 106.87 | 106.93 | 104.96 | -1.8 | 400.9 | 411.1 | +2.5 | 225.8 | 229.6 | +1.7 | 445.6 |
+| 1.500 | 127.08 | 127.14 | 125.27 | -1.5 | 402.7 | 415.1 | +3.1 | 227.5 | 232.3 | +2.1 | 451.4 |
+| 1.650 | 145.85 | 145.92 | 145.43 | -0.3 | 405.4 | 418.3 | +3.2 | 229.3 | 234.7 | +2.3 | 456.4 |
+| 1.800 | 162.97 | 163.04 | 165.45 | +1.5 | 408.3 | 421.1 | +3.1 | 231.2 | 236.7 | +2.4 | 460.7 |
+
+#### tt_m40
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 110.38 | 110.42 | 110.17 | -0.2 | 436.0 | 443.1 | +1.6 | 247.9 | 249.8 | +0.8 | 485.6 |
+| 1.350 | 142.67 | 142.73 | 140.71 | -1.4 | 436.7 | 449.1 | +2.8 | 249.6 | 253.9 | +1.7 | 494.4 |
+| 1.500 | 173.53 | 173.59 | 170.93 | -1.5 | 439.3 | 453.6 | +3.3 | 251.7 | 257.2 | +2.2 | 501.2 |
+| 1.650 | 202.26 | 202.33 | 200.98 | -0.7 | 442.6 | 457.4 | +3.3 | 253.9 | 259.9 | +2.4 | 507.1 |
+| 1.800 | 228.31 | 228.36 | 230.85 | +1.1 | 446.1 | 460.5 | +3.2 | 256.0 | 262.4 | +2.5 | 512.2 |
+
+#### tt_125
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 63.60 | 63.61 | 62.62 | -1.6 | 345.4 | 346.0 | +0.2 | 190.5 | 190.3 | -0.1 | 366.1 |
+| 1.350 | 76.95 | 76.99 | 75.62 | -1.8 | 344.2 | 351.0 | +2.0 | 190.9 | 193.3 | +1.2 | 372.6 |
+| 1.500 | 89.45 | 89.49 | 88.31 | -1.3 | 345.5 | 354.6 | +2.7 | 192.2 | 195.6 | +1.8 | 377.6 |
+| 1.650 | 101.10 | 101.15 | 100.85 | -0.3 | 347.5 | 357.5 | +2.9 | 193.6 | 197.6 | +2.0 | 381.6 |
+| 1.800 | 111.83 | 111.87 | 113.24 | +1.2 | 350.0 | 359.8 | +2.8 | 195.1 | 199.2 | +2.1 | 385.1 |
+
+#### ss_m40
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 94.55 | 94.56 | 94.67 | +0.1 | 429.6 | 432.8 | +0.7 | 242.0 | 241.8 | -0.1 | 468.5 |
+| 1.350 | 125.04 | 125.08 | 123.40 | -1.3 | 428.7 | 439.8 | +2.6 | 242.9 | 246.4 | +1.4 | 478.3 |
+| 1.500 | 154.11 | 154.17 | 151.68 | -1.6 | 430.7 | 444.6 | +3.2 | 244.8 | 249.7 | +2.0 | 485.4 |
+| 1.650 | 181.15 | 181.21 | 179.78 | -0.8 | 433.5 | 448.5 | +3.4 | 246.9 | 252.5 | +2.2 | 491.3 |
+| 1.800 | 205.59 | 205.65 | 207.73 | +1.0 | 436.7 | 451.7 | +3.4 | 249.0 | 254.9 | +2.4 | 496.4 |
+
+#### ss_125
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 56.05 | 56.05 | 55.19 | -1.5 | 341.3 | 337.0 | -1.2 | 186.6 | 184.0 | -1.4 | 352.5 |
+| 1.350 | 68.88 | 68.91 | 67.64 | -1.8 | 338.0 | 343.0 | +1.5 | 186.1 | 187.4 | +0.7 | 360.1 |
+| 1.500 | 80.71 | 80.75 | 79.63 | -1.4 | 338.6 | 346.9 | +2.5 | 187.1 | 189.8 | +1.5 | 365.3 |
+| 1.650 | 91.69 | 91.73 | 91.44 | -0.3 | 340.2 | 349.9 | +2.8 | 188.4 | 191.8 | +1.8 | 369.5 |
+| 1.800 | 101.75 | 101.80 | 103.13 | +1.3 | 342.4 | 352.3 | +2.9 | 189.8 | 193.4 | +1.9 | 372.9 |
+
+#### ff_m40
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 128.28 | 128.33 | 127.72 | -0.5 | 443.5 | 452.7 | +2.1 | 254.5 | 257.8 | +1.3 | 502.3 |
+| 1.350 | 162.57 | 162.64 | 160.29 | -1.4 | 445.3 | 458.1 | +2.9 | 256.5 | 261.6 | +2.0 | 510.3 |
+| 1.500 | 195.37 | 195.44 | 192.60 | -1.5 | 448.4 | 462.3 | +3.1 | 258.8 | 264.8 | +2.3 | 516.9 |
+| 1.650 | 225.98 | 226.04 | 224.73 | -0.6 | 451.9 | 465.9 | +3.1 | 261.1 | 267.5 | +2.5 | 522.7 |
+| 1.800 | 253.85 | 253.89 | 256.66 | +1.1 | 455.6 | 468.9 | +2.9 | 263.4 | 269.9 | +2.5 | 527.8 |
+
+#### ff_125
+
+| VC (V) | Gm schematic (uS) | Gm extracted (uS) | Gm predicted (uS) | Gm error (%) | Bandwidth schematic (MHz) | Predicted without wiring (MHz) | Error (%) | Bandwidth extracted (MHz) | Predicted (MHz) | Error (%) | Eq. 5 pole (MHz) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| 1.200 | 72.03 | 72.06 | 70.98 | -1.5 | 350.8 | 354.4 | +1.0 | 195.2 | 196.5 | +0.7 | 379.1 |
+| 1.350 | 86.09 | 86.14 | 84.69 | -1.7 | 351.0 | 358.8 | +2.2 | 196.2 | 199.3 | +1.6 | 385.1 |
+| 1.500 | 99.37 | 99.42 | 98.18 | -1.3 | 352.9 | 362.1 | +2.6 | 197.7 | 201.6 | +1.9 | 389.8 |
+| 1.650 | 111.82 | 111.87 | 111.51 | -0.3 | 355.3 | 364.9 | +2.7 | 199.3 | 203.5 | +2.1 | 393.8 |
+| 1.800 | 123.31 | 123.36 | 124.67 | +1.1 | 358.0 | 367.1 | +2.5 | 200.9 | 205.1 | +2.1 | 397.2 |
 
 ## Faults on the patched copies
 
@@ -209,10 +287,14 @@ The figures of this section come from the single-row layout of commit 1760686, e
 | `predict_poles_hand` | eq. 5, X and output capacitances, the three poles and the bandwidth of literal values against a hand calculation |
 | `predict_poles_node_weights` | 1 fF more on each capacitance and each net moves only its own node, by its weight |
 | `predict_committed_bandwidth_hand` | the committed bandwidth at tt_27 from its own capacitances and wiring, worked out apart from the tool |
-| `predict_gm_hand`, `predict_committed_gm_fit` | Gm of literal values by hand, and k1, Vth1 and Gm of the committed rows against the fit |
+| `predict_gm_hand`, `predict_committed_gm` | Gm of literal values by hand, and Gm of every committed row from its own k1, Vth1 and gX, with gX under gm3/gm5 by less than 10 % |
+| `predict_chord_hand`, `predict_committed_chord` | k1 and Vth1 through 20.005 uA at 1.2 V and 77.198 uA at 1.8 V worked by hand, and k1 and Vth1 of every row against the two stored currents of its corner |
+| `predict_chord_refusals` | equal, falling, zero and negative currents and a falling VC are refused |
+| `predict_x_gain_hand`, `predict_x_gain_simulated` | gX of literal conductances by hand, gm3/gm5 with no output conductance, lower with each conductance; the committed gX at tt_27 and VC = 1.2 V within 0.2 % of an AC run of the schematic, which gm3/gm5 misses by more than 2 % |
+| `predict_ngspice_error_fails`, `predict_ngspice_said_error` | an output the model lacks leaves its figure missing, and a command that ngspice skips with an Error fails the run, with nothing written |
 | `predict_weights_simulated` | the weights of X, S1 and the outputs against ngspice with 10 fF added, with the schematic's own capacitances |
 | `predict_run_two_corners` | a fresh run at tt_27 and ff_125 on `tests/cases/extracted_devices.spice` agrees with the committed rows in the columns that neither wiring nor drawn areas enter, runs one thread per corner, prints the wiring of every net and the drawn areas, writes the areas on every device line of its own cell and leaves the schematic's netlist as it was, and the bias sweep rises |
-| `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_refuses_device_table_as_fit`, `predict_install_needs_every_corner`, `predict_conditions_refused`, `predict_conditions_upper_case` | refused inputs, with nothing written, and `.PARAM` read in either case |
+| `predict_refuses_kit`, `predict_refuses_missing_extraction`, `predict_install_needs_every_corner`, `predict_conditions_refused`, `predict_conditions_upper_case` | refused inputs, with nothing written, and `.PARAM` read in either case |
 | `predict_reader_sweep`, `predict_reader_corner`, `predict_compare_tolerance`, `predict_compare_every_column` | the reader refuses an unknown sweep or corner; compare passes a change in the fifth digit and fails one of 2e-3 in any column |
 | `predict_study_saved_runs` | the study's signed errors from saved runs of known figures |
 | `post_largest_first_order`, `post_largest_second_order`, `post_last_point` | errors of 5 % and 10 % at two points in both orders read 10 %, the error is taken relative to the simulated figure, and the fifth point counts |
