@@ -65,6 +65,7 @@ Later steps add these folders:
 | `make predict` | runs `umami-gm predict`, which writes `build/design/transconductor.predicted.csv` from operating points of the cell and the extracted wiring |
 | `make compare-prediction` | rebuilds the prediction and compares the committed `design/transconductor.predicted.csv` with it |
 | `make install-prediction` | runs `umami-gm predict --install`, which also copies the prediction over `design/` (never run in CI) |
+| `make m1-finger` | runs `benches/m1_finger.spice`, which compares gm of M1's 1 um fingers with the 4 um fingers of the device tables, as in `doc/prediction.md` |
 | `make wiring-floor` | extracts the layout drawn up to the device straps and sums the capacitance of each pole net, as in `doc/layout.md` |
 | `make mc` | runs the psrr bench over 500 fixed-seed mismatch samples at every corner after extraction and writes `build/monte_carlo/` (`doc/monte_carlo.md`); never run in CI |
 | `make tools` | installs the Debian packages of `PACKAGES` (tcllib and tcllib-critcl, and gnuplot-nox for `make mc`) that `dpkg` does not list as installed, with `bin/install-packages`, and checks that tclsh loads tcllib's `csv`, `sha256` and `cmdline`. With every package present it installs nothing |
