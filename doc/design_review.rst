@@ -313,3 +313,63 @@ Other findings
      - low
      - The route test clears its list first, and the new topic uses another name.
      - ``make test`` in the CI run of ``doc/ci_time.md``
+
+Review of the Gm prediction
+---------------------------
+
+The Gm prediction changed from the square-law fit of the device tables with gm3/gm5 to a law laid through M1's own drain current at both ends of the VC range with the gain to X of the half circuit (``doc/prediction.md``). Before it landed, the change was searched for cases that it gets wrong, apart from its writing, with the tune bench after extraction at every corner, AC runs of the schematic reading the gain to X at every corner, VC point and bias, and predict run on other VC ranges. G1 was found while the gain to X was checked against an AC run, before the search.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - PSP has no operating-point output ``gmbs``. ngspice said Error on stderr and left the deck's one vector ``value`` as it was, so the figure of gmb5 printed gm5, and gX read 0.66085 at tt_27 and VC = 1.2 V against 0.65575 from an AC run of the schematic.
+     - high
+     - The output is ``gmb``. Each figure has a vector of its own, so a failed one prints no number, and a run whose stderr holds a line starting with Error fails.
+     - tests ``predict_ngspice_error_fails``, ``predict_ngspice_said_error`` and ``predict_x_gain_simulated``
+   * - G2
+     - Nothing checks the law between its two points. With the bench's VC range at 0.9 V to 1.5 V the law misses M1's current by 4.7 % in the middle and predict wrote a Gm 8.2 % high at ss_m40 without complaint; at 0.6 V to 1.8 V, from 14 nA at the bottom, 245 % high.
+     - medium
+     - predict stops when the law misses the current at any VC point by more than 1 % (0.49 % on the present range).
+     - tests ``predict_fit_miss_both_orders`` and ``predict_fit_miss_limit``
+   * - G3
+     - The 5 % aimed at is held by nothing: the gm_prediction row stays at 20 %, so the old trend of up to 9.3 % could come back unseen.
+     - medium
+     - Stretch row gm_prediction_close at 5 % with a goal in ``signoff/transconductor.toml``.
+     - goals check of ``signoff run``
+   * - G4
+     - Currents that barely rise, or leakage, pass the rising-current check: 20 and 20.0001 uA give Vth1 = -240000 V, and 1 and 2 fA give Vth1 = -0.25 V.
+     - low
+     - The law is refused when it puts Vth1 outside 0 to the bottom of the VC range.
+     - test ``predict_chord_refusals``
+   * - G5
+     - A cell that is off breaks gX: with M5 off the run stopped on a bare Tcl error naming no corner, and with M6 nearly off gX = 500 was taken.
+     - low
+     - gX is refused, with the corner and point, when gm of M3, M5 or M6 is not above 0 or gX lies outside 0.8 to 1.02 times gm3/gm5.
+     - test ``predict_x_gain_refusals``
+   * - G6
+     - The loop of ``predict_x_gain_hand`` that shows each conductance lowering gX kept the conductances of the steps before, so a gX that took gds5 with the wrong sign and left out gds9 passed it.
+     - low
+     - Each step starts from the ideal conductances. The literal case of the same test also catches that slip.
+     - test ``predict_x_gain_hand``
+   * - G7
+     - ``doc/prediction.md`` gave the whole remaining error to the square law and called gX equal to gm3/gm5 with equal body effects alone. X follows VC with a slope a little under one, so a law fitted against VC reads gm1 slightly low, and gX equals gm3/gm5 only with gm5 equal to gm6 as well.
+     - low
+     - Both statements reworded.
+     - ``doc/prediction.md``
+   * - G8
+     - ``predict_chord_hand`` worked two typed-in currents, which would stay as they are after a new prediction is installed while its comment names the committed file.
+     - low
+     - The test reads the two currents of tt_27 from the committed prediction and fails when they are no longer the ones worked by hand.
+     - test ``predict_chord_hand``
+   * - G9
+     - No test compares ``id1_ua`` with a second simulation.
+     - low
+     - None: a current off by a factor moves k1 and the predicted Gm with it, which the gm_prediction rows hold to the tune bench at every corner, and a current that does not rise is refused.
+     - gm_prediction and gm_prediction_close rows of ``signoff run``

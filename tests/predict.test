@@ -415,9 +415,16 @@ test predict_gm_hand {
 # 20.005 uA at VC = 1.2 V and 77.198 uA at 1.8 V, so sqrt(k1) = (8.78624 - 4.47269) / 0.6 = 7.18924 and
 # k1 = 51.685 uA/V2, Vth1 = 1.2 - 4.47269 / 7.18924 = 0.57786 V
 test predict_chord_hand {
+  global predicted_path
+  set low [prediction_row $predicted_path tt_27 vc 1]
+  set high [prediction_row $predicted_path tt_27 vc 5]
+  check {[dict get $low id1_ua] == 20.005 && [dict get $high id1_ua] == 77.198} \
+    "the stored currents are [dict get $low id1_ua] and [dict get $high id1_ua] uA, not those worked by hand here"
   lassign [umami::predict::chord 1.2 20.005e-6 1.8 77.198e-6] k1 vth1
   near [expr {$k1 * 1e6}] 51.685 1e-3 "k1 (uA/V2)"
   near $vth1 0.57786 1e-5 "Vth1 (V)"
+  near [dict get $low k1_ua_per_v2] 51.685 2e-3 "stored k1 (uA/V2)"
+  near [dict get $low vth1_v] 0.57786 2e-5 "stored Vth1 (V)"
 }
 
 # Every row of each corner carries the chord through the stored currents at both ends of the VC range
@@ -453,6 +460,60 @@ test predict_chord_refusals {
   }
   set message [refusal {umami::predict::chord 1.8 20e-6 1.2 30e-6}]
   check {[string match "*not a rising current*" $message]} "falling VC: '$message'"
+
+  # A law through nearly equal currents, or through leakage, puts Vth1 outside 0 to VC bottom
+  foreach {low high} {20e-6 20.0001e-6 1e-15 2e-15} {
+    set message [refusal {umami::predict::chord 1.2 $low 1.8 $high}]
+    check {[string match "*puts Vth1 at * V, outside 0 to 1.2 V*" $message]} "currents $low and $high: '$message'"
+  }
+
+  # Laws of 50 uA/V2 with Vth1 just inside and just outside each end
+  foreach {vth1 refused} {-0.01 1 0.01 0 1.199 0} {
+    set low [expr {50e-6 * (1.2 - $vth1) ** 2}]
+    set high [expr {50e-6 * (1.8 - $vth1) ** 2}]
+    set status [catch {umami::predict::chord 1.2 $low 1.8 $high} result]
+    check {$status == $refused} "Vth1 of $vth1 V: status $status, $result"
+    if {!$refused} {
+      near [lindex $result 1] $vth1 1e-9 "Vth1 back from the law"
+    }
+  }
+}
+
+# The miss of a square law over the VC points, the worst taken with the larger miss in either place
+test predict_fit_miss_both_orders {
+  set fit {50e-6 0.6}
+  set vcs {1.2 1.35 1.5 1.65 1.8}
+  set exact [lmap vc $vcs {expr {50e-6 * ($vc - 0.6) ** 2}}]
+  lassign [umami::predict::fit_miss $fit $vcs $exact] miss
+  near $miss 0 1e-12 "miss of an exact law"
+  foreach {second fourth worst at} {1.01 1.02 0.02 1.65 1.02 1.01 0.02 1.35} {
+    set bent [lreplace $exact 1 1 [expr {[lindex $exact 1] * $second}]]
+    set bent [lreplace $bent 3 3 [expr {[lindex $bent 3] * $fourth}]]
+    lassign [umami::predict::fit_miss $fit $vcs $bent] miss vc
+    near $miss [expr {1 - 1 / (1 + $worst)}] 1e-9 "miss with the points moved by $second and $fourth"
+    check {$vc == $at} "the worst miss is placed at $vc V, not $at V"
+  }
+}
+
+# The committed range misses M1's law by 0.489 % at tt_27 (VC = 1.5 V): a limit of 0.5 % passes it, 0.48 % fails it
+test predict_fit_miss_limit {
+  global work devices_case
+  set saved $umami::predict::fit_miss_most
+  try {
+    foreach {most refused} {0.005 0 0.0048 1} {
+      set umami::predict::fit_miss_most $most
+      set out [file join $work predict_fit_miss_$most]
+      set status [catch {umami::predict::run [dict create out $out extracted $devices_case corners tt_27]} message]
+      check {$status == $refused} "limit $most: status $status, $message"
+      if {$refused} {
+        puts "  refused: [lindex [split $message \n] end]"
+        check {[string match "*tt_27: M1's current at VC = 1.5 V lies 0.49 % off its square law*" $message]} "reason '$message'"
+        check {![file exists [file join $out transconductor.predicted.csv]]} "a prediction was written"
+      }
+    }
+  } finally {
+    set umami::predict::fit_miss_most $saved
+  }
 }
 
 # Gm of the committed rows is eq. 4 with the gain from the input to X
@@ -475,11 +536,29 @@ test predict_x_gain_hand {
   set ideal {M3 {gm 130e-6 gds 0} M5 {gm 190e-6 gmb 40e-6 gds 0} M6 {gm 190e-6 gmb 40e-6 gds 0} M9 {gds 0}}
   near [umami::predict::x_gain $ideal] [expr {130.0 / 190}] 1e-9 "x_gain of the ideal half circuit"
 
-  # Each conductance lowers it
+  # Each conductance alone lowers it
   foreach {device output} {M3 gds M5 gds M6 gds M9 gds} {
-    set more [dict set ideal $device $output 5e-6]
+    set more [dict replace $ideal $device [dict replace [dict get $ideal $device] $output 5e-6]]
     check {[umami::predict::x_gain $more] < 130.0 / 190} "$output of $device does not lower the gain"
   }
+}
+
+# gX over gm3/gm5 just inside and outside 0.8 and 1.02. With no other conductance it is 1 / (1 + 2 gds3 / gm5),
+# 0.79 at gds3 = 25.25 uS and 0.81 at 22.28 uS with gm5 = 190 uS. With gds of 0 it is
+# (1 + (gm5 + gmb5) / (gm6 + gmb6)) / 2, 1.03 at gmb6 = 26.98 uS and 1.01 at 35.49 uS with gmb5 = 40 uS.
+test predict_x_gain_refusals {
+  set ideal {M3 {gm 130e-6 gds 0} M5 {gm 190e-6 gmb 40e-6 gds 0} M6 {gm 190e-6 gmb 40e-6 gds 0} M9 {gds 0}}
+  foreach {device output value refused} {M3 gds 25.25e-6 1 M3 gds 22.28e-6 0 M6 gmb 26.98e-6 1 M6 gmb 35.49e-6 0} {
+    set op [dict replace $ideal $device [dict replace [dict get $ideal $device] $output $value]]
+    set status [catch {umami::predict::x_gain $op} result options]
+    check {$status == $refused} "$output of $device at $value: status $status, $result"
+    if {$refused} {
+      check {[lindex [dict get $options -errorcode] 0] eq "UMAMI" && [string match "*of gm3/gm5, outside 0.8 to 1.02*" $result]} \
+        "$output of $device at $value: '$result'"
+    }
+  }
+  set message [refusal {umami::predict::x_gain [dict replace $ideal M5 {gm 0 gmb 0 gds 1e-6}]}]
+  check {[string match "*gm of M3, M5 and M6 is 0.00013, 0 and 0.00019 S, not all above 0*" $message]} "M5 off: '$message'"
 }
 
 # The X gain of the committed row at tt_27 and VC = 1.2 V against an AC run of the schematic's cell

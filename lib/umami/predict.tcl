@@ -37,6 +37,14 @@ namespace eval umami::predict {
 
   # Bias currents of the bias sweep, as multiples of I0, at the middle of the VC range
   variable bias_scales {0.5 1 2}
+
+  # Largest miss of M1's square law against its own current over the VC range, as a fraction.
+  # The range of the sized cell misses by at most 0.5 %, and a range placed 0.3 V lower by 4.7 %,
+  # where the predicted Gm reads 8 % high.
+  variable fit_miss_most 0.01
+
+  # Least and greatest X gain over gm3/gm5: the output conductances take 3 % to 5 % off it
+  variable x_gain_share {0.8 1.02}
 }
 
 interp alias {} umami::predict::refuse {} umami::refuse
@@ -339,6 +347,16 @@ proc umami::predict::drawn_cell {cell devices areas path name} {
   return $path
 }
 
+# Run a script and tell whether the tool refused it, with its result or reason; any other error goes on
+proc umami::predict::refused {script resultName} {
+  upvar 1 $resultName result
+  set status [catch {uplevel 1 $script} result options]
+  if {$status == 1 && [lindex [dict get $options -errorcode] 0] ne "UMAMI"} {
+    return -options $options $result
+  }
+  return [expr {$status == 1}]
+}
+
 # Read the .param line of the tune bench's netlist
 proc umami::predict::conditions {path} {
   set found [dict create]
@@ -433,19 +451,53 @@ proc umami::predict::chord {low_vc low_id high_vc high_id} {
       "M1 draws [format %.5g $low_id] A at VC = $low_vc V and [format %.5g $high_id] A at VC = $high_vc V, not a rising current"
   }
   set root [expr {(sqrt($high_id) - sqrt($low_id)) / ($high_vc - $low_vc)}]
-  return [list [expr {$root ** 2}] [expr {$low_vc - sqrt($low_id) / $root}]]
+  set vth1 [expr {$low_vc - sqrt($low_id) / $root}]
+  if {$vth1 <= 0 || $vth1 >= $low_vc} {
+    return -code error -errorcode {UMAMI FIT} \
+      "M1's square law through [format %.5g $low_id] A at VC = $low_vc V and [format %.5g $high_id] A at VC = $high_vc V\
+      puts Vth1 at [format %.4g $vth1] V, outside 0 to $low_vc V"
+  }
+  return [list [expr {$root ** 2}] $vth1]
+}
+
+# Largest relative miss of a square law against the drain currents of M1, and the VC where it lies
+proc umami::predict::fit_miss {fit vcs currents} {
+  lassign $fit k1 vth1
+  set worst [list 0.0 [lindex $vcs 0]]
+  foreach vc $vcs current $currents {
+    set miss [expr {abs($k1 * ($vc - $vth1) ** 2 - $current) / $current}]
+    if {$miss > [lindex $worst 0]} {
+      set worst [list $miss $vc]
+    }
+  }
+  return $worst
 }
 
 # Gain from the differential input to X of the half circuit, from the conductances of one point (S).
 # A current into X flows through M5, whose source S1 is held by M6 and the tail M9, so the gain
 # falls short of gm3/gm5 by the output conductances of M3, M5, M6 and M9 and the body effect.
 proc umami::predict::x_gain {op} {
+  variable x_gain_share
   set gm3 [dict get $op M3 gm]
+  set gm5 [dict get $op M5 gm]
+  if {!($gm3 > 0 && $gm5 > 0 && [dict get $op M6 gm] > 0)} {
+    return -code error -errorcode {UMAMI GAIN} \
+      "gm of M3, M5 and M6 is [format %.4g $gm3], [format %.4g $gm5] and [format %.4g [dict get $op M6 gm]] S, not all above 0"
+  }
   set gds3 [dict get $op M3 gds]
-  set diode [expr {[dict get $op M5 gm] + [dict get $op M5 gds]}]
+  set diode [expr {$gm5 + [dict get $op M5 gds]}]
   set source [expr {[dict get $op M6 gm] + [dict get $op M6 gmb] + [dict get $op M6 gds] + [dict get $op M9 gds]}]
   set impedance [expr {(1.0 + ($diode + [dict get $op M5 gmb]) / $source) / $diode}]
-  return [expr {$gm3 / 2.0 * $impedance / (1.0 + $gds3 * $impedance)}]
+  set gain [expr {$gm3 / 2.0 * $impedance / (1.0 + $gds3 * $impedance)}]
+
+  # Refuse a gain that the conductances of a working cell cannot give
+  lassign $x_gain_share least greatest
+  set share [expr {$gain * $gm5 / $gm3}]
+  if {$share < $least || $share > $greatest} {
+    return -code error -errorcode {UMAMI GAIN} \
+      "X gain [format %.4g $gain] is [format %.3f $share] of gm3/gm5, outside $least to $greatest"
+  }
+  return $gain
 }
 
 # Name of one printed figure; the schematic's instance marks its own
@@ -684,6 +736,7 @@ proc umami::predict::run {options} {
   variable root
   variable drawn_name
   variable shown_devices
+  variable fit_miss_most
   set options [dict merge [dict create \
     jobs 1 corners {} install 0 \
     out [file join $root build design] \
@@ -762,15 +815,25 @@ proc umami::predict::run {options} {
       set first $figures
     }
 
-    # Fit M1 through its drain current at both ends of the VC range
-    set ends [list [lindex $points 0] [lindex $points 4]]
-    set currents [lmap point $ends {dict get $figures [figure [lindex $point 0] m1 ids]}]
-    if {[catch {chord [lindex $ends 0 1] [lindex $currents 0] [lindex $ends 1 1] [lindex $currents 1]} fit]} {
+    # Fit M1 through its drain current at both ends of the VC range, and check the points between
+    set vcs [lmap point [lrange $points 0 4] {lindex $point 1}]
+    set currents [lmap point [lrange $points 0 4] {dict get $figures [figure [lindex $point 0] m1 ids]}]
+    if {[refused {chord [lindex $vcs 0] [lindex $currents 0] [lindex $vcs end] [lindex $currents end]} fit]} {
       lappend failures "$name: $fit, see $log"
       continue
     }
+    lassign [fit_miss $fit $vcs $currents] miss vc
+    if {$miss > $fit_miss_most} {
+      lappend failures [format "%s: M1's current at VC = %g V lies %.2f %% off its square law through the ends of\
+        the VC range, over %g %%, see %s" $name $vc [expr {100 * $miss}] [expr {100 * $fit_miss_most}] $log]
+      continue
+    }
     foreach point $points {
-      lappend rows [row $name $point $figures $fit $wires $conditions]
+      if {[refused {row $name $point $figures $fit $wires $conditions} values]} {
+        lappend failures "$name [lindex $point 0]: $values, see $log"
+        continue
+      }
+      lappend rows $values
     }
   }
   if {[llength $failures]} {

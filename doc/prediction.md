@@ -36,7 +36,7 @@ k1 and Vth1 are fitted at each corner to the drain current of M1 in the operatin
     sqrt(k1) = (sqrt(I1 at VC top) - sqrt(I1 at VC bottom)) / (VC top - VC bottom)
     Vth1 = VC bottom - sqrt(I1 at VC bottom / k1)
 
-The currents are kept in the column `id1_ua`, so the fit can be worked again from two numbers of the committed file. The device tables are not used here. They are swept on two 4 um fingers at Vds = 1.65 V, while M1 has two 1 um fingers and runs at a Vds of about 3.2 V, and its gm differs from the tables' by an amount that changes with temperature (see "The trend of the table fit" below).
+The currents are kept in the column `id1_ua`, so the fit can be worked again from two numbers of the committed file. The command stops when the law misses the current at one of the three points between by more than 1 % (0.49 % at most on the present range, at tt_27 and VC = 1.5 V), because a range placed 0.3 V lower bends M1's current by 4.7 % and reads Gm 8 % high. It also stops when the law puts Vth1 outside 0 to the bottom of the VC range, as nearly equal currents or leakage would. The device tables are not used here. They are swept on two 4 um fingers at Vds = 1.65 V, while M1 has two 1 um fingers and runs at a Vds of about 3.2 V, and its gm differs from the tables' by an amount that changes with temperature (see "The trend of the table fit" below).
 
 gX comes from the half circuit. The current of M3 into X flows through the diode M5, whose source S1 is held by M6 and the tail M9, with D and the common source of the input pair still for a differential input:
 
@@ -44,7 +44,7 @@ gX comes from the half circuit. The current of M3 into X flows through the diode
     ZX = (1 + (gm5 + gds5 + gmb5) / G) / (gm5 + gds5)
     gX = (gm3 / 2) ZX / (1 + gds3 ZX)
 
-With no output conductance and equal body effects in M5 and M6, ZX = 2 / gm5 and gX is gm3/gm5, the sqrt(k3/k5) of the paper, which is kept in the column `k35_root`. The conductances of M3, M5, M6 and M9 lower gX by 3 % to 5 % below gm3/gm5: at tt_27 and VC = 1.2 V it reads 0.65572 against 0.68375, and an AC run of the schematic at 1 MHz reads 0.65575 at X and at Y (test `predict_x_gain_simulated`).
+With no output conductance, and equal gm and body effect in M5 and M6, ZX = 2 / gm5 and gX is gm3/gm5, the sqrt(k3/k5) of the paper, which is kept in the column `k35_root`. At the operating point gm6 exceeds gm5 by about 1 % (185.3 against 183.3 uS at tt_27 and VC = 1.2 V), which the formula keeps. The conductances of M3, M5, M6 and M9 lower gX by 3 % to 5 % below gm3/gm5: at tt_27 and VC = 1.2 V it reads 0.65572 against 0.68375, and an AC run of the schematic at 1 MHz reads 0.65575 at X and at Y (test `predict_x_gain_simulated`). The command stops when gX falls outside 0.8 to 1.02 times gm3/gm5, or when M3, M5 or M6 has no gm, which only a cell that is off can give.
 
 ### Capacitances
 
@@ -159,7 +159,7 @@ The tables below come from `make prediction-study` on the sources of commit a667
 | ff_m40 | -1.4 | -1.5 | +3.1 | +2.5 | +100.4 |
 | ff_125 | -1.6 | -1.7 | +2.7 | +2.1 | +97.7 |
 
-Every corner meets 20 % on both rows, and Gm lies within 1.9 % of the tune bench at every point. The Gm error is now the bend of M1's own square law over the range: the chord through the two ends reads up to 1.8 % low in the middle of the range and up to 1.5 % high at its top, where the mobility of M1 falls with its overdrive. The bandwidth is predicted 3 % high on the schematic and within -1.4 % to +2.5 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 96 % to 100 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
+Every corner meets 20 % on both rows, and Gm lies within 1.9 % of the tune bench at every point. The stretch row gm_prediction_close and its goal in `signoff/transconductor.toml` hold the error to 5 %. What is left of the Gm error comes from M1's square law over the range. The law through the two ends misses M1's current in the middle by up to 0.5 % and its slope by more, so it reads Gm up to 1.8 % low in the middle of the range and up to 1.5 % high at its top, where the mobility of M1 falls with its overdrive. X also follows VC a little less than one for one (X sits 9 to 12 mV above VC at the bottom of the range and 4 to 6 mV above it at the top, from `v(x)` of the operating points of predict at commit a667f92), so a law fitted against VC reads gm1 slightly low. The bandwidth is predicted 3 % high on the schematic and within -1.4 % to +2.5 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 96 % to 100 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
 The single-row layout before the matched placement (commit 1760686) read a bandwidth error of -3.4 % to -6.3 % after extraction, with 12.6 fF of wiring on X.
 
@@ -191,7 +191,7 @@ The trend comes from the finger of M1. `make m1-finger` runs `benches/m1_finger.
 | 125 | 1.5 | 0.953 | 1.015 |
 | 125 | 1.8 | 0.942 | 1.022 |
 
-The narrow finger gains gm on the wide one at low Vgs and cold and loses it at high Vgs and hot, by -6 % to +8 %, so a fit of the 4 um table reads M1's Gm low at the bottom of the range at -40 C and high at its top at 125 C. That is the trend. M1's own Vds adds a uniform 1.4 % to 2.2 %. A fit through M1's drain current in the cell takes both, and leaves an error of +1.7 % to +4.9 % that no longer follows the temperature. What remains is the gain to X, which falls short of gm3/gm5 by 3 % to 5 % through the output conductances of M3, M5, M6 and M9 (section Gm), and with gX in its place the error is that of the square law alone.
+The narrow finger gains gm on the wide one at low Vgs and cold and loses it at high Vgs and hot, by -6 % to +8 %, so a fit of the 4 um table reads M1's Gm low at the bottom of the range at -40 C and high at its top at 125 C. That is the trend. M1's own Vds adds a uniform 1.4 % to 2.2 %. A fit through M1's drain current in the cell takes both, and leaves an error of +1.7 % to +4.9 % that no longer follows the temperature. What remains of that is the gain to X, which falls short of gm3/gm5 by 3 % to 5 % through the output conductances of M3, M5, M6 and M9 (section Gm). With gX in its place the error is that of M1's square law over the range.
 
 The sizer still takes M1 from the 4 um tables, and `doc/sizing.md` gives what the finger costs its estimate of the tuning ratio.
 
