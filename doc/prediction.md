@@ -159,7 +159,7 @@ The tables below come from `make prediction-study` on the sources of commit a667
 | ff_m40 | -1.4 | -1.5 | +3.1 | +2.5 | +100.4 |
 | ff_125 | -1.6 | -1.7 | +2.7 | +2.1 | +97.7 |
 
-Every corner meets 20 % on both rows, and Gm lies within 1.9 % of the tune bench at every point. The stretch row gm_prediction_close and its goal in `signoff/transconductor.toml` hold the error to 5 %. What is left of the Gm error comes from M1's square law over the range. The law through the two ends misses M1's current in the middle by up to 0.5 % and its slope by more, so it reads Gm up to 1.8 % low in the middle of the range and up to 1.5 % high at its top, where the mobility of M1 falls with its overdrive. X also follows VC a little less than one for one (X sits 9 to 12 mV above VC at the bottom of the range and 4 to 6 mV above it at the top, from `v(x)` of the operating points of predict at commit a667f92), so a law fitted against VC reads gm1 slightly low. The bandwidth is predicted 3 % high on the schematic and within -1.4 % to +2.5 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 96 % to 100 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
+Every corner meets 20 % on both rows, and Gm lies within 1.9 % of the tune bench at every point. The `signoff run` of the clean-clone CI run of commit 60447f6 measured gm_prediction from 1.45 % to 1.84 % (worst at ss_125) and bw_prediction from 1.93 % to 2.47 % (worst at tt_m40), the same figures as the study. The stretch row gm_prediction_close and its goal in `signoff/transconductor.toml` hold the error to 5 %. What is left of the Gm error comes from M1's square law over the range. The law through the two ends misses M1's current in the middle by up to 0.5 % and its slope by more, so it reads Gm up to 1.8 % low in the middle of the range and up to 1.5 % high at its top, where the mobility of M1 falls with its overdrive. X also follows VC a little less than one for one (X sits 9 to 12 mV above VC at the bottom of the range and 4 to 6 mV above it at the top, from `v(x)` of the operating points of predict at commit a667f92), so a law fitted against VC reads gm1 slightly low. The bandwidth is predicted 3 % high on the schematic and within -1.4 % to +2.5 % after extraction. In the matched placement every one-finger half of M1, M2 and M5 to M8 ends its chain on both sides, and such a strip is drawn about 0.34 um times W against 0.19 um times W in the model, so the prediction takes the drawn junction areas (section Drawn junction areas). With the schematic's areas, the study of commit f8443ba read the bandwidth 2 % to 6 % high after extraction. The bare pole of eq. 5 reads 12 % to 23 % above the schematic's bandwidth and 96 % to 100 % above the extracted one, because it leaves out the overlap of M3, the Miller part of Cgd1, the output pole and the wiring.
 
 The single-row layout before the matched placement (commit 1760686) read a bandwidth error of -3.4 % to -6.3 % after extraction, with 12.6 fF of wiring on X.
 
