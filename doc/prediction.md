@@ -36,7 +36,7 @@ k1 and Vth1 are fitted at each corner to the drain current of M1 in the operatin
     sqrt(k1) = (sqrt(I1 at VC top) - sqrt(I1 at VC bottom)) / (VC top - VC bottom)
     Vth1 = VC bottom - sqrt(I1 at VC bottom / k1)
 
-The currents are kept in the column `id1_ua`, so the fit can be worked again from two numbers of the committed file. The command stops when the law misses the current at one of the three points between by more than 1 % (0.49 % at most on the present range, at tt_27 and VC = 1.5 V), because a range placed 0.3 V lower bends M1's current by 4.7 % and reads Gm 8 % high. It also stops when the law puts Vth1 outside 0 to the bottom of the VC range, as nearly equal currents or leakage would. The device tables are not used here. They are swept on two 4 um fingers at Vds = 1.65 V, while M1 has two 1 um fingers and runs at a Vds of about 3.2 V, and its gm differs from the tables' by an amount that changes with temperature (see "The trend of the table fit" below).
+The currents are kept in the column `id1_ua`, so the fit can be worked again from two numbers of the committed file. The command stops when the law misses the current at one of the three points between by more than 1 % (0.49 % at most on the present range, at tt_27 and VC = 1.5 V, test `predict_fit_miss_limit`), because a range placed 0.3 V lower bends M1's current by 4.7 % and reads Gm 8 % high (row G2 of `doc/design_review.rst`). It also stops when the law puts Vth1 outside 0 to the bottom of the VC range, as nearly equal currents or leakage would. The device tables are not used here. They are swept on two 4 um fingers at Vds = 1.65 V, while M1 has two 1 um fingers and runs at a Vds of about 3.2 V, and its gm differs from the tables' by an amount that changes with temperature (see "The trend of the table fit" below).
 
 gX comes from the half circuit. The current of M3 into X flows through the diode M5, whose source S1 is held by M6 and the tail M9, with D and the common source of the input pair still for a differential input:
 
@@ -44,7 +44,7 @@ gX comes from the half circuit. The current of M3 into X flows through the diode
     ZX = (1 + (gm5 + gds5 + gmb5) / G) / (gm5 + gds5)
     gX = (gm3 / 2) ZX / (1 + gds3 ZX)
 
-With no output conductance, and equal gm and body effect in M5 and M6, ZX = 2 / gm5 and gX is gm3/gm5, the sqrt(k3/k5) of the paper, which is kept in the column `k35_root`. At the operating point gm6 exceeds gm5 by about 1 % (185.3 against 183.3 uS at tt_27 and VC = 1.2 V), which the formula keeps. The conductances of M3, M5, M6 and M9 lower gX by 3 % to 5 % below gm3/gm5: at tt_27 and VC = 1.2 V it reads 0.65572 against 0.68375, and an AC run of the schematic at 1 MHz reads 0.65575 at X and at Y (test `predict_x_gain_simulated`). The command stops when gX falls outside 0.8 to 1.02 times gm3/gm5, or when M3, M5 or M6 has no gm, which only a cell that is off can give.
+With no output conductance, and equal gm and body effect in M5 and M6, ZX = 2 / gm5 and gX is gm3/gm5, the sqrt(k3/k5) of the paper, which is kept in the column `k35_root`. At the operating point gm6 exceeds gm5 by about 1 % (185.3 against 183.3 uS at tt_27 and VC = 1.2 V, in the operating points of predict at commit a667f92), which the formula keeps. The conductances of M3, M5, M6 and M9 lower gX by 3 % to 5 % below gm3/gm5: at tt_27 and VC = 1.2 V it reads 0.65572 against 0.68375, and an AC run of the schematic at 1 MHz reads 0.65575 at X and at Y (test `predict_x_gain_simulated`). The command stops when gX falls outside 0.8 to 1.02 times gm3/gm5, or when M3, M5 or M6 has no gm, which only a cell that is off can give.
 
 ### Capacitances
 
